@@ -1,0 +1,38 @@
+LNA noise figure at 500 MHz
+
+.include lna_cells.spice
+.param vdd=1.8
+
+* Supply and device
+vdd vdd 0 {vdd}
+xdut inp inn outp outn vdd 0 lna_top
+
+* Source: 50 Ohm per side through the fixture's 1 nF capacitors
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+ccp ap inp 1n
+ccn an inn 1n
+
+* Mixer load; its resistor's noise belongs to the mixer
+cloadp outp 0 500f
+cloadn outn 0 500f
+rload outp outn 20k noisy=0
+
+.control
+set num_threads=1
+noise v(outp,outn) vsp lin 1 500e6 500e6 1
+setplot noise1
+
+* Reference the source resistors' own noise
+let nf_db = 10 * log10(onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2))
+print nf_db
+
+* Keep every contribution for the split
+set wr_singlescale
+set wr_vecnames
+wrdata noise_split.txt all
+.endc
+
+.end

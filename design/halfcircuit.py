@@ -1,0 +1,219 @@
+# Differential half-circuit of the LNA core
+
+import dataclasses
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+@dataclasses.dataclass
+class Transistor:
+    gm: float
+    gds: float
+    cgs: float
+    cgd: float
+    gmb: float = 0.0
+    csb: float = 0.0
+    cdb: float = 0.0
+    gamma_gm: float = 1.0
+
+
+@dataclasses.dataclass
+class Core:
+    m1: Transistor
+    m1c: Transistor
+    m2: Transistor
+    m3: Transistor
+    rl: float
+    c1: float
+    rg: float
+    c2: float
+    r3: float
+    c3: float
+    rb2: float
+    c3_shunt: float = 0.0
+    c_pin: float = 0.0
+    c_gate1: float = 0.0
+    c_out: float = 0.0
+    r_sink: float = np.inf
+    rs: float = 50.0
+    temperature: float = 300.15
+
+
+# Nodes of one half; the opposite half carries the negative of each voltage
+NODES = ("pin", "gate1", "drain1", "out", "gate2", "gate3")
+PIN, GATE1, DRAIN1, OUT, GATE2, GATE3 = range(len(NODES))
+GROUND = None
+
+
+class Network:
+    """Admittance matrix of the differential-mode half circuit."""
+
+    def __init__(self, size):
+        self.matrix = np.zeros((size, size), complex)
+
+    def shunt(self, a, b, y):
+        for node, sign in ((a, 1), (b, -1)):
+            if node is None:
+                continue
+            self.matrix[node, node] += y
+            other = b if sign == 1 else a
+            if other is not None:
+                self.matrix[node, other] -= y
+
+    def cross(self, a, b, y):
+        # Add an element from node a to node b of the opposite half: its far end is at minus v(b)
+        self.matrix[a, a] += y
+        self.matrix[a, b] += y
+        self.matrix[b, b] += y
+        self.matrix[b, a] += y
+
+    def transconductance(self, drain, source, control_plus, control_minus, g, control_sign=1.0):
+        # Current g * (v(control_plus) - v(control_minus)) leaves drain and enters source
+        for node, sign in ((drain, 1), (source, -1)):
+            if node is None:
+                continue
+            for control, polarity in ((control_plus, 1), (control_minus, -1)):
+                if control is not None:
+                    self.matrix[node, control] += sign * polarity * control_sign * g
+
+    def transistor(self, device, drain, gate, source, omega, gate_opposite=False):
+        self.transconductance(drain, source, gate, source, device.gm)
+        self.transconductance(drain, source, None, source, device.gmb)
+        self.shunt(drain, source, device.gds)
+        self.shunt(drain, GROUND, 1j * omega * device.cdb)
+        self.shunt(source, GROUND, 1j * omega * device.csb)
+        self.shunt(gate, drain, 1j * omega * device.cgd)
+        self.shunt(gate, source, 1j * omega * device.cgs)
+
+
+def network(core, frequency, without_pair_gm=False):
+    """Build the half circuit with the source resistor in place and return it."""
+    omega = 2 * np.pi * frequency
+    net = Network(len(NODES))
+
+    # Source and pin
+    net.shunt(PIN, GROUND, 1 / core.rs + 1j * omega * core.c_pin)
+
+    # Common-gate device and its cascode
+    net.transistor(core.m1, DRAIN1, GATE1, PIN, omega)
+    net.transistor(core.m1c, OUT, GROUND, DRAIN1, omega)
+    net.cross(GATE1, PIN, 1j * omega * core.c1)
+    net.shunt(GATE1, GROUND, 1 / core.rg + 1j * omega * core.c_gate1)
+
+    # Load
+    net.shunt(OUT, GROUND, 1 / core.rl + 1j * omega * core.c_out)
+
+    # Positive-feedback pair, gate from the opposite output
+    pair = dataclasses.replace(core.m2, gm=0.0) if without_pair_gm else core.m2
+    net.transistor(pair, PIN, GATE2, GROUND, omega)
+    net.cross(GATE2, OUT, 1j * omega * core.c3)
+    net.shunt(GATE2, GROUND, 1 / core.rb2 + 1j * omega * core.c3_shunt)
+
+    # Cross-coupled sink, gate from the opposite pin
+    net.transistor(core.m3, PIN, GATE3, GROUND, omega)
+    net.cross(GATE3, PIN, 1j * omega * core.c2)
+    net.shunt(GATE3, GROUND, 1 / core.r3)
+    net.shunt(PIN, GROUND, 1 / core.r_sink)
+    return net
+
+
+def solve(core, frequency, injections, **options):
+    """Node voltages for currents injected into nodes, as {node: amps}."""
+    net = network(core, frequency, **options)
+    current = np.zeros(len(NODES), complex)
+    for node, amps in injections.items():
+        if node is not None:
+            current[node] += amps
+    return np.linalg.solve(net.matrix, current)
+
+
+def input_impedance(core, frequency):
+    """Impedance of one pin in differential mode, source removed."""
+    net = network(core, frequency)
+    net.shunt(PIN, GROUND, -1 / core.rs)
+    current = np.zeros(len(NODES), complex)
+    current[PIN] = 1.0
+    return np.linalg.solve(net.matrix, current)[PIN]
+
+
+def s11(core, frequency):
+    z = input_impedance(core, frequency)
+    return (z - core.rs) / (z + core.rs)
+
+
+def gain(core, frequency):
+    """Voltage gain from the pin to the core output, differential mode."""
+    volts = solve(core, frequency, {PIN: 1 / core.rs})
+    return volts[OUT] / volts[PIN]
+
+
+def noise_sources(core):
+    """Each noise current as (name, from node, to node, spectral density in A^2/Hz)."""
+    four_kt = 4 * BOLTZMANN * core.temperature
+    return [
+        ("source", PIN, GROUND, four_kt / core.rs),
+        ("M1", DRAIN1, PIN, four_kt * core.m1.gamma_gm * core.m1.gm),
+        ("M1c", OUT, DRAIN1, four_kt * core.m1c.gamma_gm * core.m1c.gm),
+        ("RL", OUT, GROUND, four_kt / core.rl),
+        ("M2", PIN, GROUND, four_kt * core.m2.gamma_gm * core.m2.gm),
+        ("M3", PIN, GROUND, four_kt * core.m3.gamma_gm * core.m3.gm),
+        ("RG", GATE1, GROUND, four_kt / core.rg),
+        ("RB2", GATE2, GROUND, four_kt / core.rb2),
+        ("R3", GATE3, GROUND, four_kt / core.r3),
+        ("Rsink", PIN, GROUND, four_kt / core.r_sink),
+    ]
+
+
+def noise_shares(core, frequency):
+    """Output noise of each source over that of the source resistor (noise factor minus one, split)."""
+    powers = {}
+    for name, start, end, density in noise_sources(core):
+        volts = solve(core, frequency, {start: 1.0, end: -1.0} if end is not None else {start: 1.0})
+        powers[name] = abs(volts[OUT]) ** 2 * density
+    reference = powers.pop("source")
+    return {name: power / reference for name, power in powers.items()}
+
+
+def noise_figure_db(core, frequency, extra_factor=0.0):
+    return 10 * np.log10(1 + sum(noise_shares(core, frequency).values()) + extra_factor)
+
+
+def pair_return_ratio(core, frequency, source=True):
+    """Loop gain of the pair, positive for positive feedback: the pair's gm is cut and driven by a test current."""
+    net = network(core, frequency, without_pair_gm=True)
+    if not source:
+        net.shunt(PIN, GROUND, -1 / core.rs)
+    current = np.zeros(len(NODES), complex)
+    # Test current flows as the pair's drain current does, out of the pin
+    current[PIN] = -1.0
+    volts = np.linalg.solve(net.matrix, current)
+    return core.m2.gm * volts[GATE2]
+
+
+# Low-frequency ratios of the architecture's equations
+def a_neg(core, k=None):
+    m1 = core.m1
+    if k is None:
+        k = (m1.gm + m1.gmb) / (core.m1c.gm + core.m1c.gmb)
+    total = core.c1 + m1.cgs + m1.cgd + core.c_gate1
+    return (core.c1 - m1.cgs - k * m1.cgd) / total
+
+
+def coupling(c_series, c_shunt):
+    return c_series / (c_series + c_shunt)
+
+
+def a_pos(core):
+    ratio = coupling(core.c3, core.c3_shunt + core.m2.cgs + core.m2.cgd)
+    return ratio * core.m2.gm * core.rl
+
+
+def b_pos(core):
+    ratio = coupling(core.c2, core.m3.cgs + core.m3.cgd)
+    return ratio * core.m3.gm / (core.m1.gm * (1 + a_neg(core)))
+
+
+def input_conductance(core):
+    return core.m1.gm * (1 + a_neg(core)) * (1 - a_pos(core) - b_pos(core))

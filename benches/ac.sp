@@ -48,6 +48,10 @@ let edge = peak_db - 3
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=last
 meas ac s11_db max s11 from=100e6 to=1e9
+let zin_re = real(zin)
+let zin_im = imag(zin)
+meas ac zin_re_ohm find zin_re at=500e6
+meas ac zin_im_ohm find zin_im at=500e6
 let f_low_mhz = f_low / 1e6
 let f_high_mhz = f_high / 1e6
 print f_low_mhz f_high_mhz

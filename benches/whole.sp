@@ -39,28 +39,32 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Find the running current at the final supply
+* Find the running current at the final supply; the core current is read from the drop on its 330 Ohm loads
 op
 let vdd = v(vdd1)
 let idd = -i(vdd1)
-wrdata whole_op1.txt vdd idd
+let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / 330
+wrdata whole_op1.txt vdd idd icore
 let vdd = v(vdd50)
 let idd = -i(vdd50)
-wrdata whole_op50.txt vdd idd
+let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / 330
+wrdata whole_op50.txt vdd idd icore
 
 * Ramp both supplies; steps shrink by themselves once the tone starts
-save vdd1 vdd50 i(vdd1) i(vdd50) inp1 inn1 outp1 outn1 inp50 inn50 outp50 outn50
+save vdd1 vdd50 i(vdd1) i(vdd50) inp1 inn1 outp1 outn1 inp50 inn50 outp50 outn50 xfast.coutp xfast.coutn xslow.coutp xslow.coutn
 tran 5n 53.02u
 let vdd = v(vdd1)
 let idd = -i(vdd1)
 let vin = v(inp1) - v(inn1)
 let vout = v(outp1) - v(outn1)
-wrdata whole_ramp1.txt vdd idd vin vout
+let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / 330
+wrdata whole_ramp1.txt vdd idd icore vin vout
 let vdd = v(vdd50)
 let idd = -i(vdd50)
 let vin = v(inp50) - v(inn50)
 let vout = v(outp50) - v(outn50)
-wrdata whole_ramp50.txt vdd idd vin vout
+let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / 330
+wrdata whole_ramp50.txt vdd idd icore vin vout
 .endc
 
 .end

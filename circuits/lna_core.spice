@@ -3,12 +3,12 @@
 .subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
 
 * Common-gate devices: 10 fingers at 150 uA each (gm/ID about 11, fT about 25 GHz)
-xm1p d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xm1n d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+xm1p d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+xm1n d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
 
-* Cascodes: 2/3 of M1, enough gm to hold M1's drain gain near 1.5
-xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=56 l=0.16 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=56 l=0.16 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* Cascodes: 10 fingers, enough gm to hold M1's drain gain near 1.5 with a low Vgs
+xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
 
 * Loads: 330 Ohm sets 19 dB of core gain with 0.5 V of drop
 xrlp vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=4.8
@@ -28,8 +28,8 @@ xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=5 ad=6.96 as=6.96 pd=
 xr2p s2p vss vss sky130_fd_pr__res_high_po w=7.05 l=4
 xr2n s2n vss vss sky130_fd_pr__res_high_po w=7.05 l=4
 * Gate drive: 0.12 pF over 0.3 pF passes about a quarter of the output swing
-xc3p g2p fbp sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
-xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=7.7 l=7.7
+xc3p g2p fbp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc3sp g2p vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xc3sn g2n vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * Gate bias: 50 kOhm with 0.45 pF puts the high-pass corner near 7 MHz
@@ -50,10 +50,13 @@ xr3p vbd g3p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xr3n vbd g3n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * Degenerated unit reference: two N units (100 uA) turned round by a pfet mirror
-xmbn1 nbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2 nbp vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbp1 nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xmbp2 vbd nbp vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+xmbn1 nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmbn2 nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* Cascode on vg1 holds the N units near the diode's drain voltage, so the supply does not move their current
+xmbc nbp vg1 nbc vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* Long pfets: 1 um keeps the mirror's error under 2 % over the supply range
+xmbp1 nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
+xmbp2 vbd nbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 * One degenerated finger sets vbd for the pair and the sinks
 xmbd vbd vbd sbd vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrbd sbd vss vss sky130_fd_pr__res_high_po w=1.41 l=4

@@ -1,0 +1,84 @@
+"""Noise split from an ngspice .noise summary"""
+
+import math
+import re
+from pathlib import Path
+
+from measure.records import MeasureError
+
+# Contributors grouped by instance path, first match wins
+GROUPS = [
+    ("source", r"rs[pn]"),
+    ("m1c", r".*xcore\.xm1c[pn]"),
+    ("m1", r".*xcore\.xm1[pn]"),
+    ("rl", r".*xcore\.xrl[pn]"),
+    ("m2", r".*xcore\.x(m2|r2)[pn]"),
+    ("m3", r".*xcore\.x(m3|r3d)[pn]"),
+    ("rg", r".*xcore\.xrg[pn]"),
+    ("r3", r".*xcore\.xr3[pn]"),
+    ("rb2", r".*xcore\.xrb2[pn]"),
+    ("bias", r".*(xbias|xreplica)\..*|.*xcore\.x(mb|rbd).*"),
+    ("buffer", r".*xbuffer\..*"),
+]
+
+DEVICE_TOTAL = re.compile(r"onoise\.m\.(?P<path>.+)\.m[a-z0-9_]+")
+RESISTOR_PART = re.compile(r"onoise_r\.(?P<path>.+)\.(rbody|rhead)")
+PLAIN_RESISTOR = re.compile(r"onoise_(?P<path>r\w+)")
+
+
+def read_summary(path):
+    """Name and density (V/rtHz) of every onoise vector in a one-row wrdata file."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: missing file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) != 2:
+        raise MeasureError(f"{path}: expected a header and one row of a single-frequency .noise, found {len(lines)} lines")
+    header, row = lines
+    if len(header) != len(row):
+        raise MeasureError(f"{path}: {len(row)} values where the header names {len(header)} columns")
+    values = {}
+    for name, text in zip(header, row):
+        if not name.startswith("onoise"):
+            continue
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasureError(f"{path}: '{text}' under {name} is not a number") from None
+        if not math.isfinite(value) or value < 0:
+            raise MeasureError(f"{path}: {name} = {text} is not a noise density")
+        values[name] = value
+    if "onoise_spectrum" not in values:
+        raise MeasureError(f"{path}: no onoise_spectrum (was the noise analysis run with a points-per-summary of 1?)")
+    return values
+
+
+def contributors(values):
+    """Noise power of each instance, from device totals and resistor parts; sub-generators are not counted twice."""
+    powers = {}
+    for name, value in values.items():
+        for pattern in (DEVICE_TOTAL, RESISTOR_PART, PLAIN_RESISTOR):
+            match = pattern.fullmatch(name)
+            if match and not re.search(r"_(thermal|1overf)$", name):
+                path = match["path"]
+                powers[path] = powers.get(path, 0.0) + value**2
+                break
+    return powers
+
+
+def shares(values):
+    """Each group's output noise over the source resistors'; also the total and its noise figure."""
+    powers = contributors(values)
+    grouped = {name: 0.0 for name, _ in GROUPS}
+    grouped["other"] = 0.0
+    for path, power in powers.items():
+        group = next((name for name, pattern in GROUPS if re.fullmatch(pattern, path)), "other")
+        grouped[group] += power
+    source = grouped.pop("source")
+    if source <= 0:
+        raise MeasureError("no noise from the source resistors rsp and rsn, so there is no reference")
+    total = values["onoise_spectrum"] ** 2
+    accounted = source + sum(grouped.values())
+    if abs(accounted - total) > 0.01 * total:
+        raise MeasureError(f"the contributions add up to {accounted:.4g} V^2/Hz, not the total {total:.4g} V^2/Hz")
+    return {name: power / source for name, power in grouped.items()}, 10 * math.log10(total / source)

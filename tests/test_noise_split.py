@@ -1,0 +1,84 @@
+"""Noise split tests"""
+
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from measure.noise import read_summary, shares
+from measure.records import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CORE = "onoise.m.xdut.xopen.xcore"
+LOAD = "onoise_r.xdut.xopen.xcore.xrlp"
+
+
+def write_summary(path, values):
+    names = ["frequency", "frequency", "inoise_spectrum", *values]
+    row = [5e8, 5e8, 1e-9, *values.values()]
+    path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
+    return path
+
+
+def known_case(total=2.0):
+    # Source 2, M1 1 (its id part repeats it), load 0.36 + 0.64 = 1: shares 0.5 and 0.5, noise figure 3.01 dB
+    return {
+        "onoise_spectrum": total,
+        f"{CORE}.xm1p.msky130_fd_pr__nfet_01v8": 1.0,
+        f"{CORE}.xm1p.msky130_fd_pr__nfet_01v8.id": 1.0,
+        f"{LOAD}.rbody": 0.6,
+        f"{LOAD}.rbody_thermal": 0.6,
+        f"{LOAD}.rhead": 0.8,
+        "onoise_rsp": 1.0,
+        "onoise_rsp_thermal": 1.0,
+        "onoise_rsn": 1.0,
+    }
+
+
+def test_known_split(tmp_path):
+    split, noise_figure = shares(read_summary(write_summary(tmp_path / "noise_split.txt", known_case())))
+    assert split["m1"] == pytest.approx(0.5)
+    assert split["rl"] == pytest.approx(0.5)
+    assert split["m3"] == 0
+    assert noise_figure == pytest.approx(10 * math.log10(2), abs=1e-6)
+
+
+def test_total_that_does_not_add_up_fails(tmp_path):
+    with pytest.raises(MeasureError, match="add up"):
+        shares(read_summary(write_summary(tmp_path / "noise_split.txt", known_case(total=3.0))))
+
+
+def test_missing_source_fails(tmp_path):
+    values = known_case()
+    del values["onoise_rsp"], values["onoise_rsp_thermal"], values["onoise_rsn"]
+    values["onoise_spectrum"] = math.sqrt(2.0)
+    with pytest.raises(MeasureError, match="no noise from the source"):
+        shares(read_summary(write_summary(tmp_path / "noise_split.txt", values)))
+
+
+def test_garbled_and_missing_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="missing file"):
+        read_summary(tmp_path / "absent.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("frequency onoise_spectrum\n5e8 abc\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_summary(garbled)
+    swept = tmp_path / "swept.txt"
+    swept.write_text("frequency onoise_spectrum\n5e8 1\n6e8 1\n")
+    with pytest.raises(MeasureError, match="one row"):
+        read_summary(swept)
+
+
+def test_script_prints_shares_and_fails_without_input(tmp_path):
+    write_summary(tmp_path / "noise_split.txt", known_case())
+    script = [sys.executable, str(ROOT / "benches" / "noise_post.py"), "--dir", str(tmp_path)]
+    done = subprocess.run(script, capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    assert "share_m1 = 0.5" in done.stdout
+    assert "nf_split_db = 3.0103" in done.stdout
+    (tmp_path / "noise_split.txt").unlink()
+    failed = subprocess.run(script, capture_output=True, text=True, cwd=ROOT)
+    assert failed.returncode != 0
+    assert "missing file" in failed.stderr

@@ -17,6 +17,7 @@ class Transistor:
     csb: float = 0.0
     cdb: float = 0.0
     gamma_gm: float = 1.0
+    degeneration: float = 0.0
 
 
 @dataclasses.dataclass
@@ -37,13 +38,16 @@ class Core:
     c_gate1: float = 0.0
     c_out: float = 0.0
     r_sink: float = np.inf
+    buffer_noise: float = 0.0
     rs: float = 50.0
     temperature: float = 300.15
 
 
 # Nodes of one half; the opposite half carries the negative of each voltage
-NODES = ("pin", "gate1", "drain1", "out", "gate2", "gate3")
-PIN, GATE1, DRAIN1, OUT, GATE2, GATE3 = range(len(NODES))
+NODES = ("pin", "gate1", "drain1", "out", "gate2", "gate3", "source2", "source3")
+PIN, GATE1, DRAIN1, OUT, GATE2, GATE3, SOURCE2, SOURCE3 = range(len(NODES))
+# A source without degeneration is tied to ground through this
+SHORT = 1e-3
 GROUND = None
 
 
@@ -88,7 +92,7 @@ class Network:
         self.shunt(gate, source, 1j * omega * device.cgs)
 
 
-def network(core, frequency, without_pair_gm=False):
+def network(core, frequency, pair_broken=False):
     """Build the half circuit with the source resistor in place and return it."""
     omega = 2 * np.pi * frequency
     net = Network(len(NODES))
@@ -106,13 +110,20 @@ def network(core, frequency, without_pair_gm=False):
     net.shunt(OUT, GROUND, 1 / core.rl + 1j * omega * core.c_out)
 
     # Positive-feedback pair, gate from the opposite output
-    pair = dataclasses.replace(core.m2, gm=0.0) if without_pair_gm else core.m2
-    net.transistor(pair, PIN, GATE2, GROUND, omega)
-    net.cross(GATE2, OUT, 1j * omega * core.c3)
+    net.transistor(core.m2, PIN, GATE2, SOURCE2, omega)
+    net.shunt(SOURCE2, GROUND, 1 / max(core.m2.degeneration, SHORT))
+    if pair_broken:
+        # Open the loop at the far end of C3 and keep the load that the gate side puts on the output
+        net.shunt(GATE2, GROUND, 1j * omega * core.c3)
+        gate_side = 1 / core.rb2 + 1j * omega * (core.c3_shunt + core.m2.cgs + core.m2.cgd)
+        net.shunt(OUT, GROUND, 1 / (1 / (1j * omega * core.c3) + 1 / gate_side))
+    else:
+        net.cross(GATE2, OUT, 1j * omega * core.c3)
     net.shunt(GATE2, GROUND, 1 / core.rb2 + 1j * omega * core.c3_shunt)
 
     # Cross-coupled sink, gate from the opposite pin
-    net.transistor(core.m3, PIN, GATE3, GROUND, omega)
+    net.transistor(core.m3, PIN, GATE3, SOURCE3, omega)
+    net.shunt(SOURCE3, GROUND, 1 / max(core.m3.degeneration, SHORT))
     net.cross(GATE3, PIN, 1j * omega * core.c2)
     net.shunt(GATE3, GROUND, 1 / core.r3)
     net.shunt(PIN, GROUND, 1 / core.r_sink)
@@ -157,8 +168,10 @@ def noise_sources(core):
         ("M1", DRAIN1, PIN, four_kt * core.m1.gamma_gm * core.m1.gm),
         ("M1c", OUT, DRAIN1, four_kt * core.m1c.gamma_gm * core.m1c.gm),
         ("RL", OUT, GROUND, four_kt / core.rl),
-        ("M2", PIN, GROUND, four_kt * core.m2.gamma_gm * core.m2.gm),
-        ("M3", PIN, GROUND, four_kt * core.m3.gamma_gm * core.m3.gm),
+        ("M2", PIN, SOURCE2, four_kt * core.m2.gamma_gm * core.m2.gm),
+        ("M3", PIN, SOURCE3, four_kt * core.m3.gamma_gm * core.m3.gm),
+        ("R2", SOURCE2, GROUND, four_kt / max(core.m2.degeneration, SHORT) if core.m2.degeneration else 0.0),
+        ("R3d", SOURCE3, GROUND, four_kt / max(core.m3.degeneration, SHORT) if core.m3.degeneration else 0.0),
         ("RG", GATE1, GROUND, four_kt / core.rg),
         ("RB2", GATE2, GROUND, four_kt / core.rb2),
         ("R3", GATE3, GROUND, four_kt / core.r3),
@@ -173,23 +186,26 @@ def noise_shares(core, frequency):
         volts = solve(core, frequency, {start: 1.0, end: -1.0} if end is not None else {start: 1.0})
         powers[name] = abs(volts[OUT]) ** 2 * density
     reference = powers.pop("source")
-    return {name: power / reference for name, power in powers.items()}
+    shares = {name: power / reference for name, power in powers.items()}
+    shares["buffer"] = core.buffer_noise / reference
+    return shares
 
 
 def noise_figure_db(core, frequency, extra_factor=0.0):
     return 10 * np.log10(1 + sum(noise_shares(core, frequency).values()) + extra_factor)
 
 
-def pair_return_ratio(core, frequency, source=True):
-    """Loop gain of the pair, positive for positive feedback: the pair's gm is cut and driven by a test current."""
-    net = network(core, frequency, without_pair_gm=True)
+def pair_loop_gain(core, frequency, source=True):
+    """Loop gain of the pair, positive for positive feedback, opened at the far end of C3 as the loop bench does."""
+    omega = 2 * np.pi * frequency
+    net = network(core, frequency, pair_broken=True)
     if not source:
         net.shunt(PIN, GROUND, -1 / core.rs)
+    # Drive the far end of C3 with 1 V; it would carry the opposite output, minus v(out)
     current = np.zeros(len(NODES), complex)
-    # Test current flows as the pair's drain current does, out of the pin
-    current[PIN] = -1.0
+    current[GATE2] = 1j * omega * core.c3
     volts = np.linalg.solve(net.matrix, current)
-    return core.m2.gm * volts[GATE2]
+    return -volts[OUT]
 
 
 # Low-frequency ratios of the architecture's equations
@@ -205,14 +221,18 @@ def coupling(c_series, c_shunt):
     return c_series / (c_series + c_shunt)
 
 
+def degenerated_gm(device):
+    return device.gm / (1 + (device.gm + device.gmb) * device.degeneration)
+
+
 def a_pos(core):
     ratio = coupling(core.c3, core.c3_shunt + core.m2.cgs + core.m2.cgd)
-    return ratio * core.m2.gm * core.rl
+    return ratio * degenerated_gm(core.m2) * core.rl
 
 
 def b_pos(core):
     ratio = coupling(core.c2, core.m3.cgs + core.m3.cgd)
-    return ratio * core.m3.gm / (core.m1.gm * (1 + a_neg(core)))
+    return ratio * degenerated_gm(core.m3) / (core.m1.gm * (1 + a_neg(core)))
 
 
 def input_conductance(core):

@@ -29,7 +29,11 @@ rload outp outn 20k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save outp outn
+save outp outn xdut.xopen.xcore.s2p
+
+* Find the pair's bias from the drop on its degeneration
+op
+let pair_bias = v(xdut.xopen.xcore.s2p)
 
 * Run the three levels; the window is the last 200 ns, two beat periods after 100 ns of settling
 tran 20p 300n 0 20p
@@ -45,6 +49,11 @@ reset
 tran 20p 300n 0 20p
 let vout = v(outp) - v(outn)
 wrdata twotone_m25.txt vout
+
+* Check that the pair keeps its current at the largest level
+meas tran pair_least min v(xdut.xopen.xcore.s2p) from=100n to=300n
+let pair_floor = pair_least / op1.pair_bias
+print pair_floor
 .endc
 
 .end

@@ -33,8 +33,8 @@ xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 xc3sp g2p vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xc3sn g2n vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * Gate bias: 50 kOhm with 0.45 pF puts the high-pass corner near 7 MHz
-xrb2p vbd g2p vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xrb2n vbd g2n vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrb2p vbn g2p vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrb2n vbn g2n vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * Cross-coupled sinks: 14 degenerated fingers of about 80 uA, gm about 5.5 mS for B_POS near 0.17
 xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
@@ -46,22 +46,8 @@ xr3dn s3n vss vss sky130_fd_pr__res_high_po w=19.74 l=4
 xc2p g3p inn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 xc2n g3n inp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
 * Gate bias: 20 kOhm with 1.6 pF puts the high-pass corner near 5 MHz
-xr3p vbd g3p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xr3n vbd g3n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-
-* Degenerated unit reference: two N units (100 uA) turned round by a pfet mirror
-xmbn1 nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmbn2 nbc vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Cascode on vg1 holds the N units near the diode's drain voltage, so the supply does not move their current
-xmbc nbp vg1 nbc vss sky130_fd_pr__nfet_01v8 w=16 l=0.2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* Long pfets: 1 um keeps the mirror's error under 2 % over the supply range
-xmbp1 nbp nbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-xmbp2 vbd nbp vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
-* One degenerated finger sets vbd for the pair and the sinks
-xmbd vbd vbd sbd vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrbd sbd vss vss sky130_fd_pr__res_high_po w=1.41 l=4
-* Bypass: keeps the sides apart at vbd
-xcbd vbd vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xr3p vbn g3p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+xr3n vbn g3n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
 * Cascode gate bypass: 2 pF holds vcas quiet up to the band edge
 xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4

@@ -27,7 +27,7 @@ class Sizing:
     m2_fingers: int = 5
     m3_fingers: int = 14
     sink_length: float = 0.2
-    finger_current: float = 80e-6
+    finger_current: float = 67e-6
     unit_degeneration: float = 1.2e3
     rl: float = 330.0
     c1: float = 2.0e-12
@@ -49,42 +49,42 @@ FINGER = 8.0
 
 
 def device_at(device, length, current_density, vds):
-    """Small-signal values per um at a current density in uA/um, from the gm/ID tables."""
+    """Small-signal values per um at a current density in A/um, from the gm/ID tables."""
     columns = tables.table(device, length, vds=vds)
-    start, stop = tables.inversion_branch(columns["gm_id"])
-    density = columns["id_w"][start:stop]
+    branch = tables.strong_inversion_branch(columns["gm_id"])
+    density = columns["id_w"][branch]
     if not density[0] <= current_density <= density[-1]:
-        raise ValueError(f"{device} L={length:g}: {current_density:g} uA/um is outside the table")
+        raise ValueError(f"{device} L={length:g}: {current_density * 1e6:g} uA/um is outside the table")
 
     def pick(name):
-        return float(np.interp(current_density, density, columns[name][start:stop]))
+        return float(np.interp(current_density, density, columns[name][branch]))
 
-    width = FINGER * 1e-6
     return {
         "gm_id": pick("gm_id"),
         "gm": pick("gm") / FINGER,
         "gds": pick("gds") / FINGER,
         "gmb": pick("gmb") / FINGER,
-        "cgs": pick("cgs_w") * width / FINGER,
-        "cgd": pick("cgd_w") * width / FINGER,
-        "cdb": pick("cdb_w") * width / FINGER,
+        "cgs": pick("cgs_w"),
+        "cgd": pick("cgd_w"),
+        "cdb": pick("cdb_w"),
         "ft": pick("ft"),
     }
 
 
 def gamma_at_500mhz(device, length, gm_id):
     """Drain noise over 4kT gm at 500 MHz, flicker included, from the single-device .noise runs."""
-    records = [record for record in tables.read_noise(tables.DEFAULT_DIRECTORY / tables.NOISE_FILE)
-               if record["device"] == device and math.isclose(record["length"], length)]
-    records.sort(key=lambda record: record["gm_id"])
-    x = [record["gm_id"] for record in records]
-    y = [record["s_id_500m"] / (4 * BOLTZMANN * ROOM * record["gm"]) for record in records]
+    path = tables.TABLE_FOLDER / tables.NOISE_FILE
+    data = tables.read_csv(path, ("device", "length", "gm_id", "gm", "s_id_total"), text_columns=("device",))
+    chosen = (data["device"] == device) & np.isclose(data["length"], length)
+    order = np.argsort(data["gm_id"][chosen])
+    x = data["gm_id"][chosen][order]
+    y = (data["s_id_total"][chosen] / (4 * BOLTZMANN * ROOM * data["gm"][chosen]))[order]
     return float(np.interp(gm_id, x, y))
 
 
 def transistor(device, length, fingers, current, vds, degeneration=0.0):
     width = fingers * FINGER
-    values = device_at(device, length, current / width * 1e6, vds)
+    values = device_at(device, length, current / width, vds)
     gamma = gamma_at_500mhz(device, length, min(max(values["gm_id"], 6.0), 14.0))
     return hc.Transistor(
         gm=values["gm"] * width, gds=values["gds"] * width, gmb=values["gmb"] * width,
@@ -105,8 +105,8 @@ def build(sizing):
     m3, m3_values = transistor("nfet_01v8", s.sink_length, s.m3_fingers, i3, 0.2, s.unit_degeneration / s.m3_fingers)
 
     # Follower and its current source, referred to the core output
-    follower = device_at("pfet_01v8", 0.16, s.follower_current / s.follower_width * 1e6, 0.9)
-    source = device_at("pfet_01v8", 0.7, s.follower_current / (s.follower_source_units * FINGER) * 1e6, 0.9)
+    follower = device_at("pfet_01v8", 0.16, s.follower_current / s.follower_width, 0.9)
+    source = device_at("pfet_01v8", 0.7, s.follower_current / (s.follower_source_units * FINGER), 0.9)
     gm_follower = follower["gm"] * s.follower_width
     gm_source = source["gm"] * s.follower_source_units * FINGER
     four_kt = 4 * BOLTZMANN * ROOM

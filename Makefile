@@ -1,0 +1,47 @@
+# LNA build, simulation and sign-off
+
+PYTHON ?= python3
+SHELL := /bin/bash
+SIGNOFF ?= signoff
+BENCHES = ac noise loop kick sparams twotone whole
+CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all tables analysis sim pytest signoff test clean
+
+all: analysis
+
+# Build the transistor tables from ngspice sweeps
+tables: build/tables/noise_fit.csv
+
+build/tables/noise_fit.csv: design/gmid.py design/noise_fit.py design/tables.py
+	$(PYTHON) design/gmid.py
+	$(PYTHON) design/noise_fit.py
+
+# Size the core from the tables
+analysis: tables
+	$(PYTHON) design/analysis.py --sweep
+
+# Run every bench at the typical corner and print its table
+sim: analysis
+	@for bench in $(BENCHES); do \
+		echo "== $$bench"; \
+		$(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
+	done
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+# Sign off every configuration; SIGNOFF FAIL or ERROR stops here
+signoff: analysis
+	@mkdir -p build
+	@for config in $(CONFIGS); do \
+		echo "== $(SIGNOFF) run $$config"; \
+		$(SIGNOFF) run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+		status=$${PIPESTATUS[0]}; \
+		[ $$status -eq 0 ] || exit $$status; \
+	done
+
+test: analysis pytest signoff
+
+clean:
+	rm -rf build

@@ -1,0 +1,193 @@
+"""Mixed-mode S-parameters and Rollett stability"""
+
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from measure.records import MeasureError, write_record  # noqa: E402
+from measure.twoport import UNBOUNDED_K, check_forward, differential, read_sparameters, rollett, stability  # noqa: E402
+
+SCRIPT = ROOT / "benches" / "sparams_post.py"
+CASES = ROOT / "tests" / "cases" / "measure"
+FREQUENCY = np.array([10e6, 100e6, 500e6, 1e9, 10e9])
+
+# Matched 6 dB attenuator: |Delta| = |S21|^2 and K = (1 + |Delta|^2) / (2 |Delta|)
+THROUGH = 10 ** (-6 / 20)
+ATTENUATOR_DELTA = THROUGH**2
+ATTENUATOR_K = (1 + ATTENUATOR_DELTA**2) / (2 * ATTENUATOR_DELTA)
+
+
+def amplifier(count=len(FREQUENCY), seed=3):
+    """Single-ended two-ports with forward gain near 5 and weak reverse transmission."""
+    generator = np.random.default_rng(seed)
+    matrix = np.empty((count, 2, 2), dtype=complex)
+    matrix[:, 0, 0] = 0.3 * np.exp(1j * generator.uniform(-3, 3, count))
+    matrix[:, 1, 1] = 0.2 * np.exp(1j * generator.uniform(-3, 3, count))
+    matrix[:, 1, 0] = 5 * np.exp(1j * generator.uniform(-3, 3, count))
+    matrix[:, 0, 1] = 0.05 * np.exp(1j * generator.uniform(-3, 3, count))
+    return matrix
+
+
+def two_sides(matrix):
+    """Four-port of the same two-port from 1 to 3 and from 2 to 4, without coupling."""
+    four = np.zeros((len(matrix), 4, 4), dtype=complex)
+    for first, second in ((0, 2), (1, 3)):
+        four[:, first, first] = matrix[:, 0, 0]
+        four[:, first, second] = matrix[:, 0, 1]
+        four[:, second, first] = matrix[:, 1, 0]
+        four[:, second, second] = matrix[:, 1, 1]
+    return four
+
+
+def reorder(four, order):
+    return four[:, order][:, :, order]
+
+
+def write_sparameters(path, frequency, four):
+    columns = {f"S_{row + 1}_{column + 1}": four[:, row, column] for row in range(4) for column in range(4)}
+    write_record(path, "frequency", frequency, columns)
+
+
+def test_uncoupled_sides_give_the_same_two_port():
+    matrix = amplifier()
+    assert np.allclose(differential(two_sides(matrix)), matrix)
+
+
+def test_common_mode_coupling_stays_out_of_sdd():
+    # Equal coupling between the two sides moves only the common mode
+    four = two_sides(amplifier())
+    four[:, 0, 1] += 0.1
+    four[:, 1, 0] += 0.1
+    sdd = differential(four)
+    assert np.allclose(sdd[:, 0, 0], amplifier()[:, 0, 0] - 0.1)
+    assert np.allclose(sdd[:, 1, 0], amplifier()[:, 1, 0])
+
+
+def test_attenuator_in_closed_form():
+    matrix = np.zeros((len(FREQUENCY), 2, 2), dtype=complex)
+    matrix[:, 0, 1] = matrix[:, 1, 0] = THROUGH
+    k, delta = rollett(differential(two_sides(matrix)))
+    print(f"K {k[0]:.5f}, |Delta| {delta[0]:.5f}")
+    assert k == pytest.approx(ATTENUATOR_K, rel=1e-9)
+    assert delta == pytest.approx(ATTENUATOR_DELTA, rel=1e-9)
+
+
+def test_attenuator_from_ngspice():
+    frequency, four = read_sparameters(CASES / "sparams_attenuator" / "sparams.txt")
+    result = stability(frequency, differential(four))
+    print(f"K {result.k_min:.5f} at {result.k_min_frequency / 1e6:g} MHz, |Delta| {result.delta_max:.5f}")
+    assert frequency == pytest.approx([1e7, 1e8, 1e9, 1e10])
+    assert result.k_min == pytest.approx(ATTENUATOR_K, rel=1e-5)
+    assert result.delta_max == pytest.approx(ATTENUATOR_DELTA, rel=1e-5)
+
+
+def test_worst_point_is_found_in_either_order():
+    # Scale the reverse transmission so K is least at 500 MHz
+    matrix = amplifier()
+    matrix[2, 0, 1] *= 8
+    result = stability(FREQUENCY, matrix)
+    reverse = stability(FREQUENCY[::-1], matrix[::-1])
+    assert result.k_min_frequency == reverse.k_min_frequency == 500e6
+    assert result.k_min == reverse.k_min
+    assert result.k_min == pytest.approx(rollett(matrix)[0].min())
+
+
+def test_unilateral_gives_a_large_finite_k():
+    matrix = amplifier()
+    matrix[:, 0, 1] = 0
+    k, delta = rollett(matrix)
+    assert np.all(k == UNBOUNDED_K)
+    assert delta == pytest.approx(np.abs(matrix[:, 0, 0] * matrix[:, 1, 1]))
+
+    # A unilateral two-port with |S11| above 1 oscillates, and K takes the sign of its numerator
+    matrix[:, 0, 0] = 1.2
+    assert np.all(rollett(matrix)[0] == -UNBOUNDED_K)
+
+
+def test_swapped_ports_are_caught():
+    four = two_sides(amplifier())
+    check_forward(FREQUENCY, differential(four), 500e6)
+
+    # Outputs as ports 1 and 2 exchange Sdd21 and Sdd12, which K and |Delta| can't see
+    swapped = differential(reorder(four, [2, 3, 0, 1]))
+    assert np.allclose(swapped[:, 0, 1], amplifier()[:, 1, 0])
+    assert rollett(swapped)[0] == pytest.approx(rollett(amplifier())[0])
+    with pytest.raises(MeasureError, match="must be the inputs"):
+        check_forward(FREQUENCY, swapped, 500e6)
+
+    # Ports paired across the sides change the answer
+    crossed = differential(reorder(four, [0, 2, 1, 3]))
+    assert not np.allclose(rollett(crossed)[0], rollett(amplifier())[0])
+    with pytest.raises(MeasureError, match="must be the inputs"):
+        check_forward(FREQUENCY, crossed, 500e6)
+
+
+def test_bad_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="missing file"):
+        read_sparameters(tmp_path / "sparams.txt")
+
+    # Write a two-port only
+    two = tmp_path / "two.txt"
+    write_record(two, "frequency", FREQUENCY, {f"S_{r}_{c}": np.ones(5, dtype=complex) for r in (1, 2) for c in (1, 2)})
+    with pytest.raises(MeasureError, match="no column 'S_1_3'"):
+        read_sparameters(two)
+
+    # Write real columns
+    real = tmp_path / "real.txt"
+    write_record(real, "frequency", FREQUENCY, {f"S_{r}_{c}": np.ones(5) for r in range(1, 5) for c in range(1, 5)})
+    with pytest.raises(MeasureError, match="complex"):
+        read_sparameters(real)
+
+    # Write a transient scale
+    timed = tmp_path / "timed.txt"
+    write_sparameters(timed, FREQUENCY, two_sides(amplifier()))
+    timed.write_text(timed.read_text().replace("frequency", "time", 1))
+    with pytest.raises(MeasureError, match="not frequency"):
+        read_sparameters(timed)
+
+
+def run_script(folder, *options):
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run(
+        [sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment, capture_output=True, text=True
+    )
+
+
+def figures(stdout):
+    return {name.strip(): float(value) for name, _, value in (line.partition(" = ") for line in stdout.splitlines())}
+
+
+def test_script_on_ngspice_attenuator():
+    # An attenuator has no gain, so the port check is relaxed to -10 dB
+    result = run_script(CASES / "sparams_attenuator", "--least-gain-db", "-10")
+    print(result.stderr)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["k_min"] == pytest.approx(ATTENUATOR_K, rel=1e-5)
+    assert found["delta_max"] == pytest.approx(ATTENUATOR_DELTA, rel=1e-5)
+    assert found["k_min_mhz"] in (10, 100, 1000, 10000)
+
+    # Keep the default gain check, which an attenuator fails
+    assert run_script(CASES / "sparams_attenuator").returncode != 0
+
+
+def test_script_fails_on_swapped_ports(tmp_path):
+    write_sparameters(tmp_path / "sparams.txt", FREQUENCY, reorder(two_sides(amplifier()), [2, 3, 0, 1]))
+    result = run_script(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "must be the inputs" in result.stderr
+    assert "k_min" not in result.stdout
+
+
+def test_script_fails_on_missing_file(tmp_path):
+    result = run_script(tmp_path)
+    assert result.returncode != 0
+    assert "sparams.txt: missing file" in result.stderr

@@ -21,15 +21,15 @@ xc1n g1n inp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
 xrgp vg1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 xrgn vg1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
 
-* Positive-feedback pair: 5 degenerated fingers of about 80 uA, gm about 2 mS, keeps 1.5x its signal current at -25 dBm
-xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=40 l=0.2 nf=5 ad=6.96 as=6.96 pd=49.74 ps=49.74
-* Degeneration: five unit resistors in parallel, gm R near 1.6 per finger
-xr2p s2p vss vss sky130_fd_pr__res_high_po w=7.05 l=4
-xr2n s2n vss vss sky130_fd_pr__res_high_po w=7.05 l=4
-* Gate drive: 0.12 pF over 0.3 pF passes about a quarter of the output swing
-xc3p g2p fbp sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
-xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
+* Positive-feedback pair: 7 degenerated N-unit fingers, so that the pair keeps a third of its current at -25 dBm per tone at ss_cold
+xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
+xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
+* Degeneration: seven unit resistors in parallel, gm R near 1.5 per finger
+xr2p s2p vss vss sky130_fd_pr__res_high_po w=9.87 l=4
+xr2n s2n vss vss sky130_fd_pr__res_high_po w=9.87 l=4
+* Gate drive: 0.15 pF over 0.3 pF passes about 0.3 of the opposite output, for A_POS near 0.25
+xc3p g2p fbp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
+xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
 xc3sp g2p vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xc3sn g2n vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 * Gate bias: 50 kOhm with 0.45 pF puts the high-pass corner near 7 MHz

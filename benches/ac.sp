@@ -55,6 +55,11 @@ meas ac zin_im_ohm find zin_im at=500e6
 let f_low_mhz = f_low / 1e6
 let f_high_mhz = f_high / 1e6
 print f_low_mhz f_high_mhz
+
+* Keep the curves for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata ac_sweep.txt gain s11
 .endc
 
 .end

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BENCHES = ac noise loop kick sparams twotone whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables analysis sim pytest signoff test clean
+.PHONY: all tables analysis sim plots pytest signoff test clean
 
 all: analysis
 
@@ -27,6 +27,11 @@ sim: analysis
 		echo "== $$bench"; \
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# Draw the datasheet's curves from fresh ac runs
+plots:
+	$(SIGNOFF) sim signoff/lna.toml ac --samples 0
+	$(PYTHON) doc/plots.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

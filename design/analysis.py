@@ -24,7 +24,7 @@ class Sizing:
     m1_fingers: int = 14
     m1c_fingers: int = 10
     m1_length: float = 0.16
-    m2_fingers: int = 5
+    m2_fingers: int = 7
     m3_fingers: int = 14
     sink_length: float = 0.2
     finger_current: float = 67e-6
@@ -34,7 +34,7 @@ class Sizing:
     rg: float = 20e3
     c2: float = 1.5e-12
     r3: float = 20e3
-    c3: float = 0.25e-12
+    c3: float = 0.15e-12
     c3_shunt: float = 0.3e-12
     rb2: float = 50e3
     c_pin_wire: float = 40e-15
@@ -167,7 +167,7 @@ def report(sizing):
 def sweep_positive_feedback(sizing):
     """Noise figure and S11 at 1 GHz as the pair's drive (C3) and the sinks' coupling (C2) change."""
     print("\nC3 (fF)  C2 (pF)  A_POS  B_POS  NF (dB)  S11 at 1 GHz (dB)  core gain (dB)")
-    for c3 in (0.12e-12, 0.25e-12, 0.4e-12):
+    for c3 in (0.1e-12, 0.15e-12, 0.25e-12):
         for c2 in (0.75e-12, 1.5e-12):
             core, _ = build(dataclasses.replace(sizing, c3=c3, c2=c2))
             result = predictions(core)

@@ -1,0 +1,110 @@
+Design of the LNA core
+======================
+
+The core is the multiple-feedback common-gate stage of the dissertation *Linearity and Noise
+Improvement Techniques Employing Low Power in Analog and RF Circuits and Systems* (E. A. Sobhy,
+Texas A&M University, 2012), section 3. Each input pin is the source of a common-gate device M1,
+cascoded by M1c and loaded by RL. Three feedbacks shape the input:
+
+* C1 couples each pin to the opposite M1's gate (negative feedback, A_NEG).
+* The pair M2 pulls current from each pin, with its gate coupled from the opposite output through
+  C3 and divided down by a shunt MIM capacitor (positive feedback, A_POS).
+* The sinks M3 carry the rest of M1's current, with their gates coupled from the opposite pin
+  through C2 (positive feedback, B_POS). They also cancel part of M1's channel noise.
+
+This note gives the equations that the sizes come from, the chosen point, and the analysis beside
+the simulated figures.
+
+Equations
+---------
+
+Per side, with Rs = 50 Ohm, the input conductance is
+
+.. math::
+
+   G_{in} = g_{m1} (1 + A_{NEG}) (1 - A_{POS} - B_{POS}),
+
+   A_{NEG} = \frac{C_1 - C_{gs1} - k C_{gd1}}{C_1 + C_{gs1} + C_{gd1} + C_{par}}, \quad
+   A_{POS} = a_3 \, g_{m2,eff} R_L, \quad
+   B_{POS} = \frac{a_2 \, g_{m3,eff}}{g_{m1} (1 + A_{NEG})}
+
+where a_2 and a_3 are the capacitive dividers at the sinks' and the pair's gates, k is the gain from
+the pin to M1's drain (about 1.5 with the cascode), and g_m,eff = g_m / (1 + (g_m + g_mb) R) is the
+transconductance of a degenerated finger. The core gain is g_m1 (1 + A_NEG) R_L, which at match is
+R_L / (R_s (1 - A_POS - B_POS)).
+
+The noise factor and the loop gain are not written in closed form. ``design/halfcircuit.py`` solves
+the differential-mode half circuit, in which every element that crosses to the other side sees
+the negative of its node, with each device's capacitances, output conductance and body effect, the
+degeneration resistors, the gate-bias resistors, and the buffer's noise at the output. Each noise
+source is injected in turn, and its output power over that of the source resistor is its share of
+the noise factor. The pair's loop gain is found by opening the loop at the far end of C3, as the
+``loop`` bench does, with the load of the gate side left on the output. ``tests/test_halfcircuit.py``
+checks the model against the plain common-gate stage (F = 1 + gamma/alpha + 4 Rs/RL at match),
+the closed form of the input conductance, and the closed form of the pair's loop gain.
+
+Device data
+-----------
+
+``make tables`` sweeps nfet_01v8 and pfet_01v8 in ngspice at 0.16, 0.2, 0.35, 0.7, 1.5 and 3 um,
+inside the kit's length bins, with 8 um fingers inside the widest width bin, and writes gm/ID,
+fT, gm/gds and the capacitances per um. It then fits gamma and alpha from single-device ``.noise``
+runs at 500 MHz. The short nfets have a flicker corner between 54 and 239 MHz, so at 500 MHz
+their drain noise is up to 1.5 times the white part; the analysis uses the total at 500 MHz.
+
+Because ngspice picks the model bin from the total width, not the finger width, a device has
+more than one finger only where its fingers are 8 um wide, which keeps both widths in one bin.
+
+Chosen point
+------------
+
+======================= ============================================ =============================================
+Device                  Size                                         Reason
+======================= ============================================ =============================================
+M1                      14 fingers, 8/0.16 um                        gm 17 mS at 1.4 mA, gm/ID 12
+M1c                     10 fingers, 8/0.16 um                        low Vgs, so M1 keeps 0.1 V of margin at ss_hot
+RL                      330 Ohm                                      core gain 20 dB with 0.47 V of drop
+C1                      2 pF                                         A_NEG 0.88 against 0.2 pF at M1's gate
+M2                      7 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
+C3, shunt               0.15 pF over 0.3 pF                          A_POS 0.26
+M3                      14 degenerated N-unit fingers                B_POS 0.16 with low noise per current
+C2                      1.5 pF                                       passes 0.94 of the opposite pin
+RG, R3, RB2             20, 20 and 50 kOhm                           every high-pass corner below 8 MHz
+======================= ============================================ =============================================
+
+The N unit is one nfet finger of 8/0.2 um with 1.2 kOhm of res_high_po in its source, made in
+``cgm_bias`` and copied by every finger of the pair and the sinks through ``vbn``. At l = 0.2 um
+the fingers at the pins carry about 89 % of the unit's current (67 uA at tt), because their drains
+sit lower. The gate-bias replica is one finger of M1 at 100 uA above a resistor that sets the
+pins near 0.35 V, and a second copy lifted by 5.45 kOhm sets ``vcas``.
+
+The analysis's sweep (``python3 design/analysis.py --sweep``) shows the trade-off that fixed C3:
+a stronger pair lowers the noise figure by a few hundredths of a dB but lags behind the output
+pole, which looks like capacitance at the pins and costs S11 at 1 GHz (-12.2 dB at A_POS 0.26,
+-10.7 dB at 0.37).
+
+Analysis against simulation
+---------------------------
+
+The analysis is ``python3 design/analysis.py`` with the typical tables. The simulated figures
+are from ``signoff run signoff/lna.toml`` at tt on the schematic; the noise shares are printed by
+the ``noise`` bench's post step.
+
+=============================== ================ ===============================
+Figure at tt                    Analysis         Simulation
+=============================== ================ ===============================
+Zin at 500 MHz, differential    89.4 - j24.3 Ohm 93.2 - j25.2 Ohm
+S11 at 1 GHz                    -12.2 dB         -12.3 dB (worst in band)
+Core gain at 500 MHz            20.4 dB          21.1 dB (19.6 dB chain, 1.5 dB buffer loss)
+Noise figure                    3.86 dB          3.95 dB
+Share of RL                     0.33             0.31
+Share of M1                     0.32             0.32
+Share of M3 with its resistor   0.44             0.44
+Share of M2 with its resistor   0.22             0.22
+Share of the buffer             0.10             0.17
+Pair loop gain                  0.18             0.19
+=============================== ================ ===============================
+
+The buffer's share is underestimated because the analysis takes the followers' noise from the
+tables at one bias and leaves out their output loading. The buffer is the first place to look for
+the noise figure's margin after extraction.

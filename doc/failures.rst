@@ -1,0 +1,56 @@
+Design failures
+===============
+
+Each entry is a failure met while the LNA was designed, with its cause and the fix. The runs are
+``signoff sim signoff/lna.toml BENCH`` at the four corners unless another command is named.
+
+M1 out of saturation at the slow hot corner
+-------------------------------------------
+``ac`` printed ``m1_sat`` = -0.002 V at ss_hot. The cascode ran at a higher current density than
+the one-finger replica, and with its larger body effect its Vgs ate the lift that the replica
+adds to ``vcas``. The cascode was widened from 7 to 10 fingers and the lift resistor raised to
+5.45 kOhm at 100 uA, which left ``m1_sat`` at 0.10 V at ss_hot.
+
+Sink current short of the mirror ratio
+--------------------------------------
+The pair and the sinks carried about 80 % of their reference's current per finger. At l = 0.2 um
+the reference diode sits at about 0.8 V of drain voltage and the sinks at about 0.3 V, and
+drain-induced barrier lowering makes up the difference. No cascode fits under the 0.35 V input
+node, so the fingers are counted at the current that they really carry (67 uA at tt), and the
+analysis uses that figure.
+
+Start-up slower than 2 us on the 50 us ramp
+-------------------------------------------
+The first ``whole`` runs gave ``start_us`` of 2.1 to 3.4 us on the slow ramp. The current did
+start, but it followed the supply. The pair and the sinks were biased from a local pfet
+turn-around inside the core, whose short-channel N units saw the full supply on their drains,
+and the core current moved by up to 18 % between 1.6 and 1.8 V. The local bias was removed:
+``cgm_bias`` now makes ``vbn`` from a degenerated N unit that is identical to each finger of the
+pair and the sinks. The core current then moves by about 1.6 % per 50 mV at ss_cold, and
+``start_us`` is at most 0.55 us.
+
+Pair cut off at -25 dBm per tone at the slow cold corner
+--------------------------------------------------------
+The project row ``pair_current_floor`` read 0.19 at ss_cold: the pair's current fell to a fifth of
+its bias on the two-tone peaks. The constant-gm bias gives about 30 % less current at ss_cold,
+while the output swing, and so the pair's signal current, stays the same. The pair was given
+seven fingers instead of five and its drive was lowered (C3 from 250 to 150 fF) to hold A_POS,
+which raised the floor to 0.36 at ss_cold, at a cost of about 0.05 dB of noise figure.
+
+Noise bench without per-device shares
+-------------------------------------
+The first ``noise`` runs gave a noise figure but no split, because ``.noise`` writes per-device
+contributions only when its points-per-summary argument is given. The deck now ends its noise
+line with ``1``.
+
+Two-tone IM3 under the interpolation floor
+------------------------------------------
+At -35 dBm per tone the IM3 products are about 70 dB below the fundamentals, while linear
+resampling of 20 ps steps leaves an error floor near -62 dBc, so the post step refused the run.
+Its DFT now resamples with a four-point cubic, whose floor is below -120 dBc at 20 ps.
+
+Pair loop gain of the wrong sign in the analysis
+------------------------------------------------
+The half-circuit analysis first took the return ratio of M2's transconductance, which also holds
+the local loop of its degeneration and read -0.49. The analysis now opens the loop at the far end
+of C3, as the ``loop`` bench does, and predicts 0.18 where the bench gives 0.19 at tt.

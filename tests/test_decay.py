@@ -1,8 +1,6 @@
 """Kick decay time"""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.decay import decay_time  # noqa: E402
 from measure.records import MeasureError, write_record  # noqa: E402
+from poststep import run_post_step  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "kick_post.py"
 NS = 1e-9
@@ -77,10 +76,7 @@ def test_kick_that_did_not_land_fails():
 
 
 def run_script(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
+    return run_post_step(SCRIPT, folder, *options)
 
 
 @pytest.mark.parametrize("constants", [(constant_for(9), constant_for(13)), (constant_for(13), constant_for(9))])

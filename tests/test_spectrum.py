@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from measure.records import MeasureError, write_record  # noqa: E402
 from measure.records import resample_cubic  # noqa: E402
 from measure.spectrum import dbc, interpolation_floor, measure_level, tone_amplitudes, two_tone  # noqa: E402
+from poststep import figures, run_post_step  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "twotone_post.py"
 TONES = (300e6, 310e6)
@@ -78,18 +79,7 @@ def write_levels(folder, records):
 
 
 def run_script(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found.setdefault(name.strip(), []).append(float(value))
-    return found
+    return run_post_step(SCRIPT, folder, *options)
 
 
 def test_amplitude_of_a_tone_level():

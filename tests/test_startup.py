@@ -1,8 +1,6 @@
 """Bias start-up and idle power"""
 
 import math
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.records import MeasureError, read_record, write_record  # noqa: E402
 from measure.startup import read_operating_point, start_time, startup_figures  # noqa: E402
+from poststep import figures, run_post_step  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "whole_post.py"
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -129,18 +128,7 @@ def whole_case(folder, ramp, tone_start, settle, gain_db=15.0, running=RUNNING):
 
 
 def run_script(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
-
-
-def figures(stdout):
-    found = {}
-    for line in stdout.splitlines():
-        name, _, value = line.partition(" = ")
-        found.setdefault(name.strip(), []).append(float(value))
-    return found
+    return run_post_step(SCRIPT, folder, *options)
 
 
 def write_operating_point(folder, ramp, running=RUNNING):

@@ -1,7 +1,5 @@
 """Mixed-mode S-parameters and Rollett stability"""
 
-import os
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +11,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure.records import MeasureError, write_record  # noqa: E402
 from measure.twoport import UNBOUNDED_K, check_forward, differential, read_sparameters, rollett, stability  # noqa: E402
+from poststep import run_post_step  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "sparams_post.py"
 CASES = ROOT / "tests" / "cases" / "measure"
@@ -154,10 +153,7 @@ def test_bad_files_fail(tmp_path):
 
 
 def run_script(folder, *options):
-    environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run(
-        [sys.executable, str(SCRIPT), *options], cwd=ROOT, env=environment, capture_output=True, text=True
-    )
+    return run_post_step(SCRIPT, folder, *options)
 
 
 def figures(stdout):

@@ -33,33 +33,14 @@ let pin_v = v(inp)
 let core_out_v = v(xdut.coutp)
 print m1_sat m1c_sat m2_sat m3_sat pin_v core_out_v
 
-* Sweep
-ac dec 50 1meg 10g
-let vin = v(inp) - v(inn)
-let gain = db((v(outp) - v(outn)) / vin)
-let follower = db((v(outp) - v(outn)) / (v(xdut.coutp) - v(xdut.coutn)))
-let iin = -i(vsp)
-let zin = vin / iin
-let s11 = db((zin - 100) / (zin + 100))
-meas ac gain_db find gain at=500e6
-meas ac follower_db find follower at=500e6
-meas ac peak_db max gain
-let edge = peak_db - 3
-meas ac f_low when gain=edge rise=1
-meas ac f_high when gain=edge fall=last
-meas ac s11_db max s11 from=100e6 to=1e9
-let zin_re = real(zin)
-let zin_im = imag(zin)
-meas ac zin_re_ohm find zin_re at=500e6
-meas ac zin_im_ohm find zin_im at=500e6
-let f_low_mhz = f_low / 1e6
-let f_high_mhz = f_high / 1e6
-print f_low_mhz f_high_mhz
+.endc
 
-* Keep the curves for the datasheet
-set wr_singlescale
-set wr_vecnames
-wrdata ac_sweep.txt gain s11
+.include ac_sweep.spice
+
+.control
+* Follower gain from the same sweep
+let follower = db((v(outp) - v(outn)) / (v(xdut.coutp) - v(xdut.coutn)))
+meas ac follower_db find follower at=500e6
 .endc
 
 .end

@@ -1,0 +1,92 @@
+"""Bench measurements on circuits with known answers"""
+
+import math
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+AC_SWEEP = ROOT / "benches" / "ac_sweep.spice"
+NOISE_FIGURE = ROOT / "benches" / "noise_figure.spice"
+
+HIGH_PASS = 10e6
+LOW_PASS = 1e9
+MIDBAND = 10.0
+
+FIXTURE = """
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+ccp ap inp 1n
+ccn an inn 1n
+"""
+
+
+def side(name, pin, out, resistance):
+    """One side: an input resistor, a gain of ten, a high-pass and a low-pass, all but the resistor noiseless."""
+    capacitance_high = 1 / (2 * math.pi * 1e3 * HIGH_PASS)
+    capacitance_low = 1 / (2 * math.pi * 1e3 * LOW_PASS)
+    return f"""
+rin{name} {pin} 0 {resistance:g}
+eg{name} x{name} 0 {pin} 0 {MIDBAND:g}
+ch{name} x{name} y{name} {capacitance_high:.6e}
+rh{name} y{name} 0 1k noisy=0
+eb{name} z{name} 0 y{name} 0 1
+rl{name} z{name} {out} 1k noisy=0
+cl{name} {out} 0 {capacitance_low:.6e}
+"""
+
+
+def deck(resistance, include):
+    return f"Known amplifier\n{FIXTURE}{side('p', 'inp', 'outp', resistance)}{side('n', 'inn', 'outn', resistance)}\n.include {include}\n.end\n"
+
+
+def run(folder, text):
+    path = folder / "known.sp"
+    path.write_text(text)
+    print(f"bench measures: running ngspice on {path}")
+    done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=120)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+)\s*=\s*(\S+)", done.stdout)}
+    if done.returncode != 0 or not found:
+        raise AssertionError(f"ngspice printed no figures:\n{done.stdout[-2000:]}\n{done.stderr[-2000:]}")
+    return found
+
+
+def response_db(frequency):
+    high = 1j * frequency / HIGH_PASS
+    return 20 * np.log10(np.abs(MIDBAND * high / (1 + high) / (1 + 1j * frequency / LOW_PASS)))
+
+
+def edges():
+    frequency = np.logspace(5, 11, 600001)
+    gain = response_db(frequency)
+    inside = np.nonzero(gain >= gain.max() - 3)[0]
+    return frequency[inside[0]], frequency[inside[-1]]
+
+
+def test_gain_edges_and_match(tmp_path):
+    found = run(tmp_path, deck(75.0, AC_SWEEP))
+    low, high = edges()
+    assert found["gain_db"] == pytest.approx(response_db(500e6), abs=0.02)
+    assert found["f_low_mhz"] == pytest.approx(low / 1e6, rel=0.02)
+    assert found["f_high_mhz"] == pytest.approx(high / 1e6, rel=0.02)
+    # 150 Ohm against 100 Ohm reflects a fifth
+    assert found["s11_db"] == pytest.approx(20 * math.log10(0.2), abs=0.05)
+    assert found["zin_re_ohm"] == pytest.approx(150, rel=0.01)
+
+
+@pytest.mark.parametrize("resistance, factor", [(50.0, 2.0), (100.0, 1.5)])
+def test_noise_figure_of_a_terminated_amplifier(tmp_path, resistance, factor):
+    # Only the input resistors make noise beside the source: F = 1 + Rs / Rin
+    found = run(tmp_path, deck(resistance, NOISE_FIGURE))
+    assert found["nf_db"] == pytest.approx(10 * math.log10(factor), abs=0.01)
+
+
+def test_deck_without_measures_fails(tmp_path):
+    text = deck(75.0, AC_SWEEP).replace(f".include {AC_SWEEP}\n", "")
+    with pytest.raises(AssertionError, match="no figures"):
+        run(tmp_path, text)

@@ -96,7 +96,7 @@ While designing, `signoff sim signoff/lna.toml BENCH --corner tt` runs one bench
 | Path | Contents |
 |---|---|
 | `circuits/` | One subcircuit a block: `lna_core`, `cgm_bias`, `gate_replica`, `sf_buffer`, and `lna_top.spice` with `lna_open` and `lna_top` |
-| `benches/` | The ngspice testbenches of the sign-off and their post steps; `benches/blocks/` holds the block testbenches |
+| `benches/` | The ngspice testbenches of the sign-off, the measurement blocks that they include (`ac_sweep.spice`, `noise_figure.spice`, `loop_probe.spice`) and their post steps; `benches/blocks/` holds the block testbenches |
 | `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model and the sizing analysis |
 | `measure/` | Measurement code of the post steps |
 | `signoff/` | The locked limits, the project's configuration and the pending list |

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BENCHES = ac noise loop kick sparams twotone whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables analysis sim plots pytest signoff test clean
+.PHONY: all tables analysis sim plots blocks pytest signoff test clean
 
 all: analysis
 
@@ -27,6 +27,10 @@ sim: analysis
 		echo "== $$bench"; \
 		$(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
 	done
+
+# Run every block testbench at the four corners, by hand and outside the sign-off
+blocks:
+	benches/blocks/run_corners.sh cgm_bias_op.sp cgm_bias_start.sp gate_replica_op.sp lna_core_ac.sp sf_buffer_ac.sp sf_buffer_tran.sp
 
 # Draw the datasheet's curves from fresh ac runs
 plots:

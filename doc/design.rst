@@ -83,6 +83,28 @@ a stronger pair lowers the noise figure by a few hundredths of a dB but lags beh
 pole, which looks like capacitance at the pins and costs S11 at 1 GHz (-12.2 dB at A_POS 0.26,
 -10.7 dB at 0.37).
 
+Block testbenches
+-----------------
+
+Each block was first run on a testbench of its own in ``benches/blocks/``, with the bias block
+feeding it and its next stage's input as the load. ``benches/blocks/run_corners.sh`` runs them by
+hand at the four corners, with the corner headers written as the sign-off tool writes them (the
+kit's section of the process, with the passive corner swapped in). The core and replica figures
+below are from ``lna_core_ac.sp`` and ``gate_replica_op.sp`` run by that script; the bias and buffer figures are in ``doc/blocks_bias_buffer.rst``.
+
+======================================= ======== ======== ======== ========
+Figure                                  tt       ss_hot   ss_cold  ff_cold
+======================================= ======== ======== ======== ========
+Core gain at 500 MHz, 60 fF load (dB)   20.9     21.2     21.1     20.9
+Worst S11, 100 MHz to 1 GHz (dB)        -12.9    -12.6    -12.8    -12.5
+Pin level (V)                           0.35     0.39     0.27     0.30
+M1 above saturation (V)                 0.22     0.10     0.21     0.29
+M1c above saturation (V)                0.53     0.39     0.70     0.75
+Core current, both sides (mA)           2.80     2.77     1.93     2.79
+vg1 (V)                                 1.21     1.27     1.15     1.15
+vcas (V)                                1.58     1.55     1.49     1.55
+======================================= ======== ======== ======== ========
+
 Analysis against simulation
 ---------------------------
 

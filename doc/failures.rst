@@ -54,3 +54,13 @@ Pair loop gain of the wrong sign in the analysis
 The half-circuit analysis first took the return ratio of M2's transconductance, which also holds
 the local loop of its degeneration and read -0.49. The analysis now opens the loop at the far end
 of C3, as the ``loop`` bench does, and predicts 0.18 where the bench gives 0.19 at tt.
+
+Cascode bias source out of headroom
+-----------------------------------
+The replica's block testbench (``benches/blocks/gate_replica_op.sp``) shows the pfet that feeds the
+``vcas`` leg 0.06 V into triode at tt and 0.13 V at ss_hot, because ``vcas`` must sit about 1.5 V
+up to give M1 its drain voltage. The leg then delivers less than its 100 uA, the lift is 0.36 to
+0.45 V instead of 0.55 V, and ``vcas`` follows the supply. M1 still keeps 0.098 V above
+saturation at ss_hot, so the leg was left as it is, and the project rows ``headroom_m1`` and
+``headroom_m1c`` now hold M1 and M1c to their margins at every corner. A lower-voltage cascode
+bias is the first change to try if extraction eats that margin.

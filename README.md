@@ -55,10 +55,13 @@ mismatch rows draw 30 fixed-seed samples at tt and ss_hot.
 | Stretch: noise figure at tt | 3 dB | 3.95 dB, missed | | |
 | Stretch: S11 | -12 dB | -12.3 dB | -11.9 dB, missed | ss_hot |
 
-The project adds three rows of its own from the plan's budgets: differential input resistance at
-500 MHz between 75 and 135 Ohm (79 to 100 Ohm), S11 at most -10 dB (-11.9 dB), and the pair's
-least current at -25 dBm per tone at least a third of its bias (0.36 at ss_cold). The gain and
-S11 curves at the four corners are in `doc/img/response.png`, drawn by `make plots`.
+The project adds rows of its own from the plan's budgets: differential input resistance at
+500 MHz between 75 and 135 Ohm (79 to 100 Ohm), S11 at most -10 dB (-11.9 dB), the pair's least
+current at -25 dBm per tone at least a third of its bias (0.36 at ss_cold), and the drain-source
+voltage above saturation of M1 (at least 0.05 V, 0.098 V at ss_hot), M1c (at least 0.25 V,
+0.39 V), the pair and the sinks (at least 0.05 V, 0.13 V at ss_cold). The gain and
+S11 curves at the four corners are in `doc/img/response.png`, drawn by `doc/plots.py` from
+`signoff sim signoff/lna.toml ac` runs (`make plots`).
 
 ![Gain and S11](doc/img/response.png)
 
@@ -86,6 +89,9 @@ Pass the tests, which build everything from source, run the unit tests and then 
 every configuration in `signoff/`:
 
     make test
+
+`make blocks` runs every block testbench in `benches/blocks/` by hand at the four corners, and
+`make plots` redraws the datasheet's curves.
 
 `signoff` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL or ERROR stops the build.

@@ -37,7 +37,6 @@ class Core:
     c_pin: float = 0.0
     c_gate1: float = 0.0
     c_out: float = 0.0
-    r_sink: float = np.inf
     buffer_noise: float = 0.0
     rs: float = 50.0
     temperature: float = 300.15
@@ -126,7 +125,6 @@ def network(core, frequency, pair_broken=False):
     net.shunt(SOURCE3, GROUND, 1 / max(core.m3.degeneration, SHORT))
     net.cross(GATE3, PIN, 1j * omega * core.c2)
     net.shunt(GATE3, GROUND, 1 / core.r3)
-    net.shunt(PIN, GROUND, 1 / core.r_sink)
     return net
 
 
@@ -170,12 +168,11 @@ def noise_sources(core):
         ("RL", OUT, GROUND, four_kt / core.rl),
         ("M2", PIN, SOURCE2, four_kt * core.m2.gamma_gm * core.m2.gm),
         ("M3", PIN, SOURCE3, four_kt * core.m3.gamma_gm * core.m3.gm),
-        ("R2", SOURCE2, GROUND, four_kt / max(core.m2.degeneration, SHORT) if core.m2.degeneration else 0.0),
-        ("R3d", SOURCE3, GROUND, four_kt / max(core.m3.degeneration, SHORT) if core.m3.degeneration else 0.0),
+        ("R2", SOURCE2, GROUND, four_kt / core.m2.degeneration if core.m2.degeneration else 0.0),
+        ("R3d", SOURCE3, GROUND, four_kt / core.m3.degeneration if core.m3.degeneration else 0.0),
         ("RG", GATE1, GROUND, four_kt / core.rg),
         ("RB2", GATE2, GROUND, four_kt / core.rb2),
         ("R3", GATE3, GROUND, four_kt / core.r3),
-        ("Rsink", PIN, GROUND, four_kt / core.r_sink),
     ]
 
 

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BENCHES = ac noise loop kick sparams twotone whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables analysis sim plots blocks pytest signoff test clean
+.PHONY: all tables analysis gds sim plots blocks crossings pytest signoff test clean
 
 all: analysis
 
@@ -21,6 +21,12 @@ build/tables/noise_fit.csv: design/gmid.py design/noise_fit.py design/tables.py
 analysis: tables
 	$(PYTHON) design/analysis.py --sweep
 
+# Draw the core from its layout script
+gds: build/gds/lna_core.gds
+
+build/gds/lna_core.gds: layout/lna_core.py layout/mos_rows.py layout/passives.py
+	$(PYTHON) layout/lna_core.py --out $@
+
 # Run every bench at the typical corner and print its table
 sim: analysis
 	@for bench in $(BENCHES); do \
@@ -32,6 +38,10 @@ sim: analysis
 blocks:
 	benches/blocks/run_corners.sh cgm_bias_op.sp cgm_bias_start.sp gate_replica_op.sp lna_core_ac.sp sf_buffer_ac.sp sf_buffer_tran.sp
 
+# Run the shortest benches at the crossings of the specification's ranges, by hand and outside the sign-off
+crossings:
+	$(PYTHON) benches/crossings.py
+
 # Draw the datasheet's curves from fresh ac runs
 plots:
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0
@@ -41,7 +51,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # Sign off every configuration; SIGNOFF FAIL or ERROR stops here
-signoff: analysis
+signoff: analysis gds
 	@mkdir -p build
 	@for config in $(CONFIGS); do \
 		echo "== $(SIGNOFF) run $$config"; \

@@ -20,20 +20,7 @@ cloadp outp 0 500f
 cloadn outn 0 500f
 rload outp outn 20k
 
-.control
-set num_threads=1
-
-* Check headroom at the operating point
-op
-let m1_sat = @m.xdut.xopen.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
-let m1c_sat = @m.xdut.xopen.xcore.xm1cp.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xcore.xm1cp.msky130_fd_pr__nfet_01v8[vdsat]
-let m2_sat = @m.xdut.xopen.xcore.xm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xcore.xm2p.msky130_fd_pr__nfet_01v8[vdsat]
-let m3_sat = @m.xdut.xopen.xcore.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xopen.xcore.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
-let pin_v = v(inp)
-let core_out_v = v(xdut.coutp)
-print m1_sat m1c_sat m2_sat m3_sat pin_v core_out_v
-
-.endc
+.include headroom_probe.spice
 
 .include ac_sweep.spice
 

@@ -34,20 +34,28 @@ cload50p outp50 0 500f
 cload50n outn50 0 500f
 rload50 outp50 outn50 20k
 
+* A copy of one side's load strips, biased at about the loads' drop, reads their resistance at this corner
+vrl rlcopy 0 0.5
+xrlcopy0 rlcopy 0 0 sky130_fd_pr__res_high_po w=5.73 l=12.28
+xrlcopy1 rlcopy 0 0 sky130_fd_pr__res_high_po w=5.73 l=12.28
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Find the running current at the final supply; the core current is read from the drop on its 330 Ohm loads
+* Find the running current at the final supply; the core current is the drop on the loads over their resistance
 op
+let rl = -0.5 / i(vrl)
+set rl = $&rl
+echo "whole: loads $rl Ohm a side"
 let vdd = v(vdd1)
 let idd = -i(vdd1)
-let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / 330
+let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / $rl
 wrdata whole_op1.txt vdd idd icore
 let vdd = v(vdd50)
 let idd = -i(vdd50)
-let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / 330
+let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / $rl
 wrdata whole_op50.txt vdd idd icore
 
 * Ramp both supplies; steps shrink by themselves once the tone starts
@@ -57,13 +65,13 @@ let vdd = v(vdd1)
 let idd = -i(vdd1)
 let vin = v(inp1) - v(inn1)
 let vout = v(outp1) - v(outn1)
-let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / 330
+let icore = (2 * v(vdd1) - v(xfast.coutp) - v(xfast.coutn)) / $rl
 wrdata whole_ramp1.txt vdd idd icore vin vout
 let vdd = v(vdd50)
 let idd = -i(vdd50)
 let vin = v(inp50) - v(inn50)
 let vout = v(outp50) - v(outn50)
-let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / 330
+let icore = (2 * v(vdd50) - v(xslow.coutp) - v(xslow.coutn)) / $rl
 wrdata whole_ramp50.txt vdd idd icore vin vout
 .endc
 

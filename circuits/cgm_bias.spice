@@ -8,8 +8,8 @@ xmp2a pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 xmp2b pg pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ second half of mp2
 
 * Multiplier pair, K = 4
-xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ W/L 40 as the N unit (gm/ID 16 at 50 uA), l=1 for low DIBL
-xm2a pg ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ K = 4 copies of m1, N unit gm R = 0.91 to 0.94
+xm1 ng ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ W/L 40, gm/ID about 16 at 50 uA, l=1 for low DIBL
+xm2a pg ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ K = 4 copies of m1, gm R of m1 = 0.91 to 0.94
 xm2b pg ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ copy 2 of 4
 xm2c pg ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ copy 3 of 4
 xm2d pg ng nr vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ copy 4 of 4
@@ -26,12 +26,12 @@ xon2 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 xon3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ third copy
 * The N unit is one degenerated finger, the same as each finger of the core's pair and sinks
 xnu vbn vbn nus vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ N unit diode
-xrnu nus vss vss sky130_fd_pr__res_high_po w=1.41 l=4 $ 1.2 kOhm, gm R near 1.5 at 75 uA
+xrnu nus vss vss sky130_fd_pr__res_high_po w=1.41 l=5 $ 1.43 kOhm, gm R near 1.6 at 75 uA, so the pair and sinks make little noise per current
 xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds vbn during supply steps and filters mirror noise
 
 * P unit output leg
 xop vbp ng vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 nf=5 ad=11.6 as=11.6 pd=82.9 ps=82.9 $ copy of m1, 1:1
-xpu vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ P unit diode
+xpu vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.7 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ P unit diode, W/L 5.7 for a low gm/ID, so its copies in the buffer make little noise
 xcp vbp vdd sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF to vdd, so P unit Vsg holds when vdd steps
 
 .ends cgm_bias

@@ -2,21 +2,34 @@
 
 .subckt gate_replica vg1 vcas vbn vbp vdd vss
 
-* Replica current: three P units, 150 uA, one finger of M1's density
-xmp1a vg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp1b vg1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* One finger of M1, diode-connected
-xmr1 vg1 vg1 nx1 vss sky130_fd_pr__nfet_01v8 w=8 l=0.16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Input level: 3 kOhm at 150 uA puts the pins near 0.45 V
-xrx1 nx1 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* Replica current: a local P mirror at a low current density, fed by a copy of the N unit
+* The mirror is local, not a copy of vbp, because vbp's units run at a high overdrive for the
+* buffer's noise and would leave too little headroom under vg1 at 85 C with low resistors.
+xmln pl vbn nln vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ N unit copy, 69 uA at tt
+xrln nln vss vss sky130_fd_pr__res_high_po w=1.41 l=5 $ N unit degeneration
+xpl0 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ four diode units at 17 uA each
+xpl1 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl2 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpl3 pl pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1a vg1 pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ five copies, 86 uA at tt
+xmp1b vg1 pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1c vg1 pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1d vg1 pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmp1e vg1 pl vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* Cascode leg: the same replica, lifted by a resistor
-xmp2a vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp2b vcas vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.5 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Lift: 2.7 kOhm at 150 uA leaves M1 about 0.3 V of drain-source voltage
-xrlift vcas nt vss sky130_fd_pr__res_high_po w=1.41 l=22.5
-xmr2 nt nt nx2 vss sky130_fd_pr__nfet_01v8 w=8 l=0.16 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrx2 nx2 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2
+* Two fingers of M1, diode-connected, at 43 uA a finger against M1's 51 uA
+xmr1a vg1 vg1 nx1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmr1b vg1 vg1 nx1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Input level
+xrx1 nx1 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ 4.0 kOhm at 86 uA puts the pins near 0.32 V at tt
+
+* Cascode bias: a fixed drop below the supply, pulled by a copy of the N unit
+* The drop sits below the supply, not above a replica stack, because vcas must be about 1.55 V
+* and no P source saturates above it at 1.71 V.
+xrcas vdd vcas vss sky130_fd_pr__res_high_po w=1.41 l=10 $ 2.6 kOhm at 83 uA, 0.21 V below the supply at tt
+xmcas vcas vbn ncas vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ N unit copy
+xrncas ncas vss vss sky130_fd_pr__res_high_po w=1.41 l=5 $ N unit degeneration
 
 * Bypass: the gate lines of M1 and M1c are AC ground
 xcvg1 vg1 vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22

@@ -2,54 +2,201 @@
 
 .subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
 
-* Common-gate devices: 10 fingers at 150 uA each (gm/ID about 11, fT about 25 GHz)
-xm1p d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xm1n d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
+* Common-gate devices: 28 fingers of 4 um a side, 1.43 mA at tt (gm/ID 13)
+* The fingers are 4 um wide so that the drawn gate resistance stays near 8 Ohm; each finger is its own
+* instance because ngspice picks the model bin from an instance's total width.
+xm1p0 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933 $ 4/0.16, junctions of the drawn row
+xm1p1 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p2 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p3 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p4 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p5 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p6 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p7 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p8 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p9 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p10 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p11 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p12 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p13 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p14 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p15 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p16 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p17 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p18 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p19 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p20 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p21 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p22 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p23 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p24 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p25 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p26 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1p27 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n0 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933 $ 4/0.16, junctions of the drawn row
+xm1n1 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n2 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n3 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n4 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n5 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n6 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n7 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n8 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n9 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n10 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n11 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n12 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n13 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n14 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n15 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n16 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n17 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n18 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n19 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n20 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n21 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n22 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n23 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n24 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n25 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n26 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
+xm1n27 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
 
-* Cascodes: 10 fingers, enough gm to hold M1's drain gain near 1.5 with a low Vgs
-xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
-xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=11.6 as=13.92 pd=82.9 ps=99.48
+* Cascodes
+xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=15.12 as=15.12 pd=99.78 ps=99.78 $ 10 fingers, Vgs 0.93 V with body effect at ss hot
+xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=15.12 as=15.12 pd=99.78 ps=99.78
 
-* Loads: 330 Ohm sets 19 dB of core gain with 0.5 V of drop
-xrlp vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=4.8
-xrln vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=4.8
+* Loads: two parallel strips a side, drawn interleaved
+xrlp0 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28 $ 768 Ohm a strip, 384 Ohm a side at tt for 21 dB of core gain
+xrlp1 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28
+xrln0 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
+xrln1 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 
-* Negative feedback: 2 pF against about 0.15 pF at M1's gate gives A_NEG near 0.85
-xc1p g1p inn sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-xc1n g1n inp sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
-* Gate bias: 20 kOhm with 2.2 pF puts the high-pass corner near 4 MHz
-xrgp vg1 g1p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xrgn vg1 g1n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Negative feedback: eight 11 um MIM units, 2 pF against about 0.2 pF at M1's gate, A_NEG near 0.88
+xc1p0 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p1 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p2 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p3 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p4 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p5 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p6 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1p7 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n0 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n1 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n6 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc1n7 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Gate bias: two 10 kOhm strips in series with 2 pF, high-pass corner near 4 MHz
+xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrgp1 rgp g1p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrgn0 vg1 rgn vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrgn1 rgn g1n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 
-* Positive-feedback pair: 7 degenerated N-unit fingers, so that the pair keeps a third of its current at -25 dBm per tone at ss_cold
-xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
-xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9.28 as=9.28 pd=66.32 ps=66.32
-* Degeneration: seven unit resistors in parallel, gm R near 1.5 per finger
-xr2p s2p vss vss sky130_fd_pr__res_high_po w=9.87 l=4
-xr2n s2n vss vss sky130_fd_pr__res_high_po w=9.87 l=4
-* Gate drive: 0.15 pF over 0.3 pF passes about 0.3 of the opposite output, for A_POS near 0.25
-xc3p g2p fbp sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xc3n g2n fbn sky130_fd_pr__cap_mim_m3_1 w=8.7 l=8.7
-xc3sp g2p vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-xc3sn g2n vss sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
-* Gate bias: 50 kOhm with 0.45 pF puts the high-pass corner near 7 MHz
-xrb2p vbn g2p vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xrb2n vbn g2n vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+* Positive-feedback pair: 7 degenerated N-unit fingers a side, so that it keeps a third of its current at -25 dBm per tone at ss cold
+xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9 as=11.32 pd=66.25 ps=82.83
+xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9 as=11.32 pd=66.25 ps=82.83
+* Degeneration: one N-unit strip a finger, 1.43 kOhm, gm R near 1.4 at the pins
+xr2p0 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p1 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p2 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p3 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p4 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p5 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2p6 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n0 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n1 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n2 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n3 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n4 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n5 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr2n6 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+* Gate drive: two 6 um units over four, 0.15 pF over 0.3 pF, pass about 0.3 of the opposite output, A_POS near 0.2
+xc3p0 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3p1 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sp2 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sp3 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3n0 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3n1 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sn2 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+xc3sn3 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
+* Gate bias: five 10 kOhm strips in series with 0.45 pF, high-pass corner near 7 MHz
+xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p2 rb2p1 rb2p2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p3 rb2p2 rb2p3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p4 rb2p3 g2p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n0 vbn rb2n0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n1 rb2n0 rb2n1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n2 rb2n1 rb2n2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n3 rb2n2 rb2n3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n4 rb2n3 g2n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 
-* Cross-coupled sinks: 14 degenerated fingers of about 80 uA, gm about 5.5 mS for B_POS near 0.17
-xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-xm3n inn g3n s3n vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=16.24 as=18.56 pd=116.06 ps=132.64
-* Degeneration: fourteen unit resistors in parallel
-xr3dp s3p vss vss sky130_fd_pr__res_high_po w=19.74 l=4
-xr3dn s3n vss vss sky130_fd_pr__res_high_po w=19.74 l=4
-* Gate drive: 1.5 pF against about 0.1 pF passes 0.94 of the opposite pin
-xc2p g3p inn sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-xc2n g3n inp sky130_fd_pr__cap_mim_m3_1 w=27.2 l=27.2
-* Gate bias: 20 kOhm with 1.6 pF puts the high-pass corner near 5 MHz
-xr3p vbn g3p vss sky130_fd_pr__res_high_po w=0.35 l=19.1
-xr3n vbn g3n vss sky130_fd_pr__res_high_po w=0.35 l=19.1
+* Cross-coupled sinks: 14 degenerated N-unit fingers a side, 68 uA each at tt
+xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=18 as=18 pd=132.5 ps=132.5
+xm3n inn g3n s3n vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=18 as=18 pd=132.5 ps=132.5
+* Degeneration: one N-unit strip a finger
+xr3dp0 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp1 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp2 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp3 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp4 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp5 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp6 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp7 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp8 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp9 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp10 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp11 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp12 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp13 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn0 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn1 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn2 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn3 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn4 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn5 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn6 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn7 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn8 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn9 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn10 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn11 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn12 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dn13 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+* Gate drive: six 11 um units, 1.5 pF against about 0.1 pF, pass 0.94 of the opposite pin
+xc2p0 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p1 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p2 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p3 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p4 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2p5 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n0 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n1 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n2 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n3 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n4 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xc2n5 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+* Gate bias: two 10 kOhm strips in series with 1.6 pF, high-pass corner near 5 MHz
+xr3p0 vbn r3p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xr3p1 r3p g3p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xr3n0 vbn r3n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xr3n1 r3n g3n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 
-* Cascode gate bypass: 2 pF holds vcas quiet up to the band edge
-xcvcas vcas vss sky130_fd_pr__cap_mim_m3_1 w=31.4 l=31.4
+* Cascode gate bypass: eight 11 um units, 2 pF, hold vcas quiet up to the band edge
+xcvcas0 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas1 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas2 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas3 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+xcvcas7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 
 .ends lna_core

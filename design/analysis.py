@@ -19,7 +19,10 @@ ROOM = 300.15
 
 @dataclasses.dataclass
 class Sizing:
-    """The chosen point, per side. Currents are per finger of 8 um."""
+    """The chosen point, per side. Currents are per finger of 8 um.
+
+    M1 is drawn as 28 fingers of 4 um; the tables hold 8 um fingers, so it is modelled as 14.
+    """
 
     m1_fingers: int = 14
     m1c_fingers: int = 10
@@ -27,25 +30,26 @@ class Sizing:
     m2_fingers: int = 7
     m3_fingers: int = 14
     sink_length: float = 0.2
-    finger_current: float = 67e-6
-    unit_degeneration: float = 1.2e3
-    rl: float = 330.0
+    finger_current: float = 68e-6
+    unit_degeneration: float = 1.43e3
+    rl: float = 384.0
     c1: float = 2.0e-12
     rg: float = 20e3
     c2: float = 1.5e-12
     r3: float = 20e3
-    c3: float = 0.15e-12
-    c3_shunt: float = 0.3e-12
+    c3: float = 0.154e-12
+    c3_shunt: float = 0.308e-12
     rb2: float = 50e3
     c_pin_wire: float = 40e-15
     c_out_wire: float = 25e-15
-    follower_width: float = 200.0
-    follower_current: float = 1.4e-3
-    follower_source_units: int = 28
+    follower_width: float = 240.0
+    follower_current: float = 1.71e-3
+    follower_source_units: int = 36
     buffer_input: float = 60e-15
 
 
 FINGER = 8.0
+SOURCE_UNIT = 4.0
 
 
 def device_at(device, length, current_density, vds):
@@ -106,9 +110,9 @@ def build(sizing):
 
     # Follower and its current source, referred to the core output
     follower = device_at("pfet_01v8", 0.16, s.follower_current / s.follower_width, 0.9)
-    source = device_at("pfet_01v8", 0.7, s.follower_current / (s.follower_source_units * FINGER), 0.9)
+    source = device_at("pfet_01v8", 0.7, s.follower_current / (s.follower_source_units * SOURCE_UNIT), 0.9)
     gm_follower = follower["gm"] * s.follower_width
-    gm_source = source["gm"] * s.follower_source_units * FINGER
+    gm_source = source["gm"] * s.follower_source_units * SOURCE_UNIT
     four_kt = 4 * BOLTZMANN * ROOM
     buffer_voltage = four_kt * (1 / gm_follower + gm_source / gm_follower**2)
 

@@ -5,6 +5,8 @@ import dataclasses
 import numpy as np
 
 BOLTZMANN = 1.380649e-23
+# The noise factor's source is at 290 K, whatever the circuit's temperature
+REFERENCE_KELVIN = 290.0
 
 
 @dataclasses.dataclass
@@ -162,7 +164,7 @@ def noise_sources(core):
     """Each noise current as (name, from node, to node, spectral density in A^2/Hz)."""
     four_kt = 4 * BOLTZMANN * core.temperature
     return [
-        ("source", PIN, GROUND, four_kt / core.rs),
+        ("source", PIN, GROUND, 4 * BOLTZMANN * REFERENCE_KELVIN / core.rs),
         ("M1", DRAIN1, PIN, four_kt * core.m1.gamma_gm * core.m1.gm),
         ("M1c", OUT, DRAIN1, four_kt * core.m1c.gamma_gm * core.m1c.gm),
         ("RL", OUT, GROUND, four_kt / core.rl),
@@ -177,7 +179,7 @@ def noise_sources(core):
 
 
 def noise_shares(core, frequency):
-    """Output noise of each source over that of the source resistor (noise factor minus one, split)."""
+    """Output noise of each source over that of the source resistor at 290 K (noise factor minus one, split)."""
     powers = {}
     for name, start, end, density in noise_sources(core):
         volts = solve(core, frequency, {start: 1.0, end: -1.0} if end is not None else {start: 1.0})

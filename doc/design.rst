@@ -61,22 +61,26 @@ Chosen point
 ======================= ============================================ =============================================
 Device                  Size                                         Reason
 ======================= ============================================ =============================================
-M1                      14 fingers, 8/0.16 um                        gm 17 mS at 1.4 mA, gm/ID 12
+M1                      28 fingers, 4/0.16 um                        gm 17 mS at 1.43 mA, gm/ID 13; 4 um fingers
+                                                                     keep the drawn gate resistance near 8 Ohm
 M1c                     10 fingers, 8/0.16 um                        low Vgs, so M1 keeps 0.1 V of margin at ss_hot
-RL                      330 Ohm                                      core gain 20 dB with 0.47 V of drop
-C1                      2 pF                                         A_NEG 0.88 against 0.2 pF at M1's gate
+RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 22 dB with 0.55 V of drop
+C1                      eight 11 um MIM units, 2 pF                  A_NEG 0.88 against 0.2 pF at M1's gate
 M2                      7 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
-C3, shunt               0.15 pF over 0.3 pF                          A_POS 0.26
-M3                      14 degenerated N-unit fingers                B_POS 0.16 with low noise per current
-C2                      1.5 pF                                       passes 0.94 of the opposite pin
-RG, R3, RB2             20, 20 and 50 kOhm                           every high-pass corner below 8 MHz
+C3, shunt               two and four 6 um units, 0.15 over 0.31 pF   A_POS 0.28
+M3                      14 degenerated N-unit fingers                B_POS 0.14 with low noise per current
+C2                      six 11 um units, 1.5 pF                      passes 0.94 of the opposite pin
+RG, R3, RB2             two, two and five 10 kOhm strips             every high-pass corner below 8 MHz
 ======================= ============================================ =============================================
 
-The N unit is one nfet finger of 8/0.2 um with 1.2 kOhm of res_high_po in its source, made in
+The N unit is one nfet finger of 8/0.2 um with 1.43 kOhm of res_high_po in its source, made in
 ``cgm_bias`` and copied by every finger of the pair and the sinks through ``vbn``. At l = 0.2 um
-the fingers at the pins carry about 89 % of the unit's current (67 uA at tt), because their drains
-sit lower. The gate-bias replica is one finger of M1 at 100 uA above a resistor that sets the
-pins near 0.35 V, and a second copy lifted by 5.45 kOhm sets ``vcas``.
+the fingers at the pins carry about 90 % of the unit's current (68 uA at tt), because their drains
+sit lower. The degeneration (gm R near 1.4 at the pins) brings the noise of the pair and the sinks
+towards that of their resistors. The gate-bias replica is two fingers of M1 fed from a local P
+mirror at a low current density, above a resistor that sets the pins near 0.33 V at tt. ``vcas``
+hangs 0.18 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
+about 0.93 V and no P source would saturate above ``vcas`` at 1.71 V.
 
 The analysis's sweep (``python3 design/analysis.py --sweep``) shows the trade-off that fixed C3:
 a stronger pair lowers the noise figure by a few hundredths of a dB but lags behind the output

@@ -57,10 +57,36 @@ of C3, as the ``loop`` bench does, and predicts 0.18 where the bench gives 0.19 
 
 Cascode bias source out of headroom
 -----------------------------------
-The replica's block testbench (``benches/blocks/gate_replica_op.sp``) shows the pfet that feeds the
+The replica's block testbench (``benches/blocks/gate_replica_op.sp``) showed the pfet that fed the
 ``vcas`` leg 0.06 V into triode at tt and 0.13 V at ss_hot, because ``vcas`` must sit about 1.5 V
-up to give M1 its drain voltage. The leg then delivers less than its 100 uA, the lift is 0.36 to
-0.45 V instead of 0.55 V, and ``vcas`` follows the supply. M1 still keeps 0.098 V above
-saturation at ss_hot, so the leg was left as it is, and the project rows ``headroom_m1`` and
-``headroom_m1c`` now hold M1 and M1c to their margins at every corner. A lower-voltage cascode
-bias is the first change to try if extraction eats that margin.
+up (M1c's Vgs is 0.93 V with its body effect) and no P source saturates above that at 1.71 V. The
+leg delivered less than its current, and ``vcas`` followed the supply. ``vcas`` now hangs a fixed
+drop below the supply: 2.1 kOhm carrying a copy of the N unit, 0.18 V at tt, with more than 0.5 V
+across the sink. M1c's margin is then independent of the supply, and M1's grows with it.
+
+Noise figure referred to the corner's temperature
+-------------------------------------------------
+The noise block divided the output noise by that of the source resistors at the circuit's
+temperature, so the figure read 3.86 dB at ss_hot where a 290 K source gives 4.42 dB. The block
+now reads the temperature at the operating point and scales the source's noise to 290 K.
+
+Gate resistance missing from the noise figure
+---------------------------------------------
+The kit's MOS models carry no gate resistance. Added by hand, 20 Ohm on M1's gate cost 0.11 dB
+at ss_hot, because M1's gate is driven through C1 and its gm is 18 mS. M1 was redrawn with
+4 um fingers contacted at both ends, which brings its drawn gate resistance to about 8 Ohm, and
+the ``noise_gate`` bench adds the drawn values to every run.
+
+Input resistance under its budget with strong degeneration
+----------------------------------------------------------
+Raising the degeneration of the pair and the sinks from 1.2 to 2.0 kOhm a finger took the noise
+figure at ss_hot from 4.42 to 4.12 dB, but the lower gm of the sinks and the pair raised the
+input conductance, and the input resistance fell to 68 Ohm at ff_cold against the budget's
+75 Ohm. The degeneration was set to 1.43 kOhm, which keeps 79 Ohm at ff_cold.
+
+IM3 slope above 3.3 with a higher load
+--------------------------------------
+With the loads at about 395 Ohm at tt, ``twotone`` gave an IM3 slope of 3.51 between -30 and
+-25 dBm per tone at ss_hot, because M1c's 0.30 V of margin left too little for the 0.28 V output
+peak. The loads were set to 384 Ohm and the cascode bias drop to 0.18 V, which gives M1c 0.34 V
+at ss_hot and a slope of 3.03 to 3.27.

@@ -9,25 +9,29 @@ from measure.records import MeasureError
 # Contributors grouped by instance path, first match wins
 GROUPS = [
     ("source", r"rs[pn]"),
-    ("m1c", r".*xcore\.xm1c[pn]"),
-    ("m1", r".*xcore\.xm1[pn]"),
-    ("rl", r".*xcore\.xrl[pn]"),
-    ("m2", r".*xcore\.x(m2|r2)[pn]"),
-    ("m3", r".*xcore\.x(m3|r3d)[pn]"),
-    ("rg", r".*xcore\.xrg[pn]"),
-    ("r3", r".*xcore\.xr3[pn]"),
-    ("rb2", r".*xcore\.xrb2[pn]"),
+    ("m1c", r".*xcore\.xm1c[pn]\d*"),
+    ("m1", r".*xcore\.xm1[pn]\d*"),
+    ("rl", r".*xcore\.xrl[pn]\d*"),
+    ("m2", r".*xcore\.x(m2|r2)[pn]\d*"),
+    ("m3", r".*xcore\.x(m3|r3d)[pn]\d*"),
+    ("rg", r".*xcore\.xrg[pn]\d*"),
+    ("gate", r".*xcore\.rgate\d+"),
+    ("r3", r".*xcore\.xr3[pn]\d*"),
+    ("rb2", r".*xcore\.xrb2[pn]\d*"),
     ("bias", r".*(xbias|xreplica)\..*|.*xcore\.x(mb|rbd).*"),
     ("buffer", r".*xbuffer\..*"),
 ]
 
+REFERENCE_KELVIN = 290.0
+
 DEVICE_TOTAL = re.compile(r"onoise\.m\.(?P<path>.+)\.m[a-z0-9_]+")
 RESISTOR_PART = re.compile(r"onoise_r\.(?P<path>.+)\.(rbody|rhead)")
 PLAIN_RESISTOR = re.compile(r"onoise_(?P<path>r\w+)")
+NESTED_RESISTOR = re.compile(r"onoise_r\.(?P<path>.+\.r\w+)")
 
 
 def read_summary(path):
-    """Name and density (V/rtHz) of every onoise vector in a one-row wrdata file."""
+    """Name and density (V/rtHz) of every onoise vector in a one-row wrdata file, and the source's temperature in K."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing file")
@@ -39,7 +43,7 @@ def read_summary(path):
         raise MeasureError(f"{path}: {len(row)} values where the header names {len(header)} columns")
     values = {}
     for name, text in zip(header, row):
-        if not name.startswith("onoise"):
+        if not name.startswith("onoise") and name != "source_kelvin":
             continue
         try:
             value = float(text)
@@ -50,6 +54,8 @@ def read_summary(path):
         values[name] = value
     if "onoise_spectrum" not in values:
         raise MeasureError(f"{path}: no onoise_spectrum (was the noise analysis run with a points-per-summary of 1?)")
+    if not values.get("source_kelvin"):
+        raise MeasureError(f"{path}: no source_kelvin, so the source's noise can't be referred to 290 K")
     return values
 
 
@@ -57,7 +63,7 @@ def contributors(values):
     """Noise power of each instance, from device totals and resistor parts; sub-generators are not counted twice."""
     powers = {}
     for name, value in values.items():
-        for pattern in (DEVICE_TOTAL, RESISTOR_PART, PLAIN_RESISTOR):
+        for pattern in (DEVICE_TOTAL, RESISTOR_PART, PLAIN_RESISTOR, NESTED_RESISTOR):
             match = pattern.fullmatch(name)
             if match and not re.search(r"_(thermal|1overf)$", name):
                 path = match["path"]
@@ -67,7 +73,7 @@ def contributors(values):
 
 
 def shares(values):
-    """Each group's output noise over the source resistors'; also the total and its noise figure."""
+    """Each group's output noise over that of the source resistors at 290 K; also the noise figure against 290 K."""
     powers = contributors(values)
     grouped = {name: 0.0 for name, _ in GROUPS}
     grouped["other"] = 0.0
@@ -81,4 +87,8 @@ def shares(values):
     accounted = source + sum(grouped.values())
     if abs(accounted - total) > 0.01 * total:
         raise MeasureError(f"the contributions add up to {accounted:.4g} V^2/Hz, not the total {total:.4g} V^2/Hz")
-    return {name: power / source for name, power in grouped.items()}, 10 * math.log10(total / source)
+
+    # Scale the source's noise from the circuit's temperature to 290 K
+    source_290 = source * REFERENCE_KELVIN / values["source_kelvin"]
+    split = {name: power / source_290 for name, power in grouped.items()}
+    return split, 10 * math.log10((total - source + source_290) / source_290)

@@ -41,8 +41,9 @@ cl{name} {out} 0 {capacitance_low:.6e}
 """
 
 
-def deck(resistance, include):
-    return f"Known amplifier\n{FIXTURE}{side('p', 'inp', 'outp', resistance)}{side('n', 'inn', 'outn', resistance)}\n.include {include}\n.end\n"
+def deck(resistance, include, celsius=27):
+    sides = side("p", "inp", "outp", resistance) + side("n", "inn", "outn", resistance)
+    return f"Known amplifier\n.temp {celsius:g}\n{FIXTURE}{sides}\n.include {include}\n.end\n"
 
 
 def run(folder, text):
@@ -79,11 +80,12 @@ def test_gain_edges_and_match(tmp_path):
     assert found["zin_re_ohm"] == pytest.approx(150, rel=0.01)
 
 
-@pytest.mark.parametrize("resistance, factor", [(50.0, 2.0), (100.0, 1.5)])
-def test_noise_figure_of_a_terminated_amplifier(tmp_path, resistance, factor):
-    # Only the input resistors make noise beside the source: F = 1 + Rs / Rin
-    found = run(tmp_path, deck(resistance, NOISE_FIGURE))
-    assert found["nf_db"] == pytest.approx(10 * math.log10(factor), abs=0.01)
+@pytest.mark.parametrize("resistance, celsius", [(50.0, 27), (100.0, 27), (50.0, 85), (50.0, -40)])
+def test_noise_figure_of_a_terminated_amplifier(tmp_path, resistance, celsius):
+    # Only the input resistors make noise beside the source; against 290 K, F = 1 + (T / 290) Rs / Rin
+    factor = 1 + (celsius + 273.15) / 290 * 50 / resistance
+    found = run(tmp_path, deck(resistance, NOISE_FIGURE, celsius))
+    assert found["nf_db"] == pytest.approx(10 * math.log10(factor), abs=0.005)
 
 
 def test_deck_without_measures_fails(tmp_path):

@@ -30,9 +30,12 @@ def feedback_core(c3_shunt=1e-12):
 
 
 def test_plain_common_gate_noise_factor():
+    # At 290 K the textbook factor holds; at 358.15 K every device's excess grows by T / 290
     core = plain_common_gate()
-    factor = 1 + sum(hc.noise_shares(core, 1e6).values())
-    assert factor == pytest.approx(1 + 1.3 + 4 * 50 / 500, rel=1e-3)
+    for kelvin in (290.0, 358.15):
+        core.temperature = kelvin
+        factor = 1 + sum(hc.noise_shares(core, 1e6).values())
+        assert factor == pytest.approx(1 + (1.3 + 4 * 50 / 500) * kelvin / 290, rel=1e-3)
 
 
 def test_plain_common_gate_gain_and_match():

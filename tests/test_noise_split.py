@@ -22,9 +22,10 @@ def write_summary(path, values):
     return path
 
 
-def known_case(total=2.0):
-    # Source 2, M1 1 (its id part repeats it), load 0.36 + 0.64 = 1: shares 0.5 and 0.5, noise figure 3.01 dB
+def known_case(total=2.0, kelvin=290.0):
+    # Source 2, M1 1 (its id part repeats it), load 0.36 + 0.64 = 1: at 290 K shares 0.5 and 0.5, noise figure 3.01 dB
     return {
+        "source_kelvin": kelvin,
         "onoise_spectrum": total,
         f"{CORE}.xm1p.msky130_fd_pr__nfet_01v8": 1.0,
         f"{CORE}.xm1p.msky130_fd_pr__nfet_01v8.id": 1.0,
@@ -45,6 +46,30 @@ def test_known_split(tmp_path):
     assert noise_figure == pytest.approx(10 * math.log10(2), abs=1e-6)
 
 
+def test_hot_source_is_referred_to_290_kelvin(tmp_path):
+    # At 358.15 K the source's 2 is 1.619 at 290 K, so each share is 1 / 1.619 and F = 1 + 2 / 1.619
+    kelvin = 358.15
+    split, noise_figure = shares(read_summary(write_summary(tmp_path / "noise_split.txt", known_case(kelvin=kelvin))))
+    source_290 = 2.0 * 290 / kelvin
+    assert split["m1"] == pytest.approx(1 / source_290)
+    assert noise_figure == pytest.approx(10 * math.log10(1 + 2 / source_290), abs=1e-6)
+    assert noise_figure == pytest.approx(3.4928, abs=1e-3)
+
+
+def test_cold_source_is_referred_to_290_kelvin(tmp_path):
+    kelvin = 233.15
+    split, noise_figure = shares(read_summary(write_summary(tmp_path / "noise_split.txt", known_case(kelvin=kelvin))))
+    assert split["rl"] == pytest.approx(kelvin / (2 * 290))
+    assert noise_figure == pytest.approx(10 * math.log10(1 + kelvin / 290), abs=1e-6)
+
+
+def test_missing_temperature_fails(tmp_path):
+    values = known_case()
+    del values["source_kelvin"]
+    with pytest.raises(MeasureError, match="source_kelvin"):
+        read_summary(write_summary(tmp_path / "noise_split.txt", values))
+
+
 def test_total_that_does_not_add_up_fails(tmp_path):
     with pytest.raises(MeasureError, match="add up"):
         shares(read_summary(write_summary(tmp_path / "noise_split.txt", known_case(total=3.0))))
@@ -62,7 +87,7 @@ def test_garbled_and_missing_files_fail(tmp_path):
     with pytest.raises(MeasureError, match="missing file"):
         read_summary(tmp_path / "absent.txt")
     garbled = tmp_path / "garbled.txt"
-    garbled.write_text("frequency onoise_spectrum\n5e8 abc\n")
+    garbled.write_text("frequency onoise_spectrum source_kelvin\n5e8 abc 300\n")
     with pytest.raises(MeasureError, match="not a number"):
         read_summary(garbled)
     swept = tmp_path / "swept.txt"

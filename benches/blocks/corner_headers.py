@@ -36,16 +36,20 @@ def header(library, corner):
     return f"{text}\n.temp {corner['temp']}\n.param vdd={corner['vdd']}\n"
 
 
+def library_path():
+    kit = os.environ.get("PDK_ROOT")
+    if not kit:
+        raise SystemExit("error: PDK_ROOT is not set")
+    return Path(kit) / "sky130A/libs.tech/combined/sky130.lib.spice"
+
+
 def main():
     parser = argparse.ArgumentParser(description="Write one model header per corner of the locked limits")
     parser.add_argument("--limits", default=str(ROOT / "signoff/lna.limits.toml"))
     parser.add_argument("--out", default=str(ROOT / "build/corners"))
     arguments = parser.parse_args()
 
-    kit = os.environ.get("PDK_ROOT")
-    if not kit:
-        raise SystemExit("error: PDK_ROOT is not set")
-    library = Path(kit) / "sky130A/libs.tech/combined/sky130.lib.spice"
+    library = library_path()
     corners = tomllib.loads(Path(arguments.limits).read_text())["corner"]
 
     out = Path(arguments.out)

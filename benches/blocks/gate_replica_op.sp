@@ -25,10 +25,11 @@ op
 let vg1_v = v(vg1)
 let vcas_v = v(vcas)
 let pin_target_v = v(xreplica.nx1)
-let lift_v = v(vcas) - v(xreplica.nt)
-let replica_ua = @m.xreplica.xmr1.msky130_fd_pr__nfet_01v8[id] * 1e6
+let drop_v = v(vdd) - v(vcas)
+let replica_ua = 2 * @m.xreplica.xmr1a.msky130_fd_pr__nfet_01v8[id] * 1e6
 let source_sat_v = abs(@m.xreplica.xmp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xmp1a.msky130_fd_pr__pfet_01v8[vdsat])
-let cascode_source_sat_v = abs(@m.xreplica.xmp2a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xmp2a.msky130_fd_pr__pfet_01v8[vdsat])
-print vg1_v vcas_v pin_target_v lift_v replica_ua source_sat_v cascode_source_sat_v
+let cascode_sink_sat_v = @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
+let cascode_ua = @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[id] * 1e6
+print vg1_v vcas_v pin_target_v drop_v replica_ua cascode_ua source_sat_v cascode_sink_sat_v
 .endc
 .end

@@ -34,10 +34,10 @@ op
 * Headroom
 let pin_v = v(inp)
 let out_v = v(coutp)
-let m1_sat_v = @m.xcore.xm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1p.msky130_fd_pr__nfet_01v8[vdsat]
+let m1_sat_v = @m.xcore.xm1p0.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1p0.msky130_fd_pr__nfet_01v8[vdsat]
 let m1c_sat_v = @m.xcore.xm1cp.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm1cp.msky130_fd_pr__nfet_01v8[vdsat]
 let m3_sat_v = @m.xcore.xm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xcore.xm3p.msky130_fd_pr__nfet_01v8[vdsat]
-let core_ma = @m.xcore.xm1p.msky130_fd_pr__nfet_01v8[id] * 2e3
+let core_ma = @m.xcore.xm1p0.msky130_fd_pr__nfet_01v8[id] * 2 * 28e3
 print pin_v out_v m1_sat_v m1c_sat_v m3_sat_v core_ma
 
 * Gain and match

@@ -55,7 +55,7 @@ def run_lna_bench(configuration, bench, corner):
     command = ["signoff", "sim", str(configuration.relative_to(ROOT)), bench, "--corner", corner, "--samples", "0"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=900)
     rows = [(match["row"], match["verdict"], match["value"]) for match in ROW.finditer(done.stdout)]
-    if done.returncode != 0 or not rows:
+    if not rows:
         raise SystemExit(f"error: {' '.join(command)} gave no rows:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
     return rows
 

@@ -22,7 +22,7 @@ xmr1a vg1 vg1 nx1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=1.16 as=1.16 pd
 xmr1b vg1 vg1 nx1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Input level
-xrx1 nx1 vss vss sky130_fd_pr__res_high_po w=1.41 l=16.2 $ 4.0 kOhm at 86 uA puts the pins near 0.32 V at tt
+xrx1 nx1 vss vss sky130_fd_pr__res_high_po w=1.41 l=15.6 $ 3.9 kOhm at 86 uA puts the pins near 0.31 V at tt
 
 * Cascode bias: a fixed drop below the supply, pulled by a copy of the N unit
 * The drop sits below the supply, not above a replica stack, because vcas must be about 1.55 V

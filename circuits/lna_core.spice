@@ -63,8 +63,8 @@ xm1n26 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 
 xm1n27 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
 
 * Cascodes
-xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=15.12 as=15.12 pd=99.78 ps=99.78 $ 10 fingers, Vgs 0.93 V with body effect at ss hot
-xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=80 l=0.16 nf=10 ad=15.12 as=15.12 pd=99.78 ps=99.78
+xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=20.24 as=20.24 pd=133.06 ps=133.06 $ 14 fingers, Vgs 0.89 V with body effect at ss hot, so M1 keeps its margin at 85 C with low resistors
+xm1cn coutn vcas d1n vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14 ad=20.24 as=20.24 pd=133.06 ps=133.06
 
 * Loads: two parallel strips a side, drawn interleaved
 xrlp0 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28 $ 768 Ohm a strip, 384 Ohm a side at tt for 21 dB of core gain
@@ -72,7 +72,7 @@ xrlp1 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln0 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln1 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 
-* Negative feedback: eight 11 um MIM units, 2 pF against about 0.2 pF at M1's gate, A_NEG near 0.88
+* Negative feedback: seven 11 um MIM units, 1.74 pF against about 0.2 pF at M1's gate, A_NEG near 0.87
 xc1p0 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p1 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p2 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -80,7 +80,6 @@ xc1p3 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p4 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p5 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p6 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p7 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n0 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n1 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -88,8 +87,7 @@ xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n6 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n7 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Gate bias: two 10 kOhm strips in series with 2 pF, high-pass corner near 4 MHz
+* Gate bias: two 10 kOhm strips in series with 1.74 pF, high-pass corner near 5 MHz
 xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgp1 rgp g1p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgn0 vg1 rgn vss sky130_fd_pr__res_high_po w=0.35 l=9.08

@@ -25,7 +25,7 @@ class Sizing:
     """
 
     m1_fingers: int = 14
-    m1c_fingers: int = 10
+    m1c_fingers: int = 14
     m1_length: float = 0.16
     m2_fingers: int = 7
     m3_fingers: int = 14
@@ -33,7 +33,7 @@ class Sizing:
     finger_current: float = 68e-6
     unit_degeneration: float = 1.43e3
     rl: float = 384.0
-    c1: float = 2.0e-12
+    c1: float = 1.74e-12
     rg: float = 20e3
     c2: float = 1.5e-12
     r3: float = 20e3

@@ -63,9 +63,9 @@ Device                  Size                                         Reason
 ======================= ============================================ =============================================
 M1                      28 fingers, 4/0.16 um                        gm 17 mS at 1.43 mA, gm/ID 13; 4 um fingers
                                                                      keep the drawn gate resistance near 8 Ohm
-M1c                     10 fingers, 8/0.16 um                        low Vgs, so M1 keeps 0.1 V of margin at ss_hot
+M1c                     14 fingers, 8/0.16 um                        low Vgs, so M1 keeps its margin at 85 C, low R
 RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 22 dB with 0.55 V of drop
-C1                      eight 11 um MIM units, 2 pF                  A_NEG 0.88 against 0.2 pF at M1's gate
+C1                      seven 11 um MIM units, 1.74 pF               A_NEG 0.87 against 0.2 pF at M1's gate
 M2                      7 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
 C3, shunt               two and four 6 um units, 0.15 over 0.31 pF   A_POS 0.28
 M3                      14 degenerated N-unit fingers                B_POS 0.14 with low noise per current

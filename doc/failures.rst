@@ -90,3 +90,12 @@ With the loads at about 395 Ohm at tt, ``twotone`` gave an IM3 slope of 3.51 bet
 -25 dBm per tone at ss_hot, because M1c's 0.30 V of margin left too little for the 0.28 V output
 peak. The loads were set to 384 Ohm and the cascode bias drop to 0.18 V, which gives M1c 0.34 V
 at ss_hot and a slope of 3.03 to 3.27.
+
+M1 out of saturation at 85 C with low resistors
+-----------------------------------------------
+``make crossings`` gave M1 0.017 V above saturation at ss, 85 C, 1.71 V with the resistors low,
+and a noise figure of 4.56 dB there. The constant-gm bias raises every current by about 36 % at
+that crossing, so M1c's Vgs and the loads' drop both grow. M1c was widened from 10 to 14 fingers,
+which lowers its Vgs by 40 mV, and the pins were set about 15 mV lower, which leaves M1 0.058 V
+at that crossing and 0.117 V at ss_hot. The noise figure at that crossing is still over the
+specification's limit, and is listed in ``signoff/pending``.

@@ -42,10 +42,11 @@ blocks:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# Draw the datasheet's curves from fresh ac runs
-plots:
+# Draw the datasheet's curves from fresh ac runs, and the layout picture
+plots: gds
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0
 	$(PYTHON) doc/plots.py
+	$(PYTHON) doc/plot_layout.py
 
 pytest:
 	$(PYTHON) -m pytest -q tests

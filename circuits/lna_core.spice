@@ -72,22 +72,20 @@ xrlp1 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln0 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln1 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 
-* Negative feedback: seven 11 um MIM units, 1.74 pF against about 0.2 pF at M1's gate, A_NEG near 0.87
+* Negative feedback: six 11 um MIM units, 1.5 pF against about 0.2 pF at M1's gate, A_NEG near 0.86
 xc1p0 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p1 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p2 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p3 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p4 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1p5 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p6 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n0 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n1 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n6 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Gate bias: two 10 kOhm strips in series with 1.74 pF, high-pass corner near 5 MHz
+* Gate bias: two 10 kOhm strips in series with 1.5 pF, high-pass corner near 5 MHz
 xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgp1 rgp g1p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrgn0 vg1 rgn vss sky130_fd_pr__res_high_po w=0.35 l=9.08
@@ -111,20 +109,21 @@ xr2n3 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 xr2n4 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 xr2n5 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
 xr2n6 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-* Gate drive: two 6 um units over four, 0.15 pF over 0.3 pF, pass about 0.3 of the opposite output, A_POS near 0.2
-xc3p0 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3p1 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sp2 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sp3 g2p vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3n0 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3n1 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sn2 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-xc3sn3 g2n vss sky130_fd_pr__cap_mim_m3_1 w=6.05 l=6.05
-* Gate bias: five 10 kOhm strips in series with 0.45 pF, high-pass corner near 7 MHz
+* Gate drive: two 5.2 um units over four 4.5 um units, 0.11 pF over 0.17 pF, pass about 0.3 of the opposite output,
+* A_POS near 0.3; the units are small because this divider loads the opposite output
+xc3p0 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc3p1 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sp2 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sp3 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3n0 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc3n1 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
+xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sn2 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sn3 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+* Gate bias: five 10 kOhm strips in series with 0.35 pF and the gate, high-pass corner near 8 MHz
 xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2p2 rb2p1 rb2p2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08

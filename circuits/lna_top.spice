@@ -6,7 +6,8 @@ xbias vbn vbp vdd vss cgm_bias
 xreplica vg1 vcas vbn vbp vdd vss gate_replica
 xbuffer coutp coutn outp outn vbn vbp vdd vss sf_buffer
 
-* Estimated wire loads: input pins with pads' tracks, core outputs, buffer outputs, pair feedback
+* Estimated wire loads of the routes outside the drawn core: the pads' tracks to the input pins,
+* the core outputs to the buffer, the buffer outputs and the pair's feedback from the opposite output
 cwire_inp inp vss 40f
 cwire_inn inn vss 40f
 cwire_coutp coutp vss 25f

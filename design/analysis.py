@@ -33,12 +33,12 @@ class Sizing:
     finger_current: float = 68e-6
     unit_degeneration: float = 1.43e3
     rl: float = 384.0
-    c1: float = 1.74e-12
+    c1: float = 1.5e-12
     rg: float = 20e3
     c2: float = 1.5e-12
     r3: float = 20e3
-    c3: float = 0.154e-12
-    c3_shunt: float = 0.308e-12
+    c3: float = 0.114e-12
+    c3_shunt: float = 0.173e-12
     rb2: float = 50e3
     c_pin_wire: float = 40e-15
     c_out_wire: float = 25e-15

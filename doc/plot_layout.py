@@ -37,7 +37,8 @@ def main():
     library = gdstk.read_gds(args.gds)
     top = next(cell for cell in library.cells if cell.name == args.cell)
     (x0, y0), (x1, y1) = top.bounding_box()
-    figure, axes = plt.subplots(figsize=(6.4, 6.4 * (y1 - y0) / (x1 - x0) + 0.4), dpi=110)
+    width = 4.2
+    figure, axes = plt.subplots(figsize=(width + 1.7, width * (y1 - y0) / (x1 - x0) + 0.9), dpi=140)
     for name, (layer, datatype), colour, alpha in LAYERS:
         shapes = top.get_polygons(layer=layer, datatype=datatype)
         if shapes:

@@ -103,7 +103,7 @@ def arrange(fingers, a, b, pitch):
     return place(min(orders, key=spread_of), pitch)
 
 
-def mos_row(name, a, b, fingers, length, width=8.0):
+def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
     """Draw devices a and b (dicts of name, source, gate, drain) as one common-centroid row.
 
     Returns the cell, its pins, the devices' sizes, junctions and gate resistance, and the row's
@@ -111,7 +111,8 @@ def mos_row(name, a, b, fingers, length, width=8.0):
     top down. Every met2 strip runs the full width, so each can be landed on at either end. From the
     top they are vss, b's gate, a's gate, a's source, a's drain, b's drain, b's source, b's gate,
     a's gate and vss. The vss strips also come on met1. Rows stack by abutting at their taps,
-    where psdm overlaps by 0.125 um.
+    where psdm overlaps by 0.125 um. Without interleave, a takes the left half and b the right,
+    and each source and drain bus covers its own half only.
     """
     cell = gdstk.Cell(name)
     pitch = max(PITCH, snap(length + 0.28))
@@ -131,7 +132,7 @@ def mos_row(name, a, b, fingers, length, width=8.0):
             for y in spread(y0, y1, size, space):
                 box(layer, x, y, x + size, y + size)
 
-    placed = arrange(fingers, a, b, pitch)
+    placed = arrange(fingers, a, b, pitch) if interleave else place([(a, fingers), (b, fingers)], pitch)
     right = placed[-1][3] + pitch + FIRST_COLUMN
 
     # Split the diffusion height into four buses, sources outside
@@ -213,8 +214,14 @@ def mos_row(name, a, b, fingers, length, width=8.0):
                 box("via", centre - 0.075, middle - 0.075, centre + 0.075, middle + 0.075)
 
     # Run the met2 buses and straps over the whole row
+    middle = None
+    if not interleave:
+        middle = snap((placed[1][3] + fingers * pitch + placed[2][3]) / 2)
     for net, (y0, y1) in buses.items():
-        pins.setdefault(net, []).append(box("met2", 0, y0, right, y1))
+        x0, x1 = 0, right
+        if middle is not None:
+            x0, x1 = (0, middle - BUS_GAP / 2) if net in (a["source"], a["drain"]) else (middle + BUS_GAP / 2, right)
+        pins.setdefault(net, []).append(box("met2", x0, y0, x1, y1))
     for (side, key), limits in straps.items():
         y0, y1 = band(limits, side)
         pins.setdefault((a if key == "a" else b)["gate"], []).append(box("met2", 0, y0, right, y1))
@@ -248,15 +255,17 @@ def mos_row(name, a, b, fingers, length, width=8.0):
 
 
 # Device pairs of circuits/lna_core.spice, one row each
+# The cascodes are not interleaved: their p and n halves share only the gate, and separate halves
+# keep coutp's bus off coutn's strips, which would otherwise cost 10 % of the upper band edge
 CORE_ROWS = [
     ("m1_row", dict(name="xm1p", source="inp", gate="g1p", drain="d1p"),
-     dict(name="xm1n", source="inn", gate="g1n", drain="d1n"), 28, 0.16, 4.0),
+     dict(name="xm1n", source="inn", gate="g1n", drain="d1n"), 28, 0.16, 4.0, True),
     ("m1c_row", dict(name="xm1cp", source="d1p", gate="vcas", drain="coutp"),
-     dict(name="xm1cn", source="d1n", gate="vcas", drain="coutn"), 10, 0.16, 8.0),
+     dict(name="xm1cn", source="d1n", gate="vcas", drain="coutn"), 14, 0.16, 8.0, False),
     ("m2_row", dict(name="xm2p", source="s2p", gate="g2p", drain="inp"),
-     dict(name="xm2n", source="s2n", gate="g2n", drain="inn"), 7, 0.2, 8.0),
+     dict(name="xm2n", source="s2n", gate="g2n", drain="inn"), 7, 0.2, 8.0, True),
     ("m3_row", dict(name="xm3p", source="s3p", gate="g3p", drain="inp"),
-     dict(name="xm3n", source="s3n", gate="g3n", drain="inn"), 14, 0.2, 8.0),
+     dict(name="xm3n", source="s3n", gate="g3n", drain="inn"), 14, 0.2, 8.0, True),
 ]
 
 

@@ -17,7 +17,8 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 
 # MIM unit sides (capm square, um)
 UNIT_LARGE = 11.0
-UNIT_SMALL = 6.05
+UNIT_SMALL = 5.2
+UNIT_SHUNT = 4.5
 
 # MIM array spacings.  Magic's capm.11 wants 1.34 um from capm to any other
 # met3 shape, the plate's own channel included, so the rows are far apart.
@@ -229,11 +230,12 @@ def resistor_group(name, order, nets, width, length):
     return cell, points
 
 
-def resistor_folded(name, ends, width, length, count):
+def resistor_folded(name, ends, width, length, count, nodes=()):
     """Series strips joined by met1 at alternate ends.
 
     ends: (net at the first strip's bottom, net at the last strip's free end).
     Each end lands on a met2 strip beyond the heads, on the outer side.
+    nodes names the joins in order; they come back as met1 points.
     """
     cell = gdstk.Cell(name)
     points = {}
@@ -242,7 +244,9 @@ def resistor_folded(name, ends, width, length, count):
     # Join neighbouring strips
     for index in range(count - 1):
         x0, y0, x1, y1 = pads[1 if index % 2 == 0 else -1]
-        rect(cell, "met1", index * pitch + x0, y0, (index + 1) * pitch + x1, y1)
+        join = rect(cell, "met1", index * pitch + x0, y0, (index + 1) * pitch + x1, y1)
+        if index < len(nodes):
+            points.setdefault(nodes[index], []).append(join)
 
     # Bring both ends out to met2
     last_side = -1 if count % 2 == 0 else 1

@@ -1,0 +1,403 @@
+# Drawn LNA core
+import argparse
+import math
+import sys
+from pathlib import Path
+
+import gdstk
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import mos_rows  # noqa: E402
+import passives  # noqa: E402
+
+GRID = 0.005
+
+# GDS layers (libs.tech/klayout/tech/sky130A.lyp); labels sit on datatype 5 of their metal
+LAYERS = {
+    "tap": (65, 44), "psdm": (94, 20), "licon": (66, 44), "li": (67, 20), "mcon": (67, 44),
+    "met1": (68, 20), "via1": (68, 44), "met2": (69, 20), "via2": (69, 44),
+    "met3": (70, 20), "via3": (70, 44), "met4": (71, 20),
+}
+METALS = ["met1", "met2", "met3", "met4"]
+# Cuts from each metal to the next: layer, size, space and the enclosure kept on both metals
+CUTS = {"met1": ("via1", 0.15, 0.17, 0.09), "met2": ("via2", 0.2, 0.2, 0.09), "met3": ("via3", 0.2, 0.2, 0.09)}
+
+# Width of the tap ring and the space kept inside it (um)
+RING = 0.75
+MARGIN = 1.0
+FLANK_HALF = 48.9
+
+
+def snap(value):
+    return round(round(value / GRID) * GRID, 3)
+
+
+class Core:
+    def __init__(self):
+        self.cell = gdstk.Cell("lna_core")
+
+    def rect(self, layer, x0, y0, x1, y1):
+        box = (snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1)))
+        self.cell.add(gdstk.rectangle(box[:2], box[2:], *LAYERS[layer]))
+        return box
+
+    def cuts(self, layer, box, size, space, margin):
+        x0, y0, x1, y1 = box
+        starts = []
+        for low, high in ((x0, x1), (y0, y1)):
+            count = int((high - low - 2 * margin + space) / (size + space) + 1e-6)
+            if count < 1:
+                raise ValueError(f"no room for {layer} in {box}")
+            free = high - low - count * (size + space) + space
+            starts.append([snap(low + math.floor(free / 2 / GRID + 1e-6) * GRID + index * (size + space))
+                           for index in range(count)])
+        for x in starts[0]:
+            for y in starts[1]:
+                self.rect(layer, x, y, x + size, y + size)
+
+    def via(self, low, high, x0, y0, x1, y1):
+        # Pad every metal from low to high and cut between them
+        metals = METALS[METALS.index(low):METALS.index(high) + 1]
+        x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+        for metal in metals:
+            self.rect(metal, x0, y0, x1, y1)
+        for metal in metals[:-1]:
+            layer, size, space, margin = CUTS[metal]
+            self.cuts(layer, (x0, y0, x1, y1), size, space, margin)
+
+    def label(self, net, layer, box):
+        x0, y0, x1, y1 = box[-4:]
+        centre = (snap((x0 + x1) / 2), snap((y0 + y1) / 2))
+        self.cell.add(gdstk.Label(net, centre, layer=LAYERS[layer][0], texttype=5))
+
+    def place(self, piece, x, y, turn=0, mirror=False):
+        """Place a (cell, points) piece turned by quarter turns, then mirrored about x = 0 if asked,
+        with its lower left corner at (x, y); x None centres it on x = 0. Returns the points."""
+        cell, points = piece
+        rotation = turn * math.pi / 2
+        if mirror:
+            rotation = math.pi - rotation
+        cos, sin = round(math.cos(rotation)), round(math.sin(rotation))
+
+        def move(px, py):
+            py = -py if mirror else py
+            return px * cos - py * sin, px * sin + py * cos
+
+        (bx0, by0), (bx1, by1) = cell.bounding_box()
+        corners = [move(px, py) for px in (bx0, bx1) for py in (by0, by1)]
+        low_x, high_x = min(c[0] for c in corners), max(c[0] for c in corners)
+        low_y = min(c[1] for c in corners)
+        x = -(high_x - low_x) / 2 if x is None else x
+        origin = (snap(x - low_x), snap(y - low_y))
+        self.cell.add(gdstk.Reference(cell, origin, rotation, x_reflection=mirror))
+        moved = {}
+        for net, boxes in points.items():
+            for layer, x0, y0, x1, y1 in boxes:
+                (ax, ay), (cx, cy) = move(x0, y0), move(x1, y1)
+                moved.setdefault(net, []).append((layer, snap(min(ax, cx) + origin[0]), snap(min(ay, cy) + origin[1]),
+                                                  snap(max(ax, cx) + origin[0]), snap(max(ay, cy) + origin[1])))
+        return moved
+
+    def ring(self, x0, y0, x1, y1):
+        # p-tap ring on vss: tap, li and met1, with cuts on each side away from the corners
+        inset = 0.125
+        for layer, grow in (("psdm", 0.0), ("tap", -inset), ("li", -inset), ("met1", -inset)):
+            for box in ((x0, y0, x1, y0 + RING), (x0, y1 - RING, x1, y1),
+                        (x0, y0, x0 + RING, y1), (x1 - RING, y0, x1, y1)):
+                self.rect(layer, box[0] - grow, box[1] - grow, box[2] + grow, box[3] + grow)
+        clear = RING + 0.1
+        for box in ((x0 + clear, y0, x1 - clear, y0 + RING), (x0 + clear, y1 - RING, x1 - clear, y1),
+                    (x0, y0 + clear, x0 + RING, y1 - clear), (x1 - RING, y0 + clear, x1, y1 - clear)):
+            inner = (box[0] + inset, box[1] + inset, box[2] - inset, box[3] - inset)
+            self.cuts("licon", inner, 0.17, 0.17, 0.08)
+            self.cuts("mcon", inner, 0.17, 0.19, 0.08)
+
+
+def pieces():
+    large, small, shunt = passives.UNIT_LARGE, passives.UNIT_SMALL, passives.UNIT_SHUNT
+    rows = {}
+    for name, a, b, fingers, length, width, interleave in mos_rows.CORE_ROWS:
+        cell, pins, devices, size = mos_rows.mos_row(name, a, b, fingers, length, width, interleave)
+        rows[name] = (cell, pins)
+        for device, values in devices.items():
+            print(f"  {device}: nf={values['nf']} w={values['w']:g} gate {values['rg']} Ohm")
+    arrays = {
+        "c1": passives.mim_array("c1", ["ABABAB", "BABABA"], {"A": ("g1p", "inn"), "B": ("g1n", "inp")},
+                                 large, left=("g1p", "inp")),
+        "c2": passives.mim_array("c2", ["BAABBA", "ABBAAB"], {"A": ("g3p", "inn"), "B": ("g3n", "inp")},
+                                 large, left=("g3p", "inp")),
+        "c3": passives.mim_array("c3", ["AB", "BA"], {"A": ("g2p", "fbp"), "B": ("g2n", "fbn")},
+                                 small, left=("g2p", "fbp")),
+        "c3s_p": passives.mim_array("c3s_p", ["AB", "BA"], {"A": ("g2p", "vss"), "B": ("g2n", "vss")},
+                                    shunt, left=("g2p",)),
+        "c3s_n": passives.mim_array("c3s_n", ["AB", "BA"], {"A": ("g2n", "vss"), "B": ("g2p", "vss")},
+                                    shunt, left=("g2n",)),
+        "cvcas": passives.mim_array("cvcas", ["AA", "AA"], {"A": ("vcas", "vss")}, large),
+    }
+    strips = {
+        "rl": passives.resistor_group("rl", "ABBA", {"A": ("vdd", "coutp"), "B": ("vdd", "coutn")}, 5.73, 12.28),
+        "r2": passives.resistor_group("r2", "ABBAABBAABBAAB", {"A": ("s2p", "vss"), "B": ("s2n", "vss")}, 1.41, 5.0),
+    }
+    for side, other in (("p", "n"), ("n", "p")):
+        strips[f"r3d_{side}"] = passives.resistor_group(
+            f"r3d_{side}", "ABBAABBAABBAAB", {"A": (f"s3{side}", "vss"), "B": (f"s3{other}", "vss")}, 1.41, 5.0)
+        strips[f"rg_{side}"] = passives.resistor_folded(
+            f"rg_{side}", ("vg1", f"g1{side}"), 0.35, 9.08, 2, nodes=(f"rg{side}",))
+        strips[f"r3_{side}"] = passives.resistor_folded(
+            f"r3_{side}", ("vbn", f"g3{side}"), 0.35, 9.08, 2, nodes=(f"r3{side}",))
+        strips[f"rb2_{side}"] = passives.resistor_folded(
+            f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 9.08, 5, nodes=tuple(f"rb2{side}{k}" for k in range(4)))
+    return rows, arrays, strips
+
+
+def build():
+    core = Core()
+    rows, arrays, strips = pieces()
+    # The half width is C1's, or what the flank pieces need beside the centre column
+    (c1_left, _), (c1_right, _) = arrays["c1"][0].bounding_box()
+    half = max(snap((c1_right - c1_left) / 2 + MARGIN + RING), FLANK_HALF)
+    inner = snap(-half + RING + 0.6)
+    pins = {}
+    rect, via, label = core.rect, core.via, core.label
+
+    # Tracks of the p side in x (um); the n side takes them mirrored
+    riser = (-16.0, -14.0)
+    cascode_node, output, degeneration = (-2.6, -1.4), (-6.0, -4.0), (-2.6, -1.4)
+    gate1_stack, gate3_stack, jumper = (-19.5, -18.3), (-13.0, -11.8), (-9.5, -8.3)
+
+    def put(name, piece, x, y, turn=0, mirror=False):
+        pins[name] = core.place(piece, x, y, turn, mirror)
+
+    def size(piece, turn=0):
+        (x0, y0), (x1, y1) = piece[0].bounding_box()
+        width, height = snap(x1 - x0), snap(y1 - y0)
+        return (width, height) if turn % 2 == 0 else (height, width)
+
+    # Stack the centre column bottom up. Boxes include the rows' psdm overhang,
+    # so M1 overlaps M1c by 0.25 um to abut their taps.
+    column = [("c2", arrays["c2"], 0, 3.45), ("m3", rows["m3_row"], 0, 1.5), ("c3", arrays["c3"], 0, 1.5),
+              ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5), ("rl", strips["rl"], 2, 1.0),
+              ("m1c", rows["m1c_row"], 0, -0.25), ("m1", rows["m1_row"], 0, 3.5), ("c1", arrays["c1"], 0, MARGIN)]
+    y = RING + MARGIN
+    for name, piece, turn, gap in column:
+        put(name, piece, None, y, turn)
+        y = snap(y + size(piece, turn)[1] + gap)
+    top = snap(y + RING)
+
+    # Place the flank pieces, the n side mirroring the p side
+    m3_bottom = pins["m3"]["vss"][-1][2]
+    m2_bottom = pins["m2"]["vss"][-1][2]
+    flank = [("cvcas", inner, pins["rl"]["vdd"][0][4] + 4.0, 0), ("rg", inner, pins["m1"]["inp"][0][2] - 1.2, 3),
+             ("c3s", inner, m2_bottom + 1.5, 3), ("r3d", -30.0, m3_bottom + 3.0, 3),
+             ("rb2", -40.0, m3_bottom + 15.0, 0), ("r3", inner + 1.0, m3_bottom + 2.0, 0)]
+    for side, mirror in (("p", False), ("n", True)):
+        for name, x, y, turn in flank:
+            piece = arrays.get(name) or arrays.get(f"{name}_{side}") or strips[f"{name}_{side}"]
+            width = size(piece, turn)[0]
+            put(f"{name}_{side}", piece, snap(-x - width) if mirror else x, snap(y), turn, mirror)
+
+    # Ring the core with substrate taps and lay the ground strip under M3
+    core.ring(-half, 0, half, top)
+    strip = (-half, m3_bottom - 2.1, half, m3_bottom)
+    rect("met1", *strip)
+    label("vss", "met1", (-half, strip[1], -half + RING, strip[3]))
+
+    # Join the row taps and R2's ground on the centre line. M1's top tap is left to its dummies,
+    # so the input buses below it can be strapped on met3.
+    taps = [box for name in ("m1", "m1c", "m2") for box in pins[name]["vss"] if box[0] == "met2"][1:]
+    taps += pins["r2"]["vss"]
+    rect("met3", -0.5, min(box[2] for box in taps), 0.5, max(box[4] for box in taps))
+    m3_taps = [box for box in pins["m3"]["vss"] if box[0] == "met2"]
+    rect("met2", -0.5, m3_taps[0][4], 0.5, m2_bottom + 0.5)
+    rect("met3", -0.5, m3_taps[-1][2], 0.5, m3_taps[0][4])
+    for box in taps + m3_taps:
+        via("met2", "met3", -0.5, box[2], 0.5, box[4])
+
+    # Run the bias buses across the core: vg1 in the top channel, vbn under the ground strip
+    vg1 = (-half, pins["m1"]["vss"][0][4] + 0.8, half, pins["m1"]["vss"][0][4] + 1.3)
+    vbn = (-half, strip[1] - 0.8, half, strip[1] - 0.3)
+    for net, bus in (("vg1", vg1), ("vbn", vbn)):
+        rect("met2", *bus)
+        label(net, "met2", (-half, bus[1], -half + RING, bus[3]))
+
+    for side, other, sign in (("p", "n", 1), ("n", "p", -1)):
+        def box(layer, x0, y0, x1, y1):
+            return rect(layer, sign * x0, y0, sign * x1, y1)
+
+        def stack(low, high, x0, y0, x1, y1):
+            via(low, high, sign * x0, y0, sign * x1, y1)
+
+        def pin(piece, net, index=0):
+            layer, x0, y0, x1, y1 = pins[piece][net][index]
+            return (x0, y0, x1, y1) if sign > 0 else (-x1, y0, -x0, y1)
+
+        def mark(net, layer, x0, y0, x1, y1):
+            label(net, layer, (sign * x0, y0, sign * x1, y1))
+
+        def edge(net, layer, y0, y1):
+            label(net, layer, (-sign * half, y0, sign * (RING - half), y1))
+
+        own, twin = (lambda net: net + side), (lambda net: net + other)
+
+        # Raise the input over M1, M2 and M3 and join it to C1 in the top channel, C2 in the bottom one
+        bottom_jog = (vbn[1], strip[3] - 0.2)
+        top_jog = (pins["m1"]["vss"][0][4] + 0.55, pins["c1"]["inp"][0][2] - 1.6)
+        box("met3", riser[0], bottom_jog[0], riser[1], top_jog[1])
+        for array, (y0, y1) in (("c2", bottom_jog), ("c1", top_jog)):
+            spine = pin(array, own("in"))
+            box("met3", spine[0], y0, riser[1], y1)
+            box("met3", spine[0], min(y0, spine[1]), spine[2], max(y1, spine[3]))
+        for row in ("m1", "m2", "m3"):
+            x0, y0, x1, y1 = pin(row, own("in"))
+            box("met2", riser[0], y0, x0, y1)
+            stack("met2", "met3", riser[0], y0, riser[1], y1)
+        x0, y0, x1, y1 = pin("m1", own("in"))
+        stack("met2", "met3", riser[1], y0, -riser[1] - 0.5, y1)
+        spine = pin("c1", own("in"))
+        middle = (spine[1] + spine[3]) / 2
+        box("met3", -half, middle - 1.0, spine[2], middle + 1.0)
+        edge(own("in"), "met3", middle - 1.0, middle + 1.0)
+
+        # Take M1's gate to the C1 spine and to RG, and RG's far end up to vg1
+        strap, spine = pin("m1", own("g1")), pin("c1", own("g1"))
+        box("met2", gate1_stack[0], strap[1], strap[0], strap[3])
+        stack("met2", "met4", gate1_stack[0], strap[1], gate1_stack[1], strap[3])
+        end = pin(f"rg_{side}", own("g1"))
+        box("met4", min(spine[0], end[0]), strap[1], gate1_stack[1], strap[3])
+        box("met4", spine[0], strap[1], spine[2], spine[1])
+        stack("met2", "met4", *end)
+        box("met4", end[0], end[1], end[2], strap[3])
+        end = pin(f"rg_{side}", "vg1")
+        box("met2", end[0], end[1], end[2], vg1[3])
+        mark(own("g1"), "met4", spine[0], strap[1], gate1_stack[0] - 0.5, strap[3])
+
+        # Join the cascode node on met4, over M1's strapped buses, and the output on met3
+        for net, (x0, x1), low, high, layer in (("d1", cascode_node, "m1c", "m1", "met4"),
+                                               ("cout", output, "rl", "m1c", "met3")):
+            lower, upper = pin(low, own(net)), pin(high, own(net))
+            box(layer, x0, lower[1], x1, upper[3])
+            stack("met2", layer, x0, lower[1], x1, lower[3])
+            stack("met2", layer, x0, upper[1], x1, upper[3])
+            mark(own(net), layer, x0, upper[1], x1, upper[3])
+
+        # Bring the output, vdd and R2's ground out to the side below the bypass array
+        vdd = pin("rl", "vdd")
+        exit_y = (vdd[3] + 0.9, vdd[3] + 2.9)
+        box("met3", output[0], exit_y[0], output[1], pin("rl", own("cout"))[1])
+        stack("met3", "met4", output[0], exit_y[0], output[1], exit_y[1])
+        box("met4", -half, exit_y[0], output[1], exit_y[1])
+        edge(own("cout"), "met4", *exit_y)
+        box("met2", -half, vdd[1], vdd[0], vdd[3])
+        edge("vdd", "met2", vdd[1], vdd[3])
+        ground = pin("r2", "vss")
+        box("met2", -half, ground[1], ground[0], ground[3])
+
+        # Tie the cascode gate to its bypass half, the half's plates to the ring
+        strap, spine = pin("m1c", "vcas", 3), pin(f"cvcas_{side}", "vcas", 1)
+        box("met2", riser[1] + 0.6, strap[1], strap[0], strap[3])
+        stack("met2", "met4", riser[1] + 0.6, strap[1], riser[1] + 1.8, strap[3])
+        box("met4", spine[0], strap[1], riser[1] + 1.8, strap[3])
+        spine = pin(f"cvcas_{side}", "vcas", 0)
+        box("met4", -half, spine[1] + 10.0, spine[2], spine[1] + 11.0)
+        if side == "p":
+            edge("vcas", "met4", spine[1] + 10.0, spine[1] + 11.0)
+        plate = pin(f"cvcas_{side}", "vss", 0)
+        box("met3", -half + 0.125, plate[1] + 5.0, plate[2], plate[1] + 6.0)
+        stack("met1", "met3", -half + 0.125, plate[1] + 5.0, -half + RING - 0.125, plate[1] + 6.0)
+
+        # Drive the C3 spine from M2's lower gate strap
+        top_strap, bottom_strap = pin("m2", own("g2")), pin("m2", own("g2"), 1)
+        spine = pin("c3", own("g2"))
+        box("met2", spine[0], bottom_strap[1], bottom_strap[0], bottom_strap[3])
+        stack("met2", "met4", spine[0], bottom_strap[1], spine[2], bottom_strap[3])
+        box("met4", spine[0], spine[3], spine[2], bottom_strap[3])
+        mark(own("g2"), "met4", *spine)
+
+        # Feed the C3s half: its upper spine from this side's upper strap, its lower one from the twin's
+        arm = pin(f"c3s_{side}", own("g2"))
+        x0 = arm[2] + 2.5
+        box("met2", x0, top_strap[1], top_strap[0], top_strap[3])
+        stack("met2", "met4", x0, top_strap[1], x0 + 1.2, top_strap[3])
+        box("met4", x0, top_strap[1], x0 + 1.2, arm[3])
+        box("met4", arm[2], arm[1], x0 + 1.2, arm[3])
+        arm, strap = pin(f"c3s_{side}", twin("g2")), pin("m2", twin("g2"), 1)
+        x0 = arm[2] + 0.5
+        box("met2", x0, strap[1], strap[0], strap[3])
+        stack("met2", "met4", x0, strap[1], x0 + 1.2, strap[3])
+        box("met4", arm[0], arm[1], x0 + 1.2, max(arm[3], strap[3]))
+        box("met4", x0, strap[1], x0 + 1.2, arm[3])
+        plate = pin(f"c3s_{side}", "vss", 0)
+        box("met3", -half + 0.125, plate[1], plate[0], plate[3])
+        stack("met1", "met3", -half + 0.125, plate[1], -half + RING - 0.125, plate[3])
+
+        # Hang RB2 between the C3 spine and vbn, and take C3's bottom plate out to the side
+        end = pin(f"rb2_{side}", own("g2"))
+        stack("met2", "met4", *end)
+        box("met4", end[0], end[1], spine[2], end[3])
+        end = pin(f"rb2_{side}", "vbn")
+        box("met2", end[0], vbn[1], end[2], end[3])
+        # The exit runs just under C3's top, above R3d and RB2
+        plate = pin("c3", own("fb"))
+        stack("met2", "met3", plate[0], plate[3] - 1.5, plate[2], plate[3] - 0.5)
+        box("met2", -half, plate[3] - 1.5, plate[2], plate[3] - 0.5)
+        edge(own("fb"), "met2", plate[3] - 1.5, plate[3] - 0.5)
+
+        # Join M2's sources to R2
+        lower, upper = pin("m2", own("s2")), pin("r2", own("s2"))
+        x0, x1 = degeneration
+        box("met3", x0, min(lower[1], upper[1]), x1, max(lower[3], upper[3]))
+        stack("met2", "met3", x0, lower[1], x1, lower[3])
+        stack("met2", "met3", x0, upper[1], x1, upper[3])
+        mark(own("s2"), "met3", x0, lower[1], x1, lower[3])
+
+        # Take M3's gate to the C2 spine and R3, R3's far end down to vbn
+        strap, spine = pin("m3", own("g3"), 1), pin("c2", own("g3"))
+        end = pin(f"r3_{side}", own("g3"))
+        box("met2", gate3_stack[0], strap[1], strap[0], strap[3])
+        stack("met2", "met4", gate3_stack[0], strap[1], gate3_stack[1], strap[3])
+        box("met4", end[0], strap[1], gate3_stack[1], strap[3])
+        box("met4", spine[0], spine[3], spine[2], strap[3])
+        stack("met2", "met4", *end)
+        box("met4", end[0], strap[1], end[2], end[3])
+        end = pin(f"r3_{side}", "vbn")
+        box("met2", end[0], vbn[1], end[2], end[3])
+        mark(own("g3"), "met4", spine[0], strap[1], riser[0] + 2.0, strap[3])
+
+        # Join M3's sources to the R3d half: the near bus on met2, the far one over a met4 jumper
+        near, far = pin(f"r3d_{side}", own("s3")), pin(f"r3d_{side}", twin("s3"))
+        bus = pin("m3", own("s3"))
+        box("met2", near[2], bus[1], bus[0], bus[3])
+        mark(own("s3"), "met2", *bus)
+        bus = pin("m3", twin("s3"))
+        stack("met2", "met4", jumper[0], bus[1], jumper[1], bus[3])
+        stack("met2", "met4", far[0], bus[1], far[2], bus[3])
+        box("met2", far[0], bus[1], far[2], far[1])
+        box("met4", far[0], bus[1], jumper[1], bus[3])
+        ground = pin(f"r3d_{side}", "vss")
+        box("met1", ground[0], strip[1], ground[2], ground[1])
+
+    # Name the joins inside the gate-bias strings
+    for name in ("rg", "r3", "rb2"):
+        for side in ("p", "n"):
+            for net, boxes in pins[f"{name}_{side}"].items():
+                if boxes[0][0] == "met1":
+                    label(net, "met1", boxes[0])
+    return core
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--out", default="build/gds/lna_core.gds")
+    args = parser.parse_args()
+    print("drawing lna_core")
+    core = build()
+    library = gdstk.Library("lna_core", unit=1e-6, precision=5e-9)
+    library.add(core.cell, *core.cell.dependencies(True))
+    Path(args.out).parent.mkdir(parents=True, exist_ok=True)
+    library.write_gds(args.out)
+    (x0, y0), (x1, y1) = core.cell.bounding_box()
+    print(f"wrote {args.out}: {x1 - x0:.2f} x {y1 - y0:.2f} um, {(x1 - x0) * (y1 - y0):.0f} um2")
+
+
+if __name__ == "__main__":
+    main()

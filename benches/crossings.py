@@ -107,8 +107,9 @@ def main():
     lines = [
         "# Crossings",
         "",
-        "Written by `make crossings` (`python3 benches/crossings.py`) on the schematic. A row's cell gives each",
-        "printed value, and a value that misses its row is marked MISSED.",
+        "Written by `make crossings` (`python3 benches/crossings.py`) with the netlists of `signoff/lna.toml`,",
+        "so the core is extracted from its layout. A row's cell gives each printed value, and a value that",
+        "misses its row is marked MISSED.",
         "",
         "| Crossing | Process | Supply (V) | Temperature (C) | Passives |",
         "|---|---|---|---|---|",

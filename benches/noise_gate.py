@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import MeasureError, figure, progress, run_post  # noqa: E402
 from measure.gate_resistance import GateEnds, add_gate_resistance  # noqa: E402
-from measure.noise import read_summary, shares  # noqa: E402
+from measure.noise import core_groups, read_summary, shares  # noqa: E402
 
 GATES = ("g1p", "g1n", "g2p", "g2n", "g3p", "g3n")
 
@@ -69,7 +69,7 @@ def main():
     (folder / "noise_gate.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
         raise MeasureError(f"ngspice failed on {deck}; see {folder / 'noise_gate.log'}")
-    split, noise_figure = shares(read_summary(folder / "noise_split.txt"))
+    split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core_groups(text))
     for name, share in sorted(split.items(), key=lambda item: -item[1]):
         figure(f"share_{name}", share)
     figure("nf_gate_db", noise_figure)

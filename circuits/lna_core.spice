@@ -3,7 +3,7 @@
 .subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
 
 * Common-gate devices: 28 fingers of 4 um a side, 1.43 mA at tt (gm/ID 13)
-* The fingers are 4 um wide so that the drawn gate resistance stays near 8 Ohm; each finger is its own
+* The fingers are 4 um wide so that the drawn gate resistance stays near 6 Ohm; each finger is its own
 * instance because ngspice picks the model bin from an instance's total width.
 xm1p0 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933 $ 4/0.16, junctions of the drawn row
 xm1p1 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933

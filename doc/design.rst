@@ -62,7 +62,7 @@ Chosen point
 Device                  Size                                         Reason
 ======================= ============================================ =============================================
 M1                      28 fingers, 4/0.16 um                        gm 17 mS at 1.43 mA, gm/ID 13; 4 um fingers
-                                                                     keep the drawn gate resistance near 8 Ohm
+                                                                     keep the drawn gate resistance near 6 Ohm
 M1c                     14 fingers, 8/0.16 um                        low Vgs, so M1 keeps its margin at 85 C, low R
 RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 22 dB with 0.55 V of drop
 C1                      seven 11 um MIM units, 1.74 pF               A_NEG 0.87 against 0.2 pF at M1's gate
@@ -79,8 +79,8 @@ the fingers at the pins carry about 90 % of the unit's current (68 uA at tt), be
 sit lower. The degeneration (gm R near 1.4 at the pins) brings the noise of the pair and the sinks
 towards that of their resistors. The gate-bias replica is two fingers of M1 fed from a local P
 mirror at a low current density, above a resistor that sets the pins near 0.33 V at tt. ``vcas``
-hangs 0.18 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
-about 0.93 V and no P source would saturate above ``vcas`` at 1.71 V.
+hangs 0.21 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
+about 0.9 V and no P source would saturate above ``vcas`` at 1.71 V.
 
 The analysis's sweep (``python3 design/analysis.py --sweep``) shows the trade-off that fixed C3:
 a stronger pair lowers the noise figure by a few hundredths of a dB but lags behind the output
@@ -99,38 +99,71 @@ below are from ``lna_core_ac.sp`` and ``gate_replica_op.sp`` run by that script;
 ======================================= ======== ======== ======== ========
 Figure                                  tt       ss_hot   ss_cold  ff_cold
 ======================================= ======== ======== ======== ========
-Core gain at 500 MHz, 60 fF load (dB)   20.9     21.2     21.1     20.9
-Worst S11, 100 MHz to 1 GHz (dB)        -12.9    -12.6    -12.8    -12.5
-Pin level (V)                           0.35     0.39     0.27     0.30
-M1 above saturation (V)                 0.22     0.10     0.21     0.29
-M1c above saturation (V)                0.53     0.39     0.70     0.75
-Core current, both sides (mA)           2.80     2.77     1.93     2.79
-vg1 (V)                                 1.21     1.27     1.15     1.15
-vcas (V)                                1.58     1.55     1.49     1.55
+Core gain at 500 MHz, 60 fF load (dB)   22.2     22.2     22.0     21.5
+S11 at 1 GHz, the worst in band (dB)    -12.1    -12.0    -12.2    -12.3
+Pin level (V)                           0.31     0.34     0.22     0.27
+M1 above saturation (V)                 0.29     0.12     0.32     0.47
+M1c above saturation (V)                0.46     0.37     0.60     0.56
+Core current, both sides (mA)           2.81     2.78     1.94     2.80
+vg1 (V)                                 1.17     1.22     1.11     1.10
+vcas (V)                                1.59     1.48     1.54     1.70
 ======================================= ======== ======== ======== ========
 
 Analysis against simulation
 ---------------------------
 
 The analysis is ``python3 design/analysis.py`` with the typical tables. The simulated figures
-are from ``signoff run signoff/lna.toml`` at tt on the schematic; the noise shares are printed by
-the ``noise`` bench's post step.
+are from ``signoff run signoff/lna.toml`` at tt, with the core extracted from its layout; the
+noise shares are printed by the ``noise`` bench's post step, which names the extracted devices by
+their nets.
 
 =============================== ================ ===============================
 Figure at tt                    Analysis         Simulation
 =============================== ================ ===============================
-Zin at 500 MHz, differential    89.4 - j24.3 Ohm 93.2 - j25.2 Ohm
-S11 at 1 GHz                    -12.2 dB         -12.3 dB (worst in band)
-Core gain at 500 MHz            20.4 dB          21.1 dB (19.6 dB chain, 1.5 dB buffer loss)
-Noise figure                    3.86 dB          3.95 dB
-Share of RL                     0.33             0.31
-Share of M1                     0.32             0.32
-Share of M3 with its resistor   0.44             0.44
-Share of M2 with its resistor   0.22             0.22
-Share of the buffer             0.10             0.17
-Pair loop gain                  0.18             0.19
+Zin at 500 MHz, differential    91.0 - j29.5 Ohm 81.8 - j26.4 Ohm
+S11 at 1 GHz                    -11.4 dB         -10.7 dB (worst in band)
+Core gain at 500 MHz            21.6 dB          22.0 dB (20.5 dB chain, 1.5 dB buffer loss)
+Noise figure                    3.70 dB          3.88 dB
+Share of RL                     0.30             0.30
+Share of M1                     0.36             0.39
+Share of M3 with its resistor   0.41             0.40
+Share of M2 with its resistor   0.21             0.20
+Share of the buffer             0.05             0.13
+Pair loop gain                  0.21             0.18
 =============================== ================ ===============================
 
-The buffer's share is underestimated because the analysis takes the followers' noise from the
+The extraction lowers the input resistance by about 4 Ohm, mostly through the capacitance that
+the checkerboards put between the p and n plates and the wiring at the pins, which the analysis
+leaves out. The buffer's share is underestimated because the analysis takes the followers' noise from the
 tables at one bias and leaves out their output loading. The buffer is the first place to look for
 the noise figure's margin after extraction.
+
+Layout
+------
+
+``layout/lna_core.py`` draws the core with gdstk (``make gds`` writes
+``build/gds/lna_core.gds``), from the transistor rows of ``layout/mos_rows.py`` and the MIM arrays
+and resistor strips of ``layout/passives.py``. The p half and the n half mirror each other about
+the vertical centre line. The transistor rows, RL and R2 stack in the centre column between C1 at
+the top and C2 at the bottom, and the bypass, C3s, R3d and gate-bias pieces sit on the flanks as
+mirrored halves with p and n swapped, so each pair shares a centroid.
+
+============ ============================================================================
+Piece        Matching
+============ ============================================================================
+M1, M2, M3   p and n interleaved by island (A B B A, or the odd split with the closest
+             centroids), one dummy finger at each end, a p-tap along both long edges
+M1c          p and n side by side, mirrored; its halves share only the gate, and an
+             interleaved row put coutp's bus over coutn's strips
+C1, C2       2 x 6 checkerboards of 11 um units
+C3, C3s      a 2 x 2 cross-quad of 5.2 um units; two mirrored 2 x 2 halves of 4.5 um units
+RL, R2, R3d  strips in A B B A order
+============ ============================================================================
+
+Every gate finger has a contacted poly head at both ends, with two cuts each. The drawn gate
+resistance at tt is 6.3 Ohm on M1, 33 Ohm on M2 and 17 Ohm on M3; the ``noise_gate`` bench
+computes the same from the corner's poly and contact parameters. Magic's extraction adds
+1.4 pF of wiring in all. About 12 fF of each MIM unit's own fringe lands between its plates, and
+the checkerboards put 41 fF between inp and inn and 25 fF between g1p and g1n. The first drawing
+lost 20 % of the upper band edge at ss_hot (971 MHz); splitting the cascodes and shrinking C3's
+units brought it back to 1130 MHz (``doc/failures.rst``).

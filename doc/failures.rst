@@ -61,7 +61,7 @@ The replica's block testbench (``benches/blocks/gate_replica_op.sp``) showed the
 ``vcas`` leg 0.06 V into triode at tt and 0.13 V at ss_hot, because ``vcas`` must sit about 1.5 V
 up (M1c's Vgs is 0.93 V with its body effect) and no P source saturates above that at 1.71 V. The
 leg delivered less than its current, and ``vcas`` followed the supply. ``vcas`` now hangs a fixed
-drop below the supply: 2.1 kOhm carrying a copy of the N unit, 0.18 V at tt, with more than 0.5 V
+drop below the supply: 2.6 kOhm carrying a copy of the N unit, 0.21 V at tt, with more than 0.5 V
 across the sink. M1c's margin is then independent of the supply, and M1's grows with it.
 
 Noise figure referred to the corner's temperature
@@ -74,7 +74,7 @@ Gate resistance missing from the noise figure
 ---------------------------------------------
 The kit's MOS models carry no gate resistance. Added by hand, 20 Ohm on M1's gate cost 0.11 dB
 at ss_hot, because M1's gate is driven through C1 and its gm is 18 mS. M1 was redrawn with
-4 um fingers contacted at both ends, which brings its drawn gate resistance to about 8 Ohm, and
+4 um fingers contacted at both ends, which brings its drawn gate resistance to about 6 Ohm, and
 the ``noise_gate`` bench adds the drawn values to every run.
 
 Input resistance under its budget with strong degeneration
@@ -88,8 +88,8 @@ IM3 slope above 3.3 with a higher load
 --------------------------------------
 With the loads at about 395 Ohm at tt, ``twotone`` gave an IM3 slope of 3.51 between -30 and
 -25 dBm per tone at ss_hot, because M1c's 0.30 V of margin left too little for the 0.28 V output
-peak. The loads were set to 384 Ohm and the cascode bias drop to 0.18 V, which gives M1c 0.34 V
-at ss_hot and a slope of 3.03 to 3.27.
+peak. The loads were set to 384 Ohm and the cascode bias drop to 0.21 V, which gives M1c 0.38 V
+at ss_hot and an IM3 slope of at most 3.21 there on the schematic (3.17 on the extracted core).
 
 M1 out of saturation at 85 C with low resistors
 -----------------------------------------------
@@ -99,3 +99,14 @@ that crossing, so M1c's Vgs and the loads' drop both grow. M1c was widened from 
 which lowers its Vgs by 40 mV, and the pins were set about 15 mV lower, which leaves M1 0.058 V
 at that crossing and 0.117 V at ss_hot. The noise figure at that crossing is still over the
 specification's limit, and is listed in ``signoff/pending``.
+
+Upper band edge below 1 GHz after extraction
+--------------------------------------------
+The first extracted core gave an upper band edge of 971 MHz at ss_hot, against 1206 MHz on the
+schematic, and an input resistance of 72.9 Ohm at ff_cold. Removing parasitic groups from the
+extracted netlist one at a time showed the output nodes as the cause: the interleaved cascode
+row ran coutp's bus over coutn's strips (13 fF between the outputs, 22 fF to the cascode nodes),
+and the C3 divider, which loads the opposite output, had 43 fF more at the pair's gates. The
+cascodes were drawn as two mirrored halves, C3 and its shunt were made of smaller units (0.11 and
+0.17 pF), and C1 went from seven to six units to restore the input resistance. The extracted core
+now gives 1130 MHz and 76.6 Ohm.

@@ -4,6 +4,7 @@ import math
 import re
 from pathlib import Path
 
+from measure.gate_resistance import logical_lines
 from measure.records import MeasureError
 
 # Contributors grouped by instance path, first match wins
@@ -72,13 +73,52 @@ def contributors(values):
     return powers
 
 
-def shares(values):
-    """Each group's output noise over that of the source resistors at 290 K; also the noise figure against 290 K."""
+# Nets that name a group in an extracted core, whose devices are renumbered
+GATE_GROUPS = {"g1p": "m1", "g1n": "m1", "vcas": "m1c", "g2p": "m2", "g2n": "m2", "g3p": "m3", "g3n": "m3"}
+RESISTOR_GROUPS = [
+    ("rl", ("coutp", "coutn")), ("m2", ("s2p", "s2n")), ("m3", ("s3p", "s3n")),
+    ("rg", ("g1p", "g1n", "rgp", "rgn")), ("r3", ("g3p", "g3n", "r3p", "r3n")),
+    ("rb2", ("g2p", "g2n", "rb2p*", "rb2n*")),
+]
+CORE_INSTANCE = re.compile(r".*xcore\.(?P<instance>x\d+)(\..*)?")
+
+
+def core_groups(text, cell="lna_core"):
+    """Group of every device of an extracted core, from its model and its nets."""
+    lines = logical_lines(text)
+    start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line.strip(), re.I)), None)
+    if start is None:
+        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    groups = {}
+    for line in lines[start + 1:]:
+        words = line.split()
+        if not words or words[0].lower().startswith(".ends"):
+            break
+        name = words[0].lower()
+        model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
+        if "nfet" in model:
+            groups[name] = GATE_GROUPS.get(words[2], "other")
+        elif "res_high_po" in model:
+            nets = words[1:3]
+            groups[name] = next((group for group, names in RESISTOR_GROUPS
+                                 if any(net == pattern or (pattern.endswith("*") and net.startswith(pattern[:-1]))
+                                        for net in nets for pattern in names)), "other")
+    return groups
+
+
+def shares(values, core=None):
+    """Each group's output noise over that of the source resistors at 290 K; also the noise figure against 290 K.
+
+    core maps the instances of an extracted core to their groups (see core_groups).
+    """
     powers = contributors(values)
     grouped = {name: 0.0 for name, _ in GROUPS}
     grouped["other"] = 0.0
     for path, power in powers.items():
-        group = next((name for name, pattern in GROUPS if re.fullmatch(pattern, path)), "other")
+        group = next((name for name, pattern in GROUPS if re.fullmatch(pattern, path)), None)
+        if group is None:
+            match = CORE_INSTANCE.fullmatch(path)
+            group = (core or {}).get(match["instance"], "other") if match else "other"
         grouped[group] += power
     source = grouped.pop("source")
     if source <= 0:

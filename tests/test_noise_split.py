@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from measure.noise import read_summary, shares
+from measure.noise import core_groups, read_summary, shares
 from measure.records import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -107,3 +107,51 @@ def test_script_prints_shares_and_fails_without_input(tmp_path):
     failed = subprocess.run(script, capture_output=True, text=True, cwd=ROOT)
     assert failed.returncode != 0
     assert "missing file" in failed.stderr
+
+
+EXTRACTED = """* lna_core, extracted
+.subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
+X0 inp g2p s2p vss sky130_fd_pr__nfet_01v8 ad=1.12 pd=8.28 as=1.12 ps=8.28 w=8 l=0.2
+X1 d1n g1n inn vss sky130_fd_pr__nfet_01v8 w=4 l=0.16
+X2 coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=8 l=0.16
+X3 s3p g3p inp vss sky130_fd_pr__nfet_01v8 w=8 l=0.2
+X4 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.2
+X5 rb2p2 rb2p1 vss sky130_fd_pr__res_high_po_0p35 l=9.08
+X6 coutn vdd vss sky130_fd_pr__res_high_po_5p73 l=12.28
+X7 s3n vss vss sky130_fd_pr__res_high_po_1p41 l=5
+X8 vg1 rgp vss sky130_fd_pr__res_high_po_0p35 l=9.08
+X9 vbn r3n vss sky130_fd_pr__res_high_po_0p35 l=9.08
+X10 g1p inn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+.ends
+"""
+
+
+def test_extracted_devices_are_grouped_by_their_nets():
+    groups = core_groups(EXTRACTED)
+    assert groups == {"x0": "m2", "x1": "m1", "x2": "m1c", "x3": "m3", "x4": "other", "x5": "rb2",
+                      "x6": "rl", "x7": "m3", "x8": "rg", "x9": "r3"}
+
+
+def test_extracted_split_uses_the_groups(tmp_path):
+    # The same known case with the core's devices renumbered as an extraction leaves them
+    values = {
+        "source_kelvin": 290.0,
+        "onoise_spectrum": 2.0,
+        "onoise.m.xdut.xopen.xcore.x1.msky130_fd_pr__nfet_01v8": 1.0,
+        "onoise_r.xdut.xopen.xcore.x6.x0.rbody": 0.6,
+        "onoise_r.xdut.xopen.xcore.x6.x0.rhead": 0.8,
+        "onoise_rsp": 1.0,
+        "onoise_rsn": 1.0,
+    }
+    split, _ = shares(read_summary(write_summary(tmp_path / "noise_split.txt", values)), core_groups(EXTRACTED))
+    assert split["m1"] == pytest.approx(0.5)
+    assert split["rl"] == pytest.approx(0.5)
+    assert split["other"] == 0
+    # Without the netlist the same devices are left unnamed, and still counted
+    split, _ = shares(read_summary(write_summary(tmp_path / "noise_split.txt", values)))
+    assert split["other"] == pytest.approx(1.0)
+
+
+def test_netlist_without_the_core_fails():
+    with pytest.raises(MeasureError, match="no subcircuit lna_core"):
+        core_groups(EXTRACTED.replace("lna_core", "lna_cor"))

@@ -21,77 +21,99 @@ is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads.
             └──────────────────────────────────────────────────────┘
 ```
 
-This is the first cut: every block is transistors, simulated as a schematic with estimated wire
-loads. The layout of the core, its extraction and the Verilog-A model come next, so no row is yet
-met after extraction. What is not met or not built yet is listed in `signoff/pending`.
+The core (`lna_core`) is drawn: a gdstk script places its rows and arrays in common-centroid
+form, and every row of the sign-off runs on its extracted netlist. The constant-gm bias, the
+gate-bias replica and the buffer are still simulated as schematics with estimated wire loads. The
+Verilog-A model is not built yet. What is not met or not built is listed in `signoff/pending`.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml` on the schematic (no layout is
-extracted yet), over the corners tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors and
-capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). The
-mismatch rows draw 30 fixed-seed samples at tt and ss_hot.
+Every figure below comes from `signoff run signoff/lna.toml`, with `lna_core` extracted from its
+layout and the other blocks as schematics, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
+85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C,
+low). The mismatch rows draw 30 fixed-seed samples at tt and ss_hot. The noise figure is referred
+to a source at 290 K at every corner.
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| Gain at 500 MHz, pins to mixer load | at least 13 dB | 19.6 dB | 19.1 dB | ff_cold |
-| Lower -3 dB edge | at most 100 MHz | 2.8 MHz | 3.7 MHz | ff_cold |
-| Upper -3 dB edge | at least 1000 MHz | 1619 MHz | 1340 MHz | ss_hot |
-| S11, 100 MHz to 1 GHz | at most -9 dB | -12.3 dB | -11.9 dB | ss_hot |
-| Noise figure at 500 MHz | at most 4.5 dB | 3.95 dB | 4.08 dB | ff_cold |
-| IIP3, 300 and 310 MHz | at least -8 dBm | 0.34 dBm | -2.4 dBm | ss_hot |
-| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.99 | 0.98 | ss_cold |
-| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.95 to 2.99 | 3.14 | ss_hot |
-| Pair loop gain | at most 0.75 | 0.19 | 0.19 | ff_cold |
-| Kick decay, with source and input open | at most 20 ns | 0.30 ns | 0.40 ns | ss_hot |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 19.0 | 18.9 | ff_cold |
-| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.61 | 0.63 | ss_cold |
-| Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.38 us | 0.52 us | ss_cold |
-| Power | at most 15 mW at tt | 10.7 mW | | |
-| Transient gain of the whole circuit from a supply ramp | at least 13 dB | 19.5 dB | 19.1 dB | ff_cold |
-| Gain over 30 mismatch samples | at least 13 dB | 19.3 dB | 19.3 dB | tt |
-| S11 over 30 mismatch samples | at most -9 dB | | -11.7 dB | ss_hot |
+| Gain at 500 MHz, pins to mixer load | at least 13 dB | 20.5 dB | 19.4 dB | ff_cold |
+| Lower -3 dB edge | at most 100 MHz | 3.0 MHz | 3.9 MHz | ff_cold |
+| Upper -3 dB edge | at least 1000 MHz | 1368 MHz | 1130 MHz | ss_hot |
+| S11, 100 MHz to 1 GHz | at most -9 dB | -10.7 dB | -10.7 dB | ss_hot |
+| Noise figure at 500 MHz | at most 4.5 dB | 3.88 dB | 4.31 dB | ss_hot |
+| IIP3, 300 and 310 MHz | at least -8 dBm | 0.04 dBm | -2.4 dBm | ss_hot |
+| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.99 | 0.97 | ss_cold |
+| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.96 to 3.00 | 3.17 | ss_hot |
+| Pair loop gain | at most 0.75 | 0.18 | 0.18 | tt |
+| Kick decay, with source and input open | at most 20 ns | 0.41 ns | 0.56 ns | ss_hot |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | 20.8 | ss_hot |
+| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | ss_hot |
+| Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.31 us | 0.46 us | ss_cold |
+| Power | at most 15 mW at tt | 12.1 mW | | |
+| Transient gain of the whole circuit from a supply ramp | at least 13 dB | 20.5 dB | 19.3 dB | ff_cold |
+| Gain over 30 mismatch samples | at least 13 dB | | 20.1 dB | tt |
+| S11 over 30 mismatch samples | at most -9 dB | | -10.5 dB | tt |
 | Model gain against the transistors | at most 0.5 dB | not built | | |
-| Stretch: noise figure at tt | 3 dB | 3.95 dB, missed | | |
-| Stretch: S11 | -12 dB | -12.3 dB | -11.9 dB, missed | ss_hot |
+| Stretch: noise figure at tt | 3 dB | 3.88 dB, missed | | |
+| Stretch: S11 | -12 dB | -10.7 dB, missed | | |
 
-The project adds rows of its own from the plan's budgets: differential input resistance at
-500 MHz between 75 and 135 Ohm (79 to 100 Ohm), S11 at most -10 dB (-11.9 dB), the pair's least
-current at -25 dBm per tone at least a third of its bias (0.36 at ss_cold), and the drain-source
-voltage above saturation of M1 (at least 0.05 V, 0.098 V at ss_hot), M1c (at least 0.25 V,
-0.39 V), the pair and the sinks (at least 0.05 V, 0.13 V at ss_cold). The gain and
-S11 curves at the four corners are in `doc/img/response.png`, drawn by `doc/plots.py` from
-`signoff sim signoff/lna.toml ac` runs (`make plots`).
+The project adds rows of its own from the plan's budgets, all met on the extracted core:
+
+| Row | Limit | Worst | Worst at |
+|---|---|---|---|
+| Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.41 dB | ss_hot |
+| Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.6 Ohm | ff_cold |
+| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.7 dB | ss_hot |
+| Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.39 | ss_cold |
+| M1 above saturation | at least 0.05 V | 0.116 V | ss_hot |
+| M1c above saturation | at least 0.25 V | 0.377 V | ss_hot |
+| Pair and sinks above saturation | at least 0.05 V | 0.077 V | ss_cold |
+
+The kit's MOS models carry no gate resistance and the extraction adds none, so the `noise_gate`
+bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 um fingers
+contacted at both ends) from the corner's poly and contact parameters. `make crossings` runs the
+shortest benches at the crossings of the specification's ranges that the corners leave out, and
+writes `runs/crossings.md`. At 85 C with low resistors the noise figure is over the limit (4.57 dB
+at ff and 4.64 dB at ss, 4.65 and 4.71 dB with the gate resistance), which `signoff/pending` lists. The noise
+attempts are recorded in `runs/noise_attempts.md`.
 
 ![Gain and S11](doc/img/response.png)
+
+The drawn core is 97.8 by 172.6 um (0.017 mm^2). `signoff run signoff/lna_core.toml` reports
+zero DRC errors in KLayout's and Magic's rules, an LVS match, and the gain row at every corner on
+the extracted core (19.4 dB at ff_cold).
+
+![Layout of the core](doc/img/lna_core_layout.png)
 
 ## Ports
 
 | Port | Direction | Function |
 |---|---|---|
-| `inp`, `inn` | in | RF input, AC-coupled off chip; the pins sit near 0.35 V |
+| `inp`, `inn` | in | RF input, AC-coupled off chip; the pins sit near 0.31 V at tt |
 | `outp`, `outn` | out | To the mixer input, about 0.9 V DC |
 | `vdd` | supply | 1.71 to 1.89 V |
 | `vss` | ground | |
 
 ## Set-up and use
 
-You need the chip machine's tools: ngspice 45, the SKY130 kit (sky130A under `$PDK_ROOT`), GNU
-make, Python 3 with numpy, matplotlib and pytest, and `signoff`, the project's sign-off tool,
-which is installed on the machine. `.ci/run` installs the Python packages and checks the rest.
+You need the chip machine's tools: ngspice 45, Magic and netgen, the SKY130 kit (sky130A under
+`$PDK_ROOT`), GNU make, Python 3 with numpy, matplotlib, pytest and gdstk, and `signoff`, the
+project's sign-off tool, which is installed on the machine. `.ci/run` installs the Python packages
+and checks the rest.
 
 Run the main job, which builds the transistor tables, prints the sizing analysis and runs every
 bench at the typical corner:
 
     make sim
 
-Pass the tests, which build everything from source, run the unit tests and then `signoff run` on
-every configuration in `signoff/`:
+Pass the tests, which build everything from source (the layout too, with `make gds`), run the unit
+tests and then `signoff run` on every configuration in `signoff/` (`lna.toml` and `lna_core.toml`):
 
     make test
 
-`make blocks` runs every block testbench in `benches/blocks/` by hand at the four corners, and
-`make plots` redraws the datasheet's curves.
+`make blocks` runs every block testbench in `benches/blocks/` by hand at the four corners, `make
+crossings` runs the shortest benches at the crossings, and `make plots` redraws the curves and the
+layout picture.
 
 `signoff` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL or ERROR stops the build.
@@ -104,6 +126,8 @@ While designing, `signoff sim signoff/lna.toml BENCH --corner tt` runs one bench
 | `circuits/` | One subcircuit a block: `lna_core`, `cgm_bias`, `gate_replica`, `sf_buffer`, and `lna_top.spice` with `lna_open` and `lna_top` |
 | `benches/` | The ngspice testbenches of the sign-off, the measurement blocks that they include (`ac_sweep.spice`, `noise_figure.spice`, `loop_probe.spice`) and their post steps; `benches/blocks/` holds the block testbenches |
 | `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model and the sizing analysis |
+| `layout/` | The core's gdstk script (`lna_core.py`) with its transistor rows (`mos_rows.py`) and MIM arrays and resistor strips (`passives.py`) |
+| `runs/` | Recorded runs: the noise attempts and the crossings |
 | `measure/` | Measurement code of the post steps |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |

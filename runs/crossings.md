@@ -1,7 +1,8 @@
 # Crossings
 
-Written by `make crossings` (`python3 benches/crossings.py`) on the schematic. A row's cell gives each
-printed value, and a value that misses its row is marked MISSED.
+Written by `make crossings` (`python3 benches/crossings.py`) with the netlists of `signoff/lna.toml`,
+so the core is extracted from its layout. A row's cell gives each printed value, and a value that
+misses its row is marked MISSED.
 
 | Crossing | Process | Supply (V) | Temperature (C) | Passives |
 |---|---|---|---|---|
@@ -15,24 +16,24 @@ printed value, and a value that misses its row is marked MISSED.
 
 | Row | ss_cold_low | ff_hot_low | ff_hot_high | ss_hot_low | tt_cold_high |
 |---|---|---|---|---|---|
-| gain | 20.50781 | 19.75804 | 20.43471 | 19.83813 | 20.84545 |
-| band_low | 4.217245 | 3.673311 | 2.236171 | 3.868244 | 2.47198 |
-| band_high | 1803.551 | 1704.9 | 1214.919 | 1693.081 | 1318.61 |
-| s11 | -11.63979 | -11.55427 | -11.57109 | -12.12672 | -11.87138 |
-| s11_stretch | -11.63979 MISSED | -11.55427 MISSED | -11.57109 MISSED | -12.12672 | -11.87138 MISSED |
-| input_resistance | 75.375 | 80.44752 | 90.82354 | 86.65537 | 89.01596 |
-| s11_budget | -11.63979 | -11.55427 | -11.57109 | -12.12672 | -11.87138 |
-| headroom_m1 | 0.2774594 | 0.1380577 | 0.1966339 | 0.05779174 | 0.4724657 |
-| headroom_m1c | 0.5972842 | 0.3244506 | 0.331548 | 0.3637486 | 0.5911405 |
-| headroom_m2 | 0.06913255 | 0.09861208 | 0.114032 | 0.08395942 | 0.1069142 |
-| headroom_m3 | 0.06911504 | 0.09862672 | 0.1140483 | 0.08394658 | 0.1069142 |
-| nf | 3.334642 | 4.453195 | 4.160224 | 4.509069 MISSED | 3.061161 |
-| nf_stretch | 3.334642 MISSED | 4.453195 MISSED | 4.160224 MISSED | 4.509069 MISSED | 3.061161 MISSED |
-| nf_gate_resistance | 3.39728 | 4.52636 MISSED | 4.25376 | 4.57908 MISSED | 3.14213 |
-| loop_gain | 0.1768258 | 0.1847385 | 0.1838259 | 0.177356 | 0.1820764 |
-| kick | 0.248073 | 0.298338 | 0.534582 | 0.288218 | 0.462901 |
-| k_factor | 20.9828 | 18.4584 | 18.5496 | 19.2956 | 19.5103 |
-| delta | 0.593241 | 0.582075 | 0.603339 | 0.60318 | 0.601125 |
+| gain | 20.10832 | 19.40555 | 20.09734 | 19.4497 | 20.49508 |
+| band_low | 4.132618 | 3.592632 | 2.243637 | 3.780938 | 2.483187 |
+| band_high | 1653.328 | 1552.908 | 1130.138 | 1552.116 | 1226.984 |
+| s11 | -10.83305 | -10.63517 | -10.52027 | -11.04723 | -10.77829 |
+| s11_stretch | -10.83305 MISSED | -10.63517 MISSED | -10.52027 MISSED | -11.04723 MISSED | -10.77829 MISSED |
+| input_resistance | 75.17893 | 79.07476 | 88.78438 | 85.53664 | 87.75379 |
+| s11_budget | -10.83305 | -10.63517 | -10.52027 | -11.04723 | -10.77829 |
+| headroom_m1 | 0.276554 | 0.1387681 | 0.1973518 | 0.05693928 | 0.4724657 |
+| headroom_m1c | 0.6006121 | 0.3210095 | 0.3279747 | 0.3671317 | 0.5911405 |
+| headroom_m2 | 0.06969534 | 0.09810727 | 0.1135137 | 0.08442268 | 0.1069142 |
+| headroom_m3 | 0.06969534 | 0.09810727 | 0.1135137 | 0.08442268 | 0.1069142 |
+| nf | 3.436957 | 4.573888 MISSED | 4.280298 | 4.635278 MISSED | 3.159655 |
+| nf_stretch | 3.436957 MISSED | 4.573888 MISSED | 4.280298 MISSED | 4.635278 MISSED | 3.159655 MISSED |
+| nf_gate_resistance | 3.50017 | 4.64751 MISSED | 4.3745 | 4.70541 MISSED | 3.24149 |
+| loop_gain | 0.166069 | 0.174148 | 0.1807529 | 0.1667419 | 0.1786107 |
+| kick | 0.277467 | 0.335329 | 0.589973 | 0.322545 | 0.511149 |
+| k_factor | 24.0559 | 21.0655 | 19.8011 | 21.9611 | 20.7861 |
+| delta | 0.685008 | 0.67811 | 0.711555 | 0.698052 | 0.70624 |
 
 ## Block testbenches
 
@@ -65,7 +66,7 @@ printed value, and a value that misses its row is marked MISSED.
 | lna_core_ac.sp | m1c_sat_v | 5.964567e-01 | 3.250460e-01 | 3.321281e-01 | 3.630219e-01 | 5.911405e-01 |
 | lna_core_ac.sp | m3_sat_v | 6.890835e-02 | 9.909352e-02 | 1.144918e-01 | 8.349128e-02 | 1.069142e-01 |
 | lna_core_ac.sp | core_ma | 2.726006e+00 | 3.798655e+00 | 2.721016e+00 | 3.871784e+00 | 2.007299e+00 |
-| lna_core_ac.sp | core_gain_db | 2.152791e+01 | 2.159231e+01 | 2.221815e+01 | 2.091458e+01 | 2.210476e+01 |
+| lna_core_ac.sp | core_gain_db | 2.146296e+01 | 2.152457e+01 | 2.225030e+01 | 2.085759e+01 | 2.213036e+01 |
 | sf_buffer_ac.sp | idd_ma | 3.221428e+00 | 4.498837e+00 | 3.305176e+00 | 4.399404e+00 | 2.546038e+00 |
 | sf_buffer_ac.sp | out_dc_v | 1.053503e+00 | 7.237189e-01 | 6.865710e-01 | 8.770598e-01 | 9.669612e-01 |
 | sf_buffer_ac.sp | gm_follower_ms | 1.744309e+01 | 1.509743e+01 | 1.254955e+01 | 1.614241e+01 | 1.498010e+01 |

@@ -123,17 +123,19 @@ xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3sn2 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3sn3 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-* Gate bias: five 10 kOhm strips in series with 0.35 pF and the gate, high-pass corner near 8 MHz
+* Gate bias: six 10 kOhm strips in series with 0.35 pF and the gate, high-pass corner near 7 MHz
 xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2p2 rb2p1 rb2p2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2p3 rb2p2 rb2p3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p4 rb2p3 g2p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p4 rb2p3 rb2p4 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2p5 rb2p4 g2p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2n0 vbn rb2n0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2n1 rb2n0 rb2n1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2n2 rb2n1 rb2n2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 xrb2n3 rb2n2 rb2n3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n4 rb2n3 g2n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n4 rb2n3 rb2n4 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+xrb2n5 rb2n4 g2n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
 
 * Cross-coupled sinks: 14 degenerated N-unit fingers a side, 68 uA each at tt
 xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=18 as=18 pd=132.5 ps=132.5

@@ -39,7 +39,7 @@ class Sizing:
     r3: float = 20e3
     c3: float = 0.114e-12
     c3_shunt: float = 0.173e-12
-    rb2: float = 50e3
+    rb2: float = 60e3
     c_pin_wire: float = 40e-15
     c_out_wire: float = 25e-15
     follower_width: float = 240.0

@@ -70,7 +70,7 @@ M2                      7 degenerated N-unit fingers                 pair keeps 
 C3, shunt               two and four 6 um units, 0.15 over 0.31 pF   A_POS 0.28
 M3                      14 degenerated N-unit fingers                B_POS 0.14 with low noise per current
 C2                      six 11 um units, 1.5 pF                      passes 0.94 of the opposite pin
-RG, R3, RB2             two, two and five 10 kOhm strips             every high-pass corner below 8 MHz
+RG, R3, RB2             two, two and six 10 kOhm strips              every high-pass corner below 8 MHz
 ======================= ============================================ =============================================
 
 The N unit is one nfet finger of 8/0.2 um with 1.43 kOhm of res_high_po in its source, made in

@@ -109,4 +109,4 @@ row ran coutp's bus over coutn's strips (13 fF between the outputs, 22 fF to the
 and the C3 divider, which loads the opposite output, had 43 fF more at the pair's gates. The
 cascodes were drawn as two mirrored halves, C3 and its shunt were made of smaller units (0.11 and
 0.17 pF), and C1 went from seven to six units to restore the input resistance. The extracted core
-now gives 1130 MHz and 76.6 Ohm.
+now gives 1130 MHz and 76.5 Ohm.

@@ -146,7 +146,7 @@ def pieces():
         strips[f"r3_{side}"] = passives.resistor_folded(
             f"r3_{side}", ("vbn", f"g3{side}"), 0.35, 9.08, 2, nodes=(f"r3{side}",))
         strips[f"rb2_{side}"] = passives.resistor_folded(
-            f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 9.08, 5, nodes=tuple(f"rb2{side}{k}" for k in range(4)))
+            f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 9.08, 6, nodes=tuple(f"rb2{side}{k}" for k in range(5)))
     return rows, arrays, strips
 
 

@@ -84,3 +84,18 @@ def test_missing_cell_gate_or_size_fails():
         add_gate_resistance(NETLIST.replace("w=4 l=0.16 nf=1", "w=4 nf=1"), "lna_core", ("g1p",), ENDS)
     with pytest.raises(MeasureError, match="no .ends"):
         add_gate_resistance(NETLIST.replace(".ends lna_core", ""), "lna_core", ("g1p",), ENDS)
+
+
+def test_bench_outside_signoff_fails(tmp_path):
+    # Without the run folder, header and netlist that signoff gives, the bench must stop with an error
+    import os
+    import sys
+    from pathlib import Path
+
+    root = Path(__file__).resolve().parents[1]
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, str(root / "benches" / "noise_gate.py")], cwd=root, env=environment,
+                          capture_output=True, text=True, timeout=60)
+    assert done.returncode != 0
+    assert "SIGNOFF_HEADER is not set" in done.stderr
+    assert "nf_gate_db" not in done.stdout

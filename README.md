@@ -48,10 +48,10 @@ to a source at 290 K at every corner.
 | Kick decay, with source and input open | at most 20 ns | 0.41 ns | 0.56 ns | ss_hot |
 | Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | 20.8 | ss_hot |
 | abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | ss_hot |
-| Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.31 us | 0.46 us | ss_cold |
+| Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.32 us | 0.46 us | ss_cold |
 | Power | at most 15 mW at tt | 12.1 mW | | |
 | Transient gain of the whole circuit from a supply ramp | at least 13 dB | 20.5 dB | 19.3 dB | ff_cold |
-| Gain over 30 mismatch samples | at least 13 dB | | 20.1 dB | tt |
+| Gain over 30 mismatch samples | at least 13 dB | | 20.0 dB | tt |
 | S11 over 30 mismatch samples | at most -9 dB | | -10.5 dB | tt |
 | Model gain against the transistors | at most 0.5 dB | not built | | |
 | Stretch: noise figure at tt | 3 dB | 3.88 dB, missed | | |
@@ -61,8 +61,8 @@ The project adds rows of its own from the plan's budgets, all met on the extract
 
 | Row | Limit | Worst | Worst at |
 |---|---|---|---|
-| Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.41 dB | ss_hot |
-| Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.6 Ohm | ff_cold |
+| Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.40 dB | ss_hot |
+| Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.5 Ohm | ff_cold |
 | S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.7 dB | ss_hot |
 | Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.39 | ss_cold |
 | M1 above saturation | at least 0.05 V | 0.116 V | ss_hot |
@@ -74,7 +74,7 @@ bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 
 contacted at both ends) from the corner's poly and contact parameters. `make crossings` runs the
 shortest benches at the crossings of the specification's ranges that the corners leave out, and
 writes `runs/crossings.md`. At 85 C with low resistors the noise figure is over the limit (4.57 dB
-at ff and 4.64 dB at ss, 4.65 and 4.71 dB with the gate resistance), which `signoff/pending` lists. The noise
+at ff and 4.63 dB at ss, 4.65 and 4.70 dB with the gate resistance), which `signoff/pending` lists. The noise
 attempts are recorded in `runs/noise_attempts.md`.
 
 ![Gain and S11](doc/img/response.png)

@@ -24,7 +24,7 @@ Attempt 3 is the design. Its shares at ss_hot (`signoff sim signoff/lna.toml noi
 ss_hot`) are M1 0.50, M3 0.42, RL 0.33, M2 0.21, buffer 0.14 and the gate resistance 0.066. The
 4.2 dB budget is missed by 0.08 dB. The specification's row stays met on the schematic with
 0.22 dB for extraction. The cascode and C1 changes came from the crossings (`runs/crossings.md`),
-where 85 C with low resistors is now the noisiest case: on the extracted core 4.65 and 4.71 dB with
+where 85 C with low resistors is now the noisiest case: on the extracted core 4.65 and 4.70 dB with
 the gate resistance at ff and ss.
 
 The trade that stops a fourth attempt is the match. Every change that lowers M1's or the sinks'

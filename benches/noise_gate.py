@@ -46,7 +46,8 @@ def main():
     progress(f"noise_gate: adding gate resistance to lna_core in {netlist}")
     ends = drawn_ends()
     progress(f"noise_gate: drawn ends {ends}")
-    text, added = add_gate_resistance(netlist.read_text(), "lna_core", GATES, ends)
+    original = netlist.read_text()
+    text, added = add_gate_resistance(original, "lna_core", GATES, ends)
     cells = folder / "cells_gate.spice"
     cells.write_text(text)
     progress(f"noise_gate: {len(added)} gate resistors written to {cells}")
@@ -69,7 +70,8 @@ def main():
     (folder / "noise_gate.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
         raise MeasureError(f"ngspice failed on {deck}; see {folder / 'noise_gate.log'}")
-    split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core_groups(text))
+    # Name the devices by the netlist before the gates moved onto the resistors
+    split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core_groups(original))
     for name, share in sorted(split.items(), key=lambda item: -item[1]):
         figure(f"share_{name}", share)
     figure("nf_gate_db", noise_figure)

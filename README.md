@@ -17,7 +17,7 @@ is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads.
             │  M2 + C3 (pair),   │              followers)         │
             │  M3 + C2 (sinks)   │  fbp = coutn, fbn = coutp       │
             │     ▲ vg1, vcas    └──── vbn ◄── cgm_bias ──► vbp    │
-            │     └─────── gate_replica ◄── vbp ────────────┘      │
+            │     └─────── gate_replica ◄── vbn ────────────┘      │
             └──────────────────────────────────────────────────────┘
 ```
 

@@ -3,6 +3,7 @@
 import re
 from dataclasses import dataclass
 
+from measure.netlist import subcircuit
 from measure.records import MeasureError
 
 NFET = "sky130_fd_pr__nfet_01v8"
@@ -36,17 +37,6 @@ def expression(width, length, fingers, ends):
     return f"{{(rp1 * {distributed:.6g} + {end} / 2) / {fingers:g}}}"
 
 
-def logical_lines(text):
-    """Netlist lines with their '+' continuations joined."""
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
 def number(text, where):
     if not NUMBER.fullmatch(text):
         raise MeasureError(f"{where}: '{text}' is not a plain number")
@@ -59,14 +49,7 @@ def add_gate_resistance(text, cell, gates, ends):
     Returns the new text and one (instance, gate, expression) for each resistor. A missing
     subcircuit, a listed gate with no nfet on it, or a device without a plain w, l or nf fails.
     """
-    lines = logical_lines(text)
-    header = re.compile(rf"\.subckt\s+{re.escape(cell)}\b", re.I)
-    start = next((index for index, line in enumerate(lines) if header.match(line.strip())), None)
-    if start is None:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
-    end = next((index for index in range(start + 1, len(lines)) if lines[index].strip().lower().startswith((".ends", ".subckt"))), None)
-    if end is None or lines[end].strip().lower().startswith(".subckt"):
-        raise MeasureError(f"subcircuit {cell} has no .ends")
+    lines, start, end = subcircuit(text, cell)
 
     added = []
     body = []

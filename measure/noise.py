@@ -4,7 +4,7 @@ import math
 import re
 from pathlib import Path
 
-from measure.gate_resistance import logical_lines
+from measure.netlist import subcircuit
 from measure.records import MeasureError
 
 # Contributors grouped by instance path, first match wins
@@ -85,15 +85,12 @@ CORE_INSTANCE = re.compile(r".*xcore\.(?P<instance>x\d+)(\..*)?")
 
 def core_groups(text, cell="lna_core"):
     """Group of every device of an extracted core, from its model and its nets."""
-    lines = logical_lines(text)
-    start = next((index for index, line in enumerate(lines) if re.match(rf"\.subckt\s+{cell}\b", line.strip(), re.I)), None)
-    if start is None:
-        raise MeasureError(f"the netlist has no subcircuit {cell}")
+    lines, start, end = subcircuit(text, cell)
     groups = {}
-    for line in lines[start + 1:]:
+    for line in lines[start + 1:end]:
         words = line.split()
-        if not words or words[0].lower().startswith(".ends"):
-            break
+        if not words:
+            continue
         name = words[0].lower()
         model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
         if "nfet" in model:

@@ -13,7 +13,8 @@ meas ac peak_db max gain
 let edge = peak_db - 3
 meas ac f_low when gain=edge rise=1
 meas ac f_high when gain=edge fall=last
-meas ac s11_db max s11 from=100e6 to=1e9
+* Reach 0.01 % past each band edge, because meas left out the sweep's own 1 GHz point at to=1e9
+meas ac s11_db max s11 from=99.99e6 to=1.0001e9
 let zin_re = real(zin)
 let zin_im = imag(zin)
 meas ac zin_re_ohm find zin_re at=500e6

@@ -80,6 +80,16 @@ def test_gain_edges_and_match(tmp_path):
     assert found["zin_re_ohm"] == pytest.approx(150, rel=0.01)
 
 
+def test_worst_match_at_the_band_edge(tmp_path):
+    # A shunt capacitance makes S11 worst at exactly 1 GHz, the sweep's own point at the band's end
+    capacitance = 0.6e-12
+    text = deck(50.0, AC_SWEEP).replace(".include", f"cinp inp 0 {capacitance:g}\ncinn inn 0 {capacitance:g}\n.include")
+    found = run(tmp_path, text)
+    admittance = 1 / 100 + 2j * math.pi * 1e9 * capacitance / 2
+    expected = 20 * math.log10(abs((1 / admittance - 100) / (1 / admittance + 100)))
+    assert found["s11_db"] == pytest.approx(expected, abs=0.02)
+
+
 @pytest.mark.parametrize("resistance, celsius", [(50.0, 27), (100.0, 27), (50.0, 85), (50.0, -40)])
 def test_noise_figure_of_a_terminated_amplifier(tmp_path, resistance, celsius):
     # Only the input resistors make noise beside the source; against 290 K, F = 1 + (T / 290) Rs / Rin

@@ -46,6 +46,6 @@ let gain = db((v(coutp) - v(coutn)) / (v(inp) - v(inn)))
 let zin = (v(inp) - v(inn)) / (-i(vsp))
 let s11 = db((zin - 100) / (zin + 100))
 meas ac core_gain_db find gain at=500e6
-meas ac s11_db max s11 from=100e6 to=1e9
+meas ac s11_db max s11 from=99.99e6 to=1.0001e9
 .endc
 .end

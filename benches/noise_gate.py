@@ -2,16 +2,14 @@
 """Noise figure with the drawn gate resistance"""
 
 import argparse
-import os
-import re
-import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import MeasureError, figure, progress, run_post  # noqa: E402
+from measure import figure, progress, run_post  # noqa: E402
+from measure.decks import command_deck, environment, run_ngspice  # noqa: E402
 from measure.gate_resistance import GateEnds, add_gate_resistance  # noqa: E402
 from measure.noise import core_groups, read_summary, shares  # noqa: E402
 
@@ -24,13 +22,6 @@ def drawn_ends():
     import mos_rows
 
     return GateEnds(mos_rows.GATE_NECK, mos_rows.GATE_HEAD_SQUARES, mos_rows.GATE_HEAD_CONTACTS)
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise MeasureError(f"{name} is not set; run this bench from signoff")
-    return value
 
 
 def main():
@@ -52,24 +43,13 @@ def main():
     cells.write_text(text)
     progress(f"noise_gate: {len(added)} gate resistors written to {cells}")
 
-    # Build the deck from the noise bench
-    body = []
-    for line in Path(arguments.deck).read_text().splitlines()[1:]:
-        if re.match(r"\.include\s+lna_cells\.spice", line):
-            body += [f".include {cells}", f".include {ROOT / 'circuits' / 'lna_top.spice'}"]
-        elif re.match(r"\.include\s+noise_figure\.spice", line):
-            body.append(f".include {ROOT / 'benches' / 'noise_figure.spice'}")
-        elif not re.match(r"\.param\s+vdd\s*=", line):
-            body.append(line)
+    # Build the deck from the noise bench and run it
     deck = folder / "noise_gate.sp"
-    deck.write_text("LNA noise figure with drawn gate resistance\n" + f".include {header}\n" + "\n".join(body) + "\n")
-
-    # Run it and read the split
+    cell_files = [cells, ROOT / "circuits" / "lna_top.spice"]
+    deck.write_text(command_deck(arguments.deck, "LNA noise figure with drawn gate resistance", header, cell_files))
     progress(f"noise_gate: running ngspice on {deck}")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=arguments.timeout)
-    (folder / "noise_gate.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"(?im)^\s*error", done.stdout + done.stderr):
-        raise MeasureError(f"ngspice failed on {deck}; see {folder / 'noise_gate.log'}")
+    run_ngspice(deck, folder, arguments.timeout)
+
     # Name the devices by the netlist before the gates moved onto the resistors
     split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core_groups(original))
     for name, share in sorted(split.items(), key=lambda item: -item[1]):

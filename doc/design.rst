@@ -65,9 +65,10 @@ M1                      28 fingers, 4/0.16 um                        gm 17 mS at
                                                                      keep the drawn gate resistance near 6 Ohm
 M1c                     14 fingers, 8/0.16 um                        low Vgs, so M1 keeps its margin at 85 C, low R
 RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 22 dB with 0.55 V of drop
-C1                      seven 11 um MIM units, 1.74 pF               A_NEG 0.87 against 0.2 pF at M1's gate
+C1                      six 11 um MIM units, 1.5 pF                  A_NEG 0.86 against 0.2 pF at M1's gate
 M2                      7 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
-C3, shunt               two and four 6 um units, 0.15 over 0.31 pF   A_POS 0.28
+C3, shunt               two 5.2 um over four 4.5 um units, 0.11 over  A_POS near 0.3
+                        0.17 pF
 M3                      14 degenerated N-unit fingers                B_POS 0.14 with low noise per current
 C2                      six 11 um units, 1.5 pF                      passes 0.94 of the opposite pin
 RG, R3, RB2             two, two and six 10 kOhm strips              every high-pass corner below 8 MHz
@@ -167,3 +168,28 @@ computes the same from the corner's poly and contact parameters. Magic's extract
 the checkerboards put 41 fF between inp and inn and 25 fF between g1p and g1n. The first drawing
 lost 20 % of the upper band edge at ss_hot (971 MHz); splitting the cascodes and shrinking C3's
 units brought it back to 1130 MHz (``doc/failures.rst``).
+
+Planted faults
+--------------
+
+Each planted fault is a patch that ``signoff run`` applies to a copy of the project, and each must
+fail the check that it names.
+
+=================== ============================== ==================================================
+Fault               Slip                           Caught by
+=================== ============================== ==================================================
+pair_polarity       ``fbp`` tied to ``coutp``,     row ``s11`` (-8.3 dB at tt)
+                    so the pair feeds back
+                    negatively
+pair_polarity_match the same patch                 row ``input_resistance``
+c1_tenth            C1 sized a tenth (3.5 um units row ``model_input_resistance``: the fitted model's
+                    in the netlist and the layout) input resistance is 153.8 Ohm at tt
+c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.toml``
+                    side
+=================== ============================== ==================================================
+
+The figure for c1_tenth is from ``signoff sim signoff/lna.toml model --corner tt`` on a patched
+copy, where the transistors' gain also fell from 20.5 to 16.7 dB and the noise figure rose to
+5.16 dB. The gain row still passes under that slip (16.7 dB against 13 dB), and on a patched
+schematic S11 stayed at -10.2 dB at tt (``signoff sim`` of the ``ac`` bench with ``--schematic``).
+The noise-figure row and the two input-resistance rows catch it.

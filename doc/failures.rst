@@ -110,3 +110,31 @@ and the C3 divider, which loads the opposite output, had 43 fF more at the pair'
 cascodes were drawn as two mirrored halves, C3 and its shunt were made of smaller units (0.11 and
 0.17 pF), and C1 went from seven to six units to restore the input resistance. The extracted core
 now gives 1130 MHz and 76.5 Ohm.
+
+Model gain low by 0.13 dB into the mixer load
+---------------------------------------------
+The first fit gave the model a purely resistive output, and ``signoff sim signoff/lna.toml model
+--corner tt`` put its gain 0.135 dB under the transistors'. The followers' output impedance at
+500 MHz is 151 + 21j Ohm, and its inductive part nearly cancels the load's 250 fF, which the model
+missed. The model was given a series output inductance (``lout``, 6.7 nH at tt), fitted from the
+same point, and the error fell to 0.005 dB at tt and at most 0.013 dB over the corners.
+
+Model noise figure flat below 200 MHz
+-------------------------------------
+With white input noise and a white noise behind the band edges, the fitted model's equations gave
+3.8 dB at 100 MHz at tt where the transistors' sweep in the model bench read 4.7 dB, and 3.9
+against 14.8 dB at 10 MHz. About half of the
+rise from 500 to 100 MHz comes from the gate-bias resistors, whose noise at the gates falls as
+1/f^2 above their high-pass corners, and most of the rest from M1. The model's input noise was given a 1/f^2 part below a fitted corner
+(``f_noise``, 51 MHz at tt), so the noise figure's shape is fitted across 10 MHz to 3 GHz with the
+500 MHz point held.
+
+S11 read at 955 MHz in place of 1 GHz
+-------------------------------------
+The model bench's sweep of the input impedance gave -10.46 dB at 1 GHz at tt, where the ``ac``
+bench had reported -10.72 dB as the worst in band. ngspice's ``meas ... max ... to=1e9`` had left
+out the sweep's own point at 1 GHz, where S11 is at its worst, and taken the point at 955 MHz. The
+window now reaches 0.01 % past each band edge, and a bench test with S11 worst at exactly 1 GHz
+holds the reading to the known value. ``signoff sim signoff/lna.toml ac --samples 0`` now gives
+-10.46 dB at tt and -10.59 to -10.46 dB over the corners, inside the -9 dB limit and the project's
+-10 dB budget.

@@ -1,0 +1,293 @@
+#!/usr/bin/env python3
+"""LNA model fit"""
+
+import argparse
+import json
+import math
+import sys
+from dataclasses import asdict, dataclass
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from measure import figure, progress, run_post  # noqa: E402
+from measure.noise import REFERENCE_KELVIN  # noqa: E402
+from measure.records import MeasureError, check_time, read_record  # noqa: E402
+from measure.spectrum import measure_level  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+SOURCE_OHM = 100
+FIXTURE_FARAD = 0.5e-9  # the fixture's two 1 nF capacitors in series
+LOAD_OHM = 20e3
+LOAD_FARAD = 250e-15  # the mixer's 500 fF a side, seen differentially
+SPOT_HZ = 500e6
+RESPONSE_BAND_HZ = (10e6, 3e9)
+NOISE_BAND_HZ = (10e6, 3e9)
+IN_BAND_HZ = (100e6, 1e9)
+OUT_OF_BAND_WEIGHT = 0.3
+TWO_TONE_DBM = -30
+TONES_HZ = (300e6, 310e6)
+TWO_TONE_WINDOW = 200e-9
+
+
+@dataclass
+class Parameters:
+    rin: float
+    cin: float
+    gain: float
+    f_low: float
+    f_high: float
+    g3: float
+    vn: float
+    f_noise: float
+    vno: float
+    rout: float
+    lout: float
+
+
+# Model equations, as lna.va has them
+def laplace(frequency):
+    return 2j * math.pi * np.asarray(frequency, dtype=float)
+
+
+def input_impedance(parameters, frequency):
+    return parameters.rin / (1 + laplace(frequency) * parameters.rin * parameters.cin)
+
+
+def open_gain(parameters, frequency):
+    s = laplace(frequency)
+    high_pass = (s / (2 * math.pi * parameters.f_low)) / (1 + s / (2 * math.pi * parameters.f_low))
+    low_pass = 1 / (1 + s / (2 * math.pi * parameters.f_high))
+    return parameters.gain * high_pass * low_pass
+
+
+def load_impedance(frequency):
+    return 1 / (1 / LOAD_OHM + laplace(frequency) * LOAD_FARAD)
+
+
+def loaded_gain(parameters, frequency):
+    load = load_impedance(frequency)
+    output = parameters.rout + laplace(frequency) * parameters.lout
+    return open_gain(parameters, frequency) * load / (load + output)
+
+
+def source_impedance(frequency):
+    return SOURCE_OHM + 1 / (laplace(frequency) * FIXTURE_FARAD)
+
+
+def source_division(parameters, frequency):
+    """Pin voltage over the source's open-circuit voltage."""
+    zin = input_impedance(parameters, frequency)
+    return zin / (zin + source_impedance(frequency))
+
+
+def noise_factor_scale(parameters, frequency):
+    """Noise factor minus one per unit of input-referred noise power."""
+    return 1 / (4 * BOLTZMANN * REFERENCE_KELVIN * SOURCE_OHM * np.abs(source_division(parameters, frequency)) ** 2)
+
+
+def input_noise(parameters, frequency):
+    """Input-referred noise power density at the pins."""
+    return parameters.vn**2 * (1 + (parameters.f_noise / np.asarray(frequency, dtype=float)) ** 2)
+
+
+def noise_figure_db(parameters, frequency):
+    excess = input_noise(parameters, frequency) + parameters.vno**2 / np.abs(open_gain(parameters, frequency)) ** 2
+    return 10 * np.log10(1 + excess * noise_factor_scale(parameters, frequency))
+
+
+def iip3_dbm(parameters, frequency=TONES_HZ[0]):
+    """Available power per tone at which the extrapolated IM3 meets the fundamental."""
+    if parameters.g3 == 0:
+        return math.inf
+    pin_amplitude_squared = 4 / (3 * abs(parameters.g3))
+    emf_amplitude_squared = pin_amplitude_squared / abs(complex(source_division(parameters, frequency))) ** 2
+    return 10 * math.log10(emf_amplitude_squared / (8 * SOURCE_OHM) / 1e-3)
+
+
+# Fits
+def at_spot(frequency, values, spot=SPOT_HZ):
+    """A record's value at the spot frequency, which must be one of its points."""
+    index = int(np.argmin(np.abs(np.asarray(frequency) - spot)))
+    if abs(frequency[index] - spot) > 1e-6 * spot:
+        raise MeasureError(f"no point at {spot / 1e6:g} MHz (nearest {frequency[index] / 1e6:g} MHz)")
+    return values[index]
+
+
+def fit_input(zin_spot, spot=SPOT_HZ):
+    """Parallel resistance and capacitance of the differential input."""
+    admittance = 1 / zin_spot
+    if admittance.real <= 0:
+        raise MeasureError(f"input conductance {admittance.real:.3g} S at {spot / 1e6:g} MHz is not positive")
+    return 1 / admittance.real, max(admittance.imag, 0.0) / (2 * math.pi * spot)
+
+
+def fit_output(zout_spot, spot=SPOT_HZ):
+    """Series resistance and inductance of the differential output; a capacitive part is left out."""
+    if zout_spot.real <= 0:
+        raise MeasureError(f"output resistance {zout_spot.real:.3g} Ohm at {spot / 1e6:g} MHz is not positive")
+    return float(zout_spot.real), max(float(zout_spot.imag), 0.0) / (2 * math.pi * spot)
+
+
+def band_edges(frequency, magnitude_db):
+    """Frequencies where the response first rises through and last falls through 3 dB below its peak."""
+    edge = np.max(magnitude_db) - 3
+    above = np.flatnonzero(magnitude_db >= edge)
+    if len(above) == 0 or above[0] == 0 or above[-1] == len(frequency) - 1:
+        raise MeasureError("the response has no 3 dB edge inside the sweep on one side")
+    return frequency[above[0]], frequency[above[-1]]
+
+
+def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ, iterations=60):
+    """Gain and the two single-pole band edges that best match a response in dB."""
+    frequency = np.asarray(frequency, dtype=float)
+    magnitude_db = 20 * np.log10(np.abs(gain_values))
+    f_low, f_high = band_edges(frequency, magnitude_db)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 8:
+        raise MeasureError(f"only {np.count_nonzero(inside)} points between {band[0] / 1e6:g} and {band[1] / 1e6:g} MHz")
+    points = frequency[inside]
+    target = magnitude_db[inside]
+    weight = np.where((points >= IN_BAND_HZ[0]) & (points <= IN_BAND_HZ[1]), 1.0, OUT_OF_BAND_WEIGHT)
+
+    # Levenberg-Marquardt on the logarithms of gain and edges
+    def residual(logs):
+        trial = Parameters(1, 0, *np.exp(logs), 0, 0, 0, 0, 1, 0)
+        return weight * (20 * np.log10(np.abs(open_gain(trial, points))) - target)
+
+    logs = np.log([10 ** (np.max(magnitude_db) / 20), f_low, f_high])
+    damping = 1e-3
+    error = residual(logs)
+    for _ in range(iterations):
+        jacobian = np.column_stack([(residual(logs + step) - error) / 1e-6 for step in np.eye(3) * 1e-6])
+        normal = jacobian.T @ jacobian
+        gradient = jacobian.T @ error
+        trial = logs - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
+        trial_error = residual(trial)
+        if trial_error @ trial_error < error @ error:
+            logs, error, damping = trial, trial_error, damping / 3
+        else:
+            damping *= 10
+    gain, f_low, f_high = np.exp(logs)
+    rms = math.sqrt(np.mean((error / weight) ** 2))
+    return float(gain), float(f_low), float(f_high), rms
+
+
+def spot_noise_figure(frequency, nf_db, spot=SPOT_HZ):
+    """Noise figure at the spot, interpolated in log frequency inside the sweep."""
+    frequency = np.asarray(frequency, dtype=float)
+    if not frequency[0] <= spot <= frequency[-1]:
+        raise MeasureError(f"the noise sweep from {frequency[0] / 1e6:g} to {frequency[-1] / 1e6:g} MHz misses {spot / 1e6:g} MHz")
+    return float(np.interp(math.log(spot), np.log(frequency), np.asarray(nf_db, dtype=float)))
+
+
+def fit_noise(parameters, frequency, nf_db, band=NOISE_BAND_HZ, spot=SPOT_HZ):
+    """White and low-frequency input noise and output noise that give the spot figure and the band's shape."""
+    frequency = np.asarray(frequency, dtype=float)
+    nf_db = np.asarray(nf_db, dtype=float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if np.count_nonzero(inside) < 4:
+        raise MeasureError(f"only {np.count_nonzero(inside)} noise points between {band[0] / 1e6:g} and {band[1] / 1e6:g} MHz")
+
+    # Refer the excess noise to the pins, where it is white + low (spot/f)^2 + output |A(spot)/A(f)|^2
+    def referred(points, figure_db):
+        return (10 ** (figure_db / 10) - 1) / noise_factor_scale(parameters, points)
+
+    spot_figure = spot_noise_figure(frequency, nf_db, spot)
+    spot_excess = float(referred(spot, spot_figure))
+    if spot_excess <= 0:
+        raise MeasureError(f"noise figure {spot_figure:.3g} dB at {spot / 1e6:g} MHz leaves no excess noise")
+    points = frequency[inside]
+    excess = referred(points, nf_db[inside])
+    spot_gain = abs(complex(open_gain(parameters, spot)))
+    shapes = np.column_stack([(spot / points) ** 2 - 1, (spot_gain / np.abs(open_gain(parameters, points))) ** 2 - 1])
+
+    # Hold the spot and fit the other two terms, each at least zero, to the relative error
+    weight = 1 / excess
+    terms = np.zeros(2)
+    for kept in ([0, 1], [0], [1]):
+        solution, *_ = np.linalg.lstsq(shapes[:, kept] * weight[:, None], (excess - spot_excess) * weight, rcond=None)
+        if np.all(solution >= 0):
+            terms[kept] = solution
+            break
+    low, output = terms
+    white = spot_excess - low - output
+    if white <= 0:
+        raise MeasureError(f"the noise fit leaves no white input noise at {spot / 1e6:g} MHz")
+    return math.sqrt(white), spot * math.sqrt(low / white), math.sqrt(output) * spot_gain, spot_figure
+
+
+def fit_g3(parameters, iip3, frequency=TONES_HZ[0]):
+    """Third-order coefficient of the pin voltage, compressive, from the IIP3 in dBm."""
+    emf_amplitude_squared = 8 * SOURCE_OHM * 1e-3 * 10 ** (iip3 / 10)
+    pin_amplitude_squared = emf_amplitude_squared * abs(complex(source_division(parameters, frequency))) ** 2
+    return -4 / (3 * pin_amplitude_squared)
+
+
+@dataclass
+class Fit:
+    parameters: Parameters
+    gain_db: float
+    nf_db: float
+    iip3_dbm: float
+    response_rms_db: float
+
+
+def fit_folder(folder):
+    """Every parameter from the block records of one corner."""
+    folder = Path(folder)
+    spot = read_record(folder / "block_spot.txt", required=("zin", "loaded", "zout"))
+    sweep = read_record(folder / "block_ac.txt", required=("open",))
+    noise = read_record(folder / "block_noise.txt", required=("nf_db",))
+    tones = read_record(folder / "block_twotone.txt", required=("vout",))
+
+    zin = at_spot(spot.scale, spot.complex("zin"))
+    rin, cin = fit_input(zin)
+    rout, lout = fit_output(at_spot(spot.scale, spot.complex("zout")))
+    gain, f_low, f_high, rms = fit_response(sweep.scale, sweep.complex("open"))
+    parameters = Parameters(rin, cin, gain, f_low, f_high, 0.0, 0.0, 0.0, 0.0, rout, lout)
+    parameters.vn, parameters.f_noise, parameters.vno, nf = fit_noise(parameters, noise.scale, noise.real("nf_db"))
+    level = measure_level(check_time(tones), tones.real("vout"), TWO_TONE_DBM, TONES_HZ, TWO_TONE_WINDOW)
+    parameters.g3 = fit_g3(parameters, level.iip3_dbm)
+    loaded = 20 * math.log10(abs(at_spot(spot.scale, spot.complex("loaded"))))
+    return Fit(parameters, loaded, nf, level.iip3_dbm, rms)
+
+
+def model_card(parameters, name="lna_fit"):
+    values = " ".join(f"{key}={value:.6e}" for key, value in asdict(parameters).items())
+    return f".model {name} lna {values}\n"
+
+
+def print_fit(fit):
+    parameters = fit.parameters
+    figure("rin_ohm", parameters.rin)
+    figure("cin_ff", parameters.cin * 1e15)
+    figure("open_gain_db", 20 * math.log10(parameters.gain))
+    figure("f_low_mhz", parameters.f_low / 1e6)
+    figure("f_high_mhz", parameters.f_high / 1e6)
+    figure("g3", parameters.g3)
+    figure("vn_nv", parameters.vn * 1e9)
+    figure("f_noise_mhz", parameters.f_noise / 1e6)
+    figure("vno_nv", parameters.vno * 1e9)
+    figure("rout_ohm", parameters.rout)
+    figure("lout_nh", parameters.lout * 1e9)
+    figure("response_rms_db", fit.response_rms_db)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Fit the LNA model to one corner's block records")
+    parser.add_argument("folder", help="folder with block_spot.txt, block_ac.txt, block_noise.txt and block_twotone.txt")
+    arguments = parser.parse_args()
+    folder = Path(arguments.folder)
+    progress(f"fit: reading block records in {folder}")
+    fit = fit_folder(folder)
+    (folder / "model_card.spice").write_text(model_card(fit.parameters))
+    (folder / "model_params.json").write_text(json.dumps(asdict(fit.parameters), indent=2) + "\n")
+    progress(f"fit: wrote {folder / 'model_card.spice'}")
+    print_fit(fit)
+
+
+if __name__ == "__main__":
+    run_post(main)

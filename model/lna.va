@@ -1,0 +1,64 @@
+// Behavioural model of the LNA
+
+`include "constants.vams"
+`include "disciplines.vams"
+
+// Differential mode only: each pin sees half the differential impedance to ground, and the
+// inner nodes are unit-conductance nodes, so that their voltages read as the signal itself.
+module lna(inp, inn, outp, outn);
+    inout inp, inn, outp, outn;
+    electrical inp, inn, outp, outn;
+    electrical pin, high, band, noisy;
+    branch (outp) drive_p;
+    branch (outn) drive_n;
+
+    parameter real rin = 100 from (0:inf);        // differential input resistance (Ohm)
+    parameter real cin = 0 from [0:inf);          // differential input capacitance (F)
+    parameter real gain = 10 from (0:inf);        // mid-band gain, pins to an open output (V/V)
+    parameter real f_low = 1e6 from (0:inf);      // lower band edge, one pole (Hz)
+    parameter real f_high = 1e9 from (0:inf);     // upper band edge, one pole (Hz)
+    parameter real g3 = 0 from (-inf:inf);        // third-order coefficient of the pin voltage (1/V^2)
+    parameter real vn = 0 from [0:inf);           // input-referred white noise at the pins (V/sqrt(Hz))
+    parameter real f_noise = 0 from [0:inf);      // corner below which the input noise rises as 1/f^2 (Hz)
+    parameter real vno = 0 from [0:inf);          // noise of the stages after the band edges (V/sqrt(Hz))
+    parameter real rout = 100 from (0:inf);       // differential output resistance (Ohm)
+    parameter real lout = 0 from [0:inf);         // differential output inductance (H)
+
+    real vin, vsat, compressed;
+
+    analog begin
+        // Input impedance
+        I(inp) <+ V(inp) * 2 / rin + ddt(2 * cin * V(inp));
+        I(inn) <+ V(inn) * 2 / rin + ddt(2 * cin * V(inn));
+
+        // Add the input-referred noise
+        I(pin) <+ V(pin) - V(inp, inn);
+        I(pin) <+ white_noise(vn * vn, "input");
+        I(pin) <+ flicker_noise(vn * vn * f_noise * f_noise, 2, "input_low");
+
+        // Compress as tanh, whose cubic term is g3, or expand as the bare cubic
+        vin = V(pin);
+        if (g3 < 0) begin
+            vsat = sqrt(-1 / (3 * g3));
+            compressed = vsat * tanh(vin / vsat);
+        end else begin
+            compressed = vin + g3 * vin * vin * vin;
+        end
+
+        // Take the lower band edge out as a high-pass
+        I(high) <+ V(high) - compressed;
+        I(high) <+ ddt(V(high)) / (`M_TWO_PI * f_low);
+
+        // Apply the gain and the upper band edge
+        I(band) <+ V(band) - gain * (compressed - V(high));
+        I(band) <+ ddt(V(band)) / (`M_TWO_PI * f_high);
+
+        // Add the output stages' noise
+        I(noisy) <+ V(noisy) - V(band);
+        I(noisy) <+ white_noise(vno * vno, "output");
+
+        // Drive each output through half the output impedance
+        V(drive_p) <+ V(noisy) / 2 + I(drive_p) * rout / 2 + ddt(I(drive_p)) * lout / 2;
+        V(drive_n) <+ -V(noisy) / 2 + I(drive_n) * rout / 2 + ddt(I(drive_n)) * lout / 2;
+    end
+endmodule

@@ -1,0 +1,195 @@
+"""Fit of the LNA model"""
+
+import math
+import subprocess
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.records import MeasureError, write_record
+from model import fit
+
+ROOT = Path(__file__).resolve().parents[1]
+KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, g3=-8.0, vn=0.7e-9, f_noise=45e6, vno=1.5e-9,
+                       rout=150.0, lout=6e-9)
+SWEEP = np.logspace(6, 10, 161)
+
+
+def two_tone_record(parameters, path):
+    """A two-tone output of the model's cubic, at the fit's level and tones."""
+    time = np.arange(0, 300e-9 + 1e-13, 20e-12)
+    emf = 2 * math.sqrt(200 * 1e-3 * 10 ** (fit.TWO_TONE_DBM / 10))
+    pin = emf * abs(complex(fit.source_division(parameters, fit.TONES_HZ[0])))
+    vin = pin * sum(np.cos(2 * math.pi * tone * time) for tone in fit.TONES_HZ)
+    write_record(path, "time", time, {"vout": parameters.gain * (vin + parameters.g3 * vin**3)})
+
+
+def write_blocks(parameters, folder):
+    """Block records that the model itself would give."""
+    spot = np.array([fit.SPOT_HZ])
+    zout = parameters.rout + fit.laplace(spot) * parameters.lout
+    write_record(folder / "block_spot.txt", "frequency", spot, {
+        "zin": fit.input_impedance(parameters, spot), "loaded": fit.loaded_gain(parameters, spot),
+        "open": fit.open_gain(parameters, spot), "zout": zout})
+    write_record(folder / "block_ac.txt", "frequency", SWEEP, {"open": fit.open_gain(parameters, SWEEP)})
+    noise = np.logspace(7, math.log10(3e9), 51)
+    write_record(folder / "block_noise.txt", "frequency", noise, {"nf_db": fit.noise_figure_db(parameters, noise)})
+    two_tone_record(parameters, folder / "block_twotone.txt")
+
+
+def test_response_of_known_edges_is_fitted_back():
+    gain, f_low, f_high, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN, SWEEP))
+    assert gain == pytest.approx(KNOWN.gain, rel=1e-4)
+    assert f_low == pytest.approx(KNOWN.f_low, rel=1e-3)
+    assert f_high == pytest.approx(KNOWN.f_high, rel=1e-3)
+    assert rms < 1e-3
+
+
+def test_response_starts_from_either_side_of_the_answer():
+    # Edges far from the starting guess on both sides must still come back
+    for low, high in ((1e6, 3e9), (20e6, 600e6)):
+        known = replace(KNOWN, f_low=low, f_high=high)
+        _, f_low, f_high, _ = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
+        assert (f_low, f_high) == (pytest.approx(low, rel=1e-3), pytest.approx(high, rel=1e-3))
+
+
+def test_response_without_an_edge_fails():
+    flat = np.full(len(SWEEP), 10.0 + 0j)
+    with pytest.raises(MeasureError, match="no 3 dB edge"):
+        fit.fit_response(SWEEP, flat)
+
+
+def test_input_of_known_resistance_and_capacitance():
+    rin, cin = fit.fit_input(complex(fit.input_impedance(KNOWN, fit.SPOT_HZ)))
+    assert rin == pytest.approx(90.0, rel=1e-9)
+    assert cin == pytest.approx(1.1e-12, rel=1e-9)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.fit_input(complex(-50, -20))
+
+
+def test_output_keeps_inductance_and_drops_capacitance():
+    assert fit.fit_output(complex(150, 2 * math.pi * fit.SPOT_HZ * 6e-9)) == pytest.approx((150, 6e-9))
+    assert fit.fit_output(complex(150, -30)) == (150, 0)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.fit_output(complex(0, 10))
+
+
+def test_noise_of_known_densities_is_fitted_back():
+    noise = np.logspace(7, math.log10(3e9), 51)
+    vn, f_noise, vno, spot = fit.fit_noise(KNOWN, noise, fit.noise_figure_db(KNOWN, noise))
+    assert vn == pytest.approx(KNOWN.vn, rel=5e-3)
+    assert f_noise == pytest.approx(KNOWN.f_noise, rel=5e-3)
+    assert vno == pytest.approx(KNOWN.vno, rel=5e-3)
+    assert spot == pytest.approx(float(fit.noise_figure_db(KNOWN, fit.SPOT_HZ)), abs=1e-3)
+
+
+def test_noise_figure_against_290_kelvin():
+    # 0.5 nV/sqrt(Hz) at the pins of a matched 100 Ohm input against 4kTR of 1.27 nV/sqrt(Hz) behind the divider
+    matched = fit.Parameters(100, 0, 10, 1, 1e12, 0, 0.5e-9, 0, 0, 100, 0)
+    division = abs(complex(fit.source_division(matched, 1e9)))
+    expected = 10 * math.log10(1 + 0.25e-18 / (4 * 1.380649e-23 * 290 * 100 * division**2))
+    assert float(fit.noise_figure_db(matched, 1e9)) == pytest.approx(expected, abs=1e-6)
+    assert expected == pytest.approx(10 * math.log10(1 + 0.25e-18 / (1.6e-18 * 0.25)), abs=0.01)
+
+
+def test_g3_of_a_known_cubic_from_its_two_tone_record(tmp_path):
+    two_tone_record(KNOWN, tmp_path / "tones.txt")
+    from measure.records import check_time, read_record
+    from measure.spectrum import measure_level
+
+    record = read_record(tmp_path / "tones.txt")
+    level = measure_level(check_time(record), record.real("vout"), fit.TWO_TONE_DBM, fit.TONES_HZ, fit.TWO_TONE_WINDOW)
+    assert fit.fit_g3(KNOWN, level.iip3_dbm) == pytest.approx(KNOWN.g3, rel=0.02)
+    assert fit.iip3_dbm(KNOWN) == pytest.approx(level.iip3_dbm, abs=0.05)
+
+
+def test_folder_of_model_records_gives_its_parameters_back(tmp_path):
+    write_blocks(KNOWN, tmp_path)
+    result = fit.fit_folder(tmp_path)
+    for name, value in vars(KNOWN).items():
+        assert getattr(result.parameters, name) == pytest.approx(value, rel=0.02), name
+    assert result.gain_db == pytest.approx(20 * math.log10(abs(complex(fit.loaded_gain(KNOWN, fit.SPOT_HZ)))))
+
+
+@pytest.mark.parametrize("name", ["block_spot.txt", "block_ac.txt", "block_noise.txt", "block_twotone.txt"])
+def test_missing_record_fails(tmp_path, name):
+    write_blocks(KNOWN, tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="missing file"):
+        fit.fit_folder(tmp_path)
+
+
+def test_garbled_record_fails(tmp_path):
+    write_blocks(KNOWN, tmp_path)
+    path = tmp_path / "block_ac.txt"
+    lines = path.read_text().splitlines()
+    lines[5] = lines[5].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        fit.fit_folder(tmp_path)
+
+
+def test_spot_outside_a_record_fails():
+    with pytest.raises(MeasureError, match="no point at 500 MHz"):
+        fit.at_spot(np.array([100e6, 1e9]), np.array([1.0, 2.0]))
+    with pytest.raises(MeasureError, match="misses 500 MHz"):
+        fit.spot_noise_figure(np.array([1e6, 100e6]), np.array([3.0, 4.0]))
+
+
+def test_verilog_a_model_follows_the_fit_equations(tmp_path):
+    # Compile the model and compare its ngspice response with the equations of the fit
+    print("model: compiling model/lna.va")
+    subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(tmp_path / "lna.osdi")], check=True,
+                   capture_output=True)
+    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN))
+    (tmp_path / "check.sp").write_text(f"""model check
+.control
+pre_osdi lna.osdi
+.endc
+.include card.spice
+nlna inp inn outp outn lna_fit
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp ap 50
+rsn sn an 50
+ccp ap inp 1n
+ccn an inn 1n
+cloadp outp 0 500f
+cloadn outn 0 500f
+rload outp outn 20k noisy=0
+.control
+ac lin 3 10e6 2e9
+let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
+let zin = (v(inp) - v(inn)) / (-i(vsp))
+print gain zin
+noise v(outp,outn) vsp lin 2 20e6 500e6 1
+setplot noise1
+let nf = 10 * log10(onoise_spectrum^2 / (onoise_rsp^2 + onoise_rsn^2))
+print nf[0] nf[1]
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "check.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout + done.stderr
+    rows = {}
+    for line in done.stdout.splitlines():
+        fields = line.replace(",", " ").split()
+        if len(fields) >= 2 and fields[0].isdigit():
+            rows.setdefault(int(fields[0]), []).append([float(value) for value in fields[1:]])
+    frequency = np.array([10e6, 1005e6, 2e9])
+    gain = fit.loaded_gain(KNOWN, frequency)
+    zin = fit.input_impedance(KNOWN, frequency)
+    # Read the two tables, gain then input impedance, printed to six digits
+    for index in range(3):
+        gain_row, zin_row = rows[index]
+        assert gain_row[0] == pytest.approx(frequency[index], rel=1e-6)
+        assert complex(gain_row[1], gain_row[2]) == pytest.approx(gain[index], rel=1e-5)
+        assert complex(zin_row[1], zin_row[2]) == pytest.approx(zin[index], rel=1e-5)
+
+    # Compare the noise figure, where the low-frequency term leads and at the spot, at the run's own 300.15 K
+    nf = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("nf[")]
+    excess = 10 ** (fit.noise_figure_db(KNOWN, np.array([20e6, 500e6])) / 10) - 1
+    assert nf == pytest.approx(10 * np.log10(1 + excess * 290 / 300.15), abs=1e-3)
+    assert nf[0] - nf[1] > 3

@@ -42,9 +42,12 @@ blocks:
 crossings:
 	$(PYTHON) benches/crossings.py
 
-# Draw the datasheet's curves from fresh ac runs, and the layout picture
+# Draw the datasheet's curves from fresh runs, and the layout picture
 plots: gds
 	$(SIGNOFF) sim signoff/lna.toml ac --samples 0
+	$(SIGNOFF) sim signoff/lna.toml twotone --samples 0
+	$(SIGNOFF) sim signoff/lna.toml whole --samples 0
+	$(SIGNOFF) sim signoff/lna.toml model --samples 0
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/plot_layout.py
 

@@ -2,16 +2,21 @@
 
 import math
 import subprocess
+import sys
 from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from measure.records import MeasureError, write_record
-from model import fit
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "tests"))
+
+from measure.records import MeasureError, write_record  # noqa: E402
+from model import fit  # noqa: E402
+from test_bench_measures import FIXTURE  # noqa: E402
+
 KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, g3=-8.0, vn=0.7e-9, f_noise=45e6, vno=1.5e-9,
                        rout=150.0, lout=6e-9)
 SWEEP = np.logspace(6, 10, 161)
@@ -150,12 +155,7 @@ pre_osdi lna.osdi
 .endc
 .include card.spice
 nlna inp inn outp outn lna_fit
-vsp sp 0 dc 0 ac 0.5
-vsn sn 0 dc 0 ac 0.5 180
-rsp sp ap 50
-rsn sn an 50
-ccp ap inp 1n
-ccn an inn 1n
+{FIXTURE}
 cloadp outp 0 500f
 cloadn outn 0 500f
 rload outp outn 20k noisy=0

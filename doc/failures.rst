@@ -138,3 +138,14 @@ window now reaches 0.01 % past each band edge, and a bench test with S11 worst a
 holds the reading to the known value. ``signoff sim signoff/lna.toml ac --samples 0`` now gives
 -10.46 dB at tt and -10.59 to -10.46 dB over the corners, inside the -9 dB limit and the project's
 -10 dB budget.
+
+Model gain 2.8 dB high at 2 GHz
+-------------------------------
+The first spot checks of the long records put the model's gain 0.31 dB over the transistors' at
+1 GHz and 2.8 dB over at 2 GHz at tt. The open gain fell faster than one pole above the band, and
+the followers' output impedance, which rises from 135 Ohm at low frequency to about 195 Ohm at
+2 GHz, was held at its 500 MHz value as a resistor and an inductor, so the mixer's 250 fF seemed
+to resonate with it. A second pole above the band (``f_high2``) and an output impedance of
+``rout`` in series with ``lout`` shunted by ``rout_high``, fitted across 10 MHz to 3 GHz with the
+500 MHz point weighted, bring the open gain's fit to 0.0013 dB rms at tt. The fitted equations
+then follow the transistors' loaded gain within 0.06 dB up to 1 GHz and 0.8 dB at 2 GHz at tt.

@@ -27,6 +27,7 @@ RESPONSE_BAND_HZ = (10e6, 3e9)
 NOISE_BAND_HZ = (10e6, 3e9)
 IN_BAND_HZ = (100e6, 1e9)
 OUT_OF_BAND_WEIGHT = 0.3
+SPOT_WEIGHT = 10
 TWO_TONE_DBM = -30
 TONES_HZ = (300e6, 310e6)
 TWO_TONE_WINDOW = 200e-9
@@ -39,12 +40,14 @@ class Parameters:
     gain: float
     f_low: float
     f_high: float
+    f_high2: float
     g3: float
     vn: float
     f_noise: float
     vno: float
     rout: float
     lout: float
+    rout_high: float
 
 
 # Model equations, as lna.va has them
@@ -59,8 +62,13 @@ def input_impedance(parameters, frequency):
 def open_gain(parameters, frequency):
     s = laplace(frequency)
     high_pass = (s / (2 * math.pi * parameters.f_low)) / (1 + s / (2 * math.pi * parameters.f_low))
-    low_pass = 1 / (1 + s / (2 * math.pi * parameters.f_high))
+    low_pass = 1 / (1 + s / (2 * math.pi * parameters.f_high)) / (1 + s / (2 * math.pi * parameters.f_high2))
     return parameters.gain * high_pass * low_pass
+
+
+def output_impedance(parameters, frequency):
+    coil = laplace(frequency) * parameters.lout
+    return parameters.rout + coil * parameters.rout_high / (coil + parameters.rout_high)
 
 
 def load_impedance(frequency):
@@ -69,8 +77,7 @@ def load_impedance(frequency):
 
 def loaded_gain(parameters, frequency):
     load = load_impedance(frequency)
-    output = parameters.rout + laplace(frequency) * parameters.lout
-    return open_gain(parameters, frequency) * load / (load + output)
+    return open_gain(parameters, frequency) * load / (load + output_impedance(parameters, frequency))
 
 
 def source_impedance(frequency):
@@ -124,11 +131,42 @@ def fit_input(zin_spot, spot=SPOT_HZ):
     return 1 / admittance.real, max(admittance.imag, 0.0) / (2 * math.pi * spot)
 
 
-def fit_output(zout_spot, spot=SPOT_HZ):
-    """Series resistance and inductance of the differential output; a capacitive part is left out."""
-    if zout_spot.real <= 0:
-        raise MeasureError(f"output resistance {zout_spot.real:.3g} Ohm at {spot / 1e6:g} MHz is not positive")
-    return float(zout_spot.real), max(float(zout_spot.imag), 0.0) / (2 * math.pi * spot)
+def levenberg_marquardt(residual, start, iterations=100, step=1e-6):
+    """Least squares by Levenberg-Marquardt with a forward-difference Jacobian."""
+    values = np.asarray(start, dtype=float)
+    error = residual(values)
+    damping = 1e-3
+    for _ in range(iterations):
+        jacobian = np.column_stack([(residual(values + delta) - error) / step for delta in np.eye(len(values)) * step])
+        normal = jacobian.T @ jacobian
+        trial = values - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
+        trial_error = residual(trial)
+        if trial_error @ trial_error < error @ error:
+            values, error, damping = trial, trial_error, damping / 3
+        else:
+            damping *= 10
+    return values, error
+
+
+def fit_output(frequency, zout, band=RESPONSE_BAND_HZ, spot=SPOT_HZ):
+    """Output resistance, inductance and the resistance across it, held closest at the spot."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    points, target = frequency[inside], np.asarray(zout)[inside]
+    if len(points) < 8 or np.any(target.real <= 0):
+        raise MeasureError(f"the output impedance from {band[0] / 1e6:g} to {band[1] / 1e6:g} MHz is missing or not resistive")
+    weight = np.where(np.abs(points - spot) <= 1e-6 * spot, SPOT_WEIGHT, 1.0)
+
+    def residual(logs):
+        trial = Parameters(1, 0, 1, 1, 1, 1, 0, 0, 0, 0, *np.exp(logs))
+        miss = weight * (output_impedance(trial, points) - target) / np.abs(target)
+        return np.concatenate([miss.real, miss.imag])
+
+    low = target[0].real
+    start = np.log([low, max(target.imag.max(), 1.0) / (2 * math.pi * spot), max(np.max(target.real) - low, 1.0)])
+    logs, _ = levenberg_marquardt(residual, start)
+    rout, lout, rout_high = np.exp(logs)
+    return float(rout), float(lout), float(rout_high)
 
 
 def band_edges(frequency, magnitude_db):
@@ -140,8 +178,8 @@ def band_edges(frequency, magnitude_db):
     return frequency[above[0]], frequency[above[-1]]
 
 
-def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ, iterations=60):
-    """Gain and the two single-pole band edges that best match a response in dB."""
+def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ):
+    """Gain, the two band edges and the pole above the band that best match a response in dB."""
     frequency = np.asarray(frequency, dtype=float)
     magnitude_db = 20 * np.log10(np.abs(gain_values))
     f_low, f_high = band_edges(frequency, magnitude_db)
@@ -152,27 +190,18 @@ def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ, iterations=60):
     target = magnitude_db[inside]
     weight = np.where((points >= IN_BAND_HZ[0]) & (points <= IN_BAND_HZ[1]), 1.0, OUT_OF_BAND_WEIGHT)
 
-    # Levenberg-Marquardt on the logarithms of gain and edges
+    # Fit the logarithms of gain and poles, from the 3 dB edges and a second pole well above
     def residual(logs):
-        trial = Parameters(1, 0, *np.exp(logs), 0, 0, 0, 0, 1, 0)
+        trial = Parameters(1, 0, *np.exp(logs), 0, 0, 0, 0, 1, 0, 1)
         return weight * (20 * np.log10(np.abs(open_gain(trial, points))) - target)
 
-    logs = np.log([10 ** (np.max(magnitude_db) / 20), f_low, f_high])
-    damping = 1e-3
-    error = residual(logs)
-    for _ in range(iterations):
-        jacobian = np.column_stack([(residual(logs + step) - error) / 1e-6 for step in np.eye(3) * 1e-6])
-        normal = jacobian.T @ jacobian
-        gradient = jacobian.T @ error
-        trial = logs - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), gradient)
-        trial_error = residual(trial)
-        if trial_error @ trial_error < error @ error:
-            logs, error, damping = trial, trial_error, damping / 3
-        else:
-            damping *= 10
-    gain, f_low, f_high = np.exp(logs)
+    start = np.log([10 ** (np.max(magnitude_db) / 20), f_low, f_high, 4 * f_high])
+    logs, error = levenberg_marquardt(residual, start, iterations=200)
+    gain, f_low, f_high, f_high2 = np.exp(logs)
+    if f_high2 < f_high:
+        f_high, f_high2 = f_high2, f_high
     rms = math.sqrt(np.mean((error / weight) ** 2))
-    return float(gain), float(f_low), float(f_high), rms
+    return float(gain), float(f_low), float(f_high), float(f_high2), rms
 
 
 def spot_noise_figure(frequency, nf_db, spot=SPOT_HZ):
@@ -239,15 +268,17 @@ def fit_folder(folder):
     """Every parameter from the block records of one corner."""
     folder = Path(folder)
     spot = read_record(folder / "block_spot.txt", required=("zin", "loaded", "zout"))
-    sweep = read_record(folder / "block_ac.txt", required=("open",))
+    sweep = read_record(folder / "block_ac.txt", required=("open", "zout"))
     noise = read_record(folder / "block_noise.txt", required=("nf_db",))
     tones = read_record(folder / "block_twotone.txt", required=("vout",))
 
     zin = at_spot(spot.scale, spot.complex("zin"))
     rin, cin = fit_input(zin)
-    rout, lout = fit_output(at_spot(spot.scale, spot.complex("zout")))
-    gain, f_low, f_high, rms = fit_response(sweep.scale, sweep.complex("open"))
-    parameters = Parameters(rin, cin, gain, f_low, f_high, 0.0, 0.0, 0.0, 0.0, rout, lout)
+    frequency = np.append(sweep.scale, spot.scale)
+    order = np.argsort(frequency)
+    rout, lout, rout_high = fit_output(frequency[order], np.append(sweep.complex("zout"), spot.complex("zout"))[order])
+    gain, f_low, f_high, f_high2, rms = fit_response(sweep.scale, sweep.complex("open"))
+    parameters = Parameters(rin, cin, gain, f_low, f_high, f_high2, 0.0, 0.0, 0.0, 0.0, rout, lout, rout_high)
     parameters.vn, parameters.f_noise, parameters.vno, nf = fit_noise(parameters, noise.scale, noise.real("nf_db"))
     level = measure_level(check_time(tones), tones.real("vout"), TWO_TONE_DBM, TONES_HZ, TWO_TONE_WINDOW)
     parameters.g3 = fit_g3(parameters, level.iip3_dbm)
@@ -267,12 +298,14 @@ def print_fit(fit):
     figure("open_gain_db", 20 * math.log10(parameters.gain))
     figure("f_low_mhz", parameters.f_low / 1e6)
     figure("f_high_mhz", parameters.f_high / 1e6)
+    figure("f_high2_mhz", parameters.f_high2 / 1e6)
     figure("g3", parameters.g3)
     figure("vn_nv", parameters.vn * 1e9)
     figure("f_noise_mhz", parameters.f_noise / 1e6)
     figure("vno_nv", parameters.vno * 1e9)
     figure("rout_ohm", parameters.rout)
     figure("lout_nh", parameters.lout * 1e9)
+    figure("rout_high_ohm", parameters.rout_high)
     figure("response_rms_db", fit.response_rms_db)
 
 

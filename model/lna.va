@@ -8,21 +8,23 @@
 module lna(inp, inn, outp, outn);
     inout inp, inn, outp, outn;
     electrical inp, inn, outp, outn;
-    electrical pin, high, band, noisy;
-    branch (outp) drive_p;
-    branch (outn) drive_n;
+    electrical pin, high, band, rolled, noisy, source_p, source_n, mid_p, mid_n;
+    branch (source_p, mid_p) coil_p, shunt_p;
+    branch (source_n, mid_n) coil_n, shunt_n;
 
     parameter real rin = 100 from (0:inf);        // differential input resistance (Ohm)
     parameter real cin = 0 from [0:inf);          // differential input capacitance (F)
     parameter real gain = 10 from (0:inf);        // mid-band gain, pins to an open output (V/V)
     parameter real f_low = 1e6 from (0:inf);      // lower band edge, one pole (Hz)
     parameter real f_high = 1e9 from (0:inf);     // upper band edge, one pole (Hz)
+    parameter real f_high2 = 1e12 from (0:inf);   // second pole above the band (Hz)
     parameter real g3 = 0 from (-inf:inf);        // third-order coefficient of the pin voltage (1/V^2)
     parameter real vn = 0 from [0:inf);           // input-referred white noise at the pins (V/sqrt(Hz))
     parameter real f_noise = 0 from [0:inf);      // corner below which the input noise rises as 1/f^2 (Hz)
     parameter real vno = 0 from [0:inf);          // noise of the stages after the band edges (V/sqrt(Hz))
-    parameter real rout = 100 from (0:inf);       // differential output resistance (Ohm)
+    parameter real rout = 100 from (0:inf);       // differential output resistance at low frequency (Ohm)
     parameter real lout = 0 from [0:inf);         // differential output inductance (H)
+    parameter real rout_high = 1e9 from (0:inf);  // resistance across lout, added at high frequency (Ohm)
 
     real vin, vsat, compressed;
 
@@ -49,16 +51,24 @@ module lna(inp, inn, outp, outn);
         I(high) <+ V(high) - compressed;
         I(high) <+ ddt(V(high)) / (`M_TWO_PI * f_low);
 
-        // Apply the gain and the upper band edge
+        // Apply the gain, the upper band edge and the pole above it
         I(band) <+ V(band) - gain * (compressed - V(high));
         I(band) <+ ddt(V(band)) / (`M_TWO_PI * f_high);
+        I(rolled) <+ V(rolled) - V(band);
+        I(rolled) <+ ddt(V(rolled)) / (`M_TWO_PI * f_high2);
 
         // Add the output stages' noise
-        I(noisy) <+ V(noisy) - V(band);
+        I(noisy) <+ V(noisy) - V(rolled);
         I(noisy) <+ white_noise(vno * vno, "output");
 
-        // Drive each output through half the output impedance
-        V(drive_p) <+ V(noisy) / 2 + I(drive_p) * rout / 2 + ddt(I(drive_p)) * lout / 2;
-        V(drive_n) <+ -V(noisy) / 2 + I(drive_n) * rout / 2 + ddt(I(drive_n)) * lout / 2;
+        // Drive each output through half the output impedance, rout in series with lout || rout_high
+        V(source_p) <+ V(noisy) / 2;
+        V(source_n) <+ -V(noisy) / 2;
+        V(coil_p) <+ ddt(I(coil_p) * lout / 2);
+        V(coil_n) <+ ddt(I(coil_n) * lout / 2);
+        I(shunt_p) <+ V(shunt_p) * 2 / rout_high;
+        I(shunt_n) <+ V(shunt_n) * 2 / rout_high;
+        I(mid_p, outp) <+ V(mid_p, outp) * 2 / rout;
+        I(mid_n, outn) <+ V(mid_n, outn) * 2 / rout;
     end
 endmodule

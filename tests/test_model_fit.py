@@ -17,8 +17,8 @@ from measure.records import MeasureError, write_record  # noqa: E402
 from model import fit  # noqa: E402
 from test_bench_measures import FIXTURE  # noqa: E402
 
-KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, g3=-8.0, vn=0.7e-9, f_noise=45e6, vno=1.5e-9,
-                       rout=150.0, lout=6e-9)
+KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, f_high2=5e9, g3=-8.0, vn=0.7e-9,
+                       f_noise=45e6, vno=1.5e-9, rout=135.0, lout=12e-9, rout_high=45.0)
 SWEEP = np.logspace(6, 10, 161)
 
 
@@ -34,30 +34,32 @@ def two_tone_record(parameters, path):
 def write_blocks(parameters, folder):
     """Block records that the model itself would give."""
     spot = np.array([fit.SPOT_HZ])
-    zout = parameters.rout + fit.laplace(spot) * parameters.lout
     write_record(folder / "block_spot.txt", "frequency", spot, {
         "zin": fit.input_impedance(parameters, spot), "loaded": fit.loaded_gain(parameters, spot),
-        "open": fit.open_gain(parameters, spot), "zout": zout})
-    write_record(folder / "block_ac.txt", "frequency", SWEEP, {"open": fit.open_gain(parameters, SWEEP)})
+        "open": fit.open_gain(parameters, spot), "zout": fit.output_impedance(parameters, spot)})
+    write_record(folder / "block_ac.txt", "frequency", SWEEP, {
+        "open": fit.open_gain(parameters, SWEEP), "zout": fit.output_impedance(parameters, SWEEP)})
     noise = np.logspace(7, math.log10(3e9), 51)
     write_record(folder / "block_noise.txt", "frequency", noise, {"nf_db": fit.noise_figure_db(parameters, noise)})
     two_tone_record(parameters, folder / "block_twotone.txt")
 
 
 def test_response_of_known_edges_is_fitted_back():
-    gain, f_low, f_high, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN, SWEEP))
+    gain, f_low, f_high, f_high2, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN, SWEEP))
     assert gain == pytest.approx(KNOWN.gain, rel=1e-4)
     assert f_low == pytest.approx(KNOWN.f_low, rel=1e-3)
     assert f_high == pytest.approx(KNOWN.f_high, rel=1e-3)
+    assert f_high2 == pytest.approx(KNOWN.f_high2, rel=1e-3)
     assert rms < 1e-3
 
 
 def test_response_starts_from_either_side_of_the_answer():
     # Edges far from the starting guess on both sides must still come back
-    for low, high in ((1e6, 3e9), (20e6, 600e6)):
-        known = replace(KNOWN, f_low=low, f_high=high)
-        _, f_low, f_high, _ = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
-        assert (f_low, f_high) == (pytest.approx(low, rel=1e-3), pytest.approx(high, rel=1e-3))
+    for low, high, second in ((1e6, 3e9, 20e9), (20e6, 600e6, 1.2e9)):
+        known = replace(KNOWN, f_low=low, f_high=high, f_high2=second)
+        _, f_low, f_high, f_high2, _ = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
+        assert (f_low, f_high, f_high2) == (pytest.approx(low, rel=1e-3), pytest.approx(high, rel=1e-3),
+                                           pytest.approx(second, rel=1e-2))
 
 
 def test_response_without_an_edge_fails():
@@ -74,11 +76,13 @@ def test_input_of_known_resistance_and_capacitance():
         fit.fit_input(complex(-50, -20))
 
 
-def test_output_keeps_inductance_and_drops_capacitance():
-    assert fit.fit_output(complex(150, 2 * math.pi * fit.SPOT_HZ * 6e-9)) == pytest.approx((150, 6e-9))
-    assert fit.fit_output(complex(150, -30)) == (150, 0)
-    with pytest.raises(MeasureError, match="not positive"):
-        fit.fit_output(complex(0, 10))
+def test_output_of_known_network_is_fitted_back():
+    frequency = np.sort(np.append(SWEEP, fit.SPOT_HZ))
+    rout, lout, rout_high = fit.fit_output(frequency, fit.output_impedance(KNOWN, frequency))
+    assert (rout, lout, rout_high) == (pytest.approx(135, rel=1e-3), pytest.approx(12e-9, rel=1e-3),
+                                       pytest.approx(45, rel=1e-3))
+    with pytest.raises(MeasureError, match="not resistive"):
+        fit.fit_output(frequency, -fit.output_impedance(KNOWN, frequency))
 
 
 def test_noise_of_known_densities_is_fitted_back():
@@ -92,7 +96,7 @@ def test_noise_of_known_densities_is_fitted_back():
 
 def test_noise_figure_against_290_kelvin():
     # 0.5 nV/sqrt(Hz) at the pins of a matched 100 Ohm input against 4kTR of 1.27 nV/sqrt(Hz) behind the divider
-    matched = fit.Parameters(100, 0, 10, 1, 1e12, 0, 0.5e-9, 0, 0, 100, 0)
+    matched = fit.Parameters(100, 0, 10, 1, 1e12, 1e12, 0, 0.5e-9, 0, 0, 100, 0, 1e9)
     division = abs(complex(fit.source_division(matched, 1e9)))
     expected = 10 * math.log10(1 + 0.25e-18 / (4 * 1.380649e-23 * 290 * 100 * division**2))
     assert float(fit.noise_figure_db(matched, 1e9)) == pytest.approx(expected, abs=1e-6)

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 BENCHES = ac noise loop kick sparams twotone whole
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables analysis gds sim plots blocks crossings pytest signoff test clean
+.PHONY: all tables analysis gds sim plots blocks crossings model-records model-spots pytest signoff test clean
 
 all: analysis
 
@@ -50,6 +50,16 @@ plots: gds
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/plot_layout.py
+
+# Run the model's long records at every corner from fresh cards
+model-records: gds
+	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
+	$(PYTHON) model/records.py model
+
+# Check one spot of each record against the extracted transistors at tt
+model-spots: gds
+	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
+	$(PYTHON) model/records.py spots
 
 pytest:
 	$(PYTHON) -m pytest -q tests

@@ -15,17 +15,20 @@ from measure.decks import command_deck, environment, run_ngspice  # noqa: E402
 from measure.records import check_time, read_record  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
 from model.fit import (  # noqa: E402
+    COMPRESSION_DBM,
     TONES_HZ,
     TWO_TONE_DBM,
     TWO_TONE_WINDOW,
     at_spot,
+    compression_file,
     fit_folder,
     model_card,
     print_fit,
     spot_noise_figure,
+    tone_amplitude,
 )
 
-BLOCKS = ("block_ac.sp", "block_noise.sp", "block_twotone.sp")
+BLOCKS = ("block_ac.sp", "block_noise.sp", "block_twotone.sp", "block_compression.sp")
 
 
 def compile_model(folder, timeout):
@@ -49,13 +52,14 @@ def simulate(folder, title, header, cells, timeout, osdi=None):
 
 
 def spot_figures(folder):
-    """Loaded gain, noise figure and IIP3 that a folder's block records give."""
+    """Loaded gain, noise figure, IIP3 and the deepest level's load amplitude that a folder's records give."""
     spot = read_record(folder / "block_spot.txt", required=("loaded",))
     noise = read_record(folder / "block_noise.txt", required=("nf_db",))
     tones = read_record(folder / "block_twotone.txt", required=("vout",))
+    deep = read_record(folder / compression_file(COMPRESSION_DBM[-1]), required=("vout",))
     gain_db = 20 * math.log10(abs(at_spot(spot.scale, spot.complex("loaded"))))
     level = measure_level(check_time(tones), tones.real("vout"), TWO_TONE_DBM, TONES_HZ, TWO_TONE_WINDOW)
-    return gain_db, spot_noise_figure(noise.scale, noise.real("nf_db")), level.iip3_dbm
+    return gain_db, spot_noise_figure(noise.scale, noise.real("nf_db")), level.iip3_dbm, tone_amplitude(deep)
 
 
 def main():
@@ -79,7 +83,8 @@ def main():
     # Run the same decks on the model
     model_folder = folder / "model"
     simulate(model_folder, "LNA model", header, [card, ROOT / "model" / "lna_top_model.spice"], arguments.timeout, osdi)
-    model_gain_db, model_nf, model_iip3 = spot_figures(model_folder)
+    model_gain_db, model_nf, model_iip3, model_deep = spot_figures(model_folder)
+    _, _, _, deep = spot_figures(folder)
 
     print_fit(fit)
     figure("gain_db", fit.gain_db)
@@ -88,6 +93,8 @@ def main():
     figure("model_nf_db", model_nf)
     figure("iip3_dbm", fit.iip3_dbm)
     figure("model_iip3_dbm", model_iip3)
+    figure("vout_deep_v", deep)
+    figure("model_vout_deep_v", model_deep)
     figure("gain_error_db", abs(model_gain_db - fit.gain_db))
 
 

@@ -19,14 +19,17 @@ module lna(inp, inn, outp, outn);
     parameter real f_high = 1e9 from (0:inf);     // upper band edge, one pole (Hz)
     parameter real f_high2 = 1e12 from (0:inf);   // second pole above the band (Hz)
     parameter real g3 = 0 from (-inf:inf);        // third-order coefficient of the pin voltage (1/V^2)
+    parameter real vout_max = 1e3 from (0:inf);   // differential output limit (V)
+    parameter real sharpness = 3 from [1:inf);    // how sharply the output meets its limit
     parameter real vn = 0 from [0:inf);           // input-referred white noise at the pins (V/sqrt(Hz))
-    parameter real f_noise = 0 from [0:inf);      // corner below which the input noise rises as 1/f^2 (Hz)
+    parameter real f_noise = 0 from [0:inf);      // corner below which the input noise rises (Hz)
+    parameter real noise_slope = 2 from (0:inf);  // exponent of that rise, as 1/f^noise_slope
     parameter real vno = 0 from [0:inf);          // noise of the stages after the band edges (V/sqrt(Hz))
     parameter real rout = 100 from (0:inf);       // differential output resistance at low frequency (Ohm)
     parameter real lout = 0 from [0:inf);         // differential output inductance (H)
     parameter real rout_high = 1e9 from (0:inf);  // resistance across lout, added at high frequency (Ohm)
 
-    real vin, vsat, compressed;
+    real vin, vsat, compressed, vband, limited;
 
     analog begin
         // Input impedance
@@ -36,7 +39,7 @@ module lna(inp, inn, outp, outn);
         // Add the input-referred noise
         I(pin) <+ V(pin) - V(inp, inn);
         I(pin) <+ white_noise(vn * vn, "input");
-        I(pin) <+ flicker_noise(vn * vn * f_noise * f_noise, 2, "input_low");
+        I(pin) <+ flicker_noise(vn * vn * pow(f_noise, noise_slope), noise_slope, "input_low");
 
         // Compress as tanh, whose cubic term is g3, or expand as the bare cubic
         vin = V(pin);
@@ -57,8 +60,12 @@ module lna(inp, inn, outp, outn);
         I(rolled) <+ V(rolled) - V(band);
         I(rolled) <+ ddt(V(rolled)) / (`M_TWO_PI * f_high2);
 
+        // Limit the output swing, which leaves no cubic term for sharpness above 1
+        vband = V(rolled);
+        limited = vband / pow(1 + pow(vband * vband / (vout_max * vout_max), sharpness), 1 / (2 * sharpness));
+
         // Add the output stages' noise
-        I(noisy) <+ V(noisy) - V(rolled);
+        I(noisy) <+ V(noisy) - limited;
         I(noisy) <+ white_noise(vno * vno, "output");
 
         // Drive each output through half the output impedance, rout in series with lout || rout_high

@@ -17,18 +17,24 @@ from measure.records import MeasureError, write_record  # noqa: E402
 from model import fit  # noqa: E402
 from test_bench_measures import FIXTURE  # noqa: E402
 
-KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, f_high2=5e9, g3=-8.0, vn=0.7e-9,
-                       f_noise=45e6, vno=1.5e-9, rout=135.0, lout=12e-9, rout_high=45.0)
+KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, f_high2=5e9, g3=-8.0, vout_max=1.1,
+                       sharpness=3.0, vn=0.7e-9, f_noise=45e6, noise_slope=1.7, vno=1.5e-9, rout=135.0, lout=12e-9,
+                       rout_high=45.0)
 SWEEP = np.logspace(6, 10, 161)
 
 
-def two_tone_record(parameters, path):
-    """A two-tone output of the model's cubic, at the fit's level and tones."""
+def two_tone_record(parameters, path, limits=False):
+    """A two-tone output of the model's bare cubic, or of its two limits, at the fit's level and tones."""
     time = np.arange(0, 300e-9 + 1e-13, 20e-12)
     emf = 2 * math.sqrt(200 * 1e-3 * 10 ** (fit.TWO_TONE_DBM / 10))
     pin = emf * abs(complex(fit.source_division(parameters, fit.TONES_HZ[0])))
     vin = pin * sum(np.cos(2 * math.pi * tone * time) for tone in fit.TONES_HZ)
-    write_record(path, "time", time, {"vout": parameters.gain * (vin + parameters.g3 * vin**3)})
+    if limits:
+        gain = abs(complex(fit.open_gain(parameters, fit.TONES_HZ[0])))
+        vout = fit.limit_output(parameters, gain * fit.compress_input(parameters, vin))
+    else:
+        vout = parameters.gain * (vin + parameters.g3 * vin**3)
+    write_record(path, "time", time, {"vout": vout})
 
 
 def write_blocks(parameters, folder):
@@ -41,7 +47,16 @@ def write_blocks(parameters, folder):
         "open": fit.open_gain(parameters, SWEEP), "zout": fit.output_impedance(parameters, SWEEP)})
     noise = np.logspace(7, math.log10(3e9), 51)
     write_record(folder / "block_noise.txt", "frequency", noise, {"nf_db": fit.noise_figure_db(parameters, noise)})
-    two_tone_record(parameters, folder / "block_twotone.txt")
+    two_tone_record(parameters, folder / "block_twotone.txt", limits=True)
+    for pin_dbm in fit.COMPRESSION_DBM:
+        compression_record(parameters, pin_dbm, folder / fit.compression_file(pin_dbm))
+
+
+def compression_record(parameters, pin_dbm, path):
+    """A load waveform of one tone whose amplitude the model's limits give."""
+    time = np.arange(0, 1e-6 + 1e-13, 20e-12)
+    amplitude = fit.output_amplitude(parameters, pin_dbm)
+    write_record(path, "time", time, {"vout": amplitude * np.cos(2 * math.pi * fit.COMPRESSION_HZ * time + 0.3)})
 
 
 def test_response_of_known_edges_is_fitted_back():
@@ -87,20 +102,46 @@ def test_output_of_known_network_is_fitted_back():
 
 def test_noise_of_known_densities_is_fitted_back():
     noise = np.logspace(7, math.log10(3e9), 51)
-    vn, f_noise, vno, spot = fit.fit_noise(KNOWN, noise, fit.noise_figure_db(KNOWN, noise))
+    vn, f_noise, slope, vno, spot = fit.fit_noise(KNOWN, noise, fit.noise_figure_db(KNOWN, noise))
     assert vn == pytest.approx(KNOWN.vn, rel=5e-3)
     assert f_noise == pytest.approx(KNOWN.f_noise, rel=5e-3)
+    assert slope == pytest.approx(KNOWN.noise_slope, abs=0.011)
     assert vno == pytest.approx(KNOWN.vno, rel=5e-3)
     assert spot == pytest.approx(float(fit.noise_figure_db(KNOWN, fit.SPOT_HZ)), abs=1e-3)
 
 
 def test_noise_figure_against_290_kelvin():
     # 0.5 nV/sqrt(Hz) at the pins of a matched 100 Ohm input against 4kTR of 1.27 nV/sqrt(Hz) behind the divider
-    matched = fit.Parameters(100, 0, 10, 1, 1e12, 1e12, 0, 0.5e-9, 0, 0, 100, 0, 1e9)
+    matched = fit.Parameters(rin=100, gain=10, vn=0.5e-9, rout=100)
     division = abs(complex(fit.source_division(matched, 1e9)))
     expected = 10 * math.log10(1 + 0.25e-18 / (4 * 1.380649e-23 * 290 * 100 * division**2))
     assert float(fit.noise_figure_db(matched, 1e9)) == pytest.approx(expected, abs=1e-6)
     assert expected == pytest.approx(10 * math.log10(1 + 0.25e-18 / (1.6e-18 * 0.25)), abs=0.01)
+
+
+def test_output_limit_of_known_levels_is_fitted_back():
+    levels = [(pin, fit.output_amplitude(KNOWN, pin)) for pin in fit.COMPRESSION_DBM]
+    vout_max, sharpness = fit.fit_limit(KNOWN, levels)
+    assert vout_max == pytest.approx(1.1, rel=2e-3)
+    assert sharpness == pytest.approx(3.0, abs=0.03)
+    # The levels may come in either order
+    assert fit.fit_limit(KNOWN, levels[::-1]) == (vout_max, sharpness)
+    with pytest.raises(MeasureError, match="no less than"):
+        fit.fit_limit(KNOWN, [(-10, 1.0), (-4, 100.0)])
+
+
+def test_p1db_of_a_hard_limit():
+    # A near-ideal clipper: its describing function (2/pi)(asin r + r sqrt(1 - r^2)), r = limit over amplitude,
+    # is 1 dB down at r = 0.7939, where the load's fundamental is 1.123 times the limit
+    hard = replace(KNOWN, g3=0.0, sharpness=40.0, rout=1e-3, lout=0.0)
+    p1db = fit.p1db_dbm(hard)
+    small = fit.output_amplitude(hard, -60) / fit.emf_amplitude(-60)
+    assert fit.output_amplitude(hard, p1db) / fit.emf_amplitude(p1db) == pytest.approx(small * 10 ** (-1 / 20), rel=1e-4)
+    ratio = 0.7939
+    describing = 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio**2))
+    assert describing == pytest.approx(10 ** (-1 / 20), abs=1e-3)
+    assert fit.output_amplitude(hard, p1db) == pytest.approx(1.1 * describing / ratio, rel=0.01)
+    assert fit.p1db_dbm(replace(hard, vout_max=1e6)) == math.inf
 
 
 def test_g3_of_a_known_cubic_from_its_two_tone_record(tmp_path):
@@ -122,7 +163,8 @@ def test_folder_of_model_records_gives_its_parameters_back(tmp_path):
     assert result.gain_db == pytest.approx(20 * math.log10(abs(complex(fit.loaded_gain(KNOWN, fit.SPOT_HZ)))))
 
 
-@pytest.mark.parametrize("name", ["block_spot.txt", "block_ac.txt", "block_noise.txt", "block_twotone.txt"])
+@pytest.mark.parametrize("name", ["block_spot.txt", "block_ac.txt", "block_noise.txt", "block_twotone.txt",
+                                  "block_compression_m10.txt", "block_compression_m4.txt"])
 def test_missing_record_fails(tmp_path, name):
     write_blocks(KNOWN, tmp_path)
     (tmp_path / name).unlink()
@@ -197,3 +239,53 @@ print nf[0] nf[1]
     excess = 10 ** (fit.noise_figure_db(KNOWN, np.array([20e6, 500e6])) / 10) - 1
     assert nf == pytest.approx(10 * np.log10(1 + excess * 290 / 300.15), abs=1e-3)
     assert nf[0] - nf[1] > 3
+
+
+def test_verilog_a_model_limits_as_the_fit_equations(tmp_path):
+    # Drive the compiled model with one strong tone and compare the load amplitude with the describing function
+    print("model: compiling model/lna.va")
+    subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(tmp_path / "lna.osdi")], check=True,
+                   capture_output=True)
+    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN))
+    pin_dbm = -6
+    amplitude = fit.emf_amplitude(pin_dbm) / 2
+    fixture = FIXTURE.replace("vsp sp 0 dc 0 ac 0.5", f"vsp sp 0 dc 0 sin(0 {amplitude:.6g} 500e6)")
+    fixture = fixture.replace("vsn sn 0 dc 0 ac 0.5 180", f"vsn sn 0 dc 0 sin(0 {-amplitude:.6g} 500e6)")
+    (tmp_path / "tone.sp").write_text(f"""model tone
+.control
+pre_osdi lna.osdi
+.endc
+.include card.spice
+nlna inp inn outp outn lna_fit
+{fixture}
+cloadp outp 0 500f
+cloadn outn 0 500f
+rload outp outn 20k
+.control
+set wr_singlescale
+set wr_vecnames
+tran 10p 600n 400n 10p
+let vout = v(outp) - v(outn)
+wrdata tone.txt vout
+.endc
+.end
+""")
+    done = subprocess.run(["ngspice", "-b", "tone.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert done.returncode == 0, done.stdout + done.stderr
+    from measure.records import read_record
+
+    measured = fit.tone_amplitude(read_record(tmp_path / "tone.txt", required=("vout",)))
+    assert measured == pytest.approx(fit.output_amplitude(KNOWN, pin_dbm), rel=0.01)
+    assert measured < 0.8 * fit.output_amplitude(replace(KNOWN, vout_max=1e6), pin_dbm)
+
+
+def test_two_tone_of_the_model_against_the_cubic_formula():
+    # With no output limit and a weak tanh, the model's own two-tone IIP3 is the cubic's
+    weak = replace(KNOWN, g3=-0.5, vout_max=1e6)
+    assert fit.two_tone_iip3(weak) == pytest.approx(fit.iip3_dbm(weak), abs=0.02)
+    # The limit adds IM3, and the refitted cubic gives the target back
+    target = fit.iip3_dbm(KNOWN)
+    assert fit.two_tone_iip3(KNOWN) < target
+    g3 = fit.refit_g3(KNOWN, target)
+    assert -8.0 < g3 < 0
+    assert fit.two_tone_iip3(replace(KNOWN, g3=g3)) == pytest.approx(target, abs=0.01)

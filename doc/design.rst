@@ -122,7 +122,7 @@ their nets.
 Figure at tt                    Analysis         Simulation
 =============================== ================ ===============================
 Zin at 500 MHz, differential    91.0 - j29.5 Ohm 81.8 - j26.4 Ohm
-S11 at 1 GHz                    -11.4 dB         -10.7 dB (worst in band)
+S11 at 1 GHz                    -11.4 dB         -10.46 dB (worst in band)
 Core gain at 500 MHz            21.6 dB          22.0 dB (20.5 dB chain, 1.5 dB buffer loss)
 Noise figure                    3.70 dB          3.88 dB
 Share of RL                     0.30             0.30
@@ -191,5 +191,5 @@ c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.tom
 The figure for c1_tenth is from ``signoff sim signoff/lna.toml model --corner tt`` on a patched
 copy, where the transistors' gain also fell from 20.5 to 16.7 dB and the noise figure rose to
 5.16 dB. The gain row still passes under that slip (16.7 dB against 13 dB), and on a patched
-schematic S11 stayed at -10.2 dB at tt (``signoff sim`` of the ``ac`` bench with ``--schematic``).
+schematic S11 stayed at -10.16 dB at tt (``signoff sim`` of the ``ac`` bench with ``--schematic``).
 The noise-figure row and the two input-resistance rows catch it.

@@ -125,9 +125,12 @@ With white input noise and a white noise behind the band edges, the fitted model
 3.8 dB at 100 MHz at tt where the transistors' sweep in the model bench read 4.7 dB, and 3.9
 against 14.8 dB at 10 MHz. About half of the
 rise from 500 to 100 MHz comes from the gate-bias resistors, whose noise at the gates falls as
-1/f^2 above their high-pass corners, and most of the rest from M1. The model's input noise was given a 1/f^2 part below a fitted corner
-(``f_noise``, 51 MHz at tt), so the noise figure's shape is fitted across 10 MHz to 3 GHz with the
-500 MHz point held.
+1/f^2 above their high-pass corners, and most of the rest from M1. The model's input noise was given a part that rises below a fitted corner
+(``f_noise``), so the noise figure's shape is fitted across 10 MHz to 3 GHz with the 500 MHz point
+held. As 1/f^2, the first spot checks still read 0.39 dB low at 100 MHz at tt, because the rise
+is shallower than the gate-bias resistors alone would give. The exponent is now fitted too
+(``noise_slope``, 1.68 at tt), which leaves the fitted equations within about 0.1 dB of the
+transistors' sweep from 10 MHz to 2 GHz at tt, ss_hot and ff_cold.
 
 S11 read at 955 MHz in place of 1 GHz
 -------------------------------------
@@ -149,3 +152,13 @@ to resonate with it. A second pole above the band (``f_high2``) and an output im
 ``rout`` in series with ``lout`` shunted by ``rout_high``, fitted across 10 MHz to 3 GHz with the
 500 MHz point weighted, bring the open gain's fit to 0.0013 dB rms at tt. The fitted equations
 then follow the transistors' loaded gain within 0.06 dB up to 1 GHz and 0.8 dB at 2 GHz at tt.
+
+Model 1 dB compression 3.2 dB optimistic
+----------------------------------------
+The first spot check of the compression record gave the model's 1 dB point at -8.7 dBm at tt,
+against -11.9 dBm on the transistors. The model compressed only at its input, through the tanh
+that the cubic term sets, while the transistors' load voltage stops near 1.4 V differential
+because the followers run out of swing. The model was given an output limit (``vout_max``) with
+a fitted sharpness, fitted at each corner from single-tone runs at -10 and -4 dBm in the model
+bench. The limit adds no cubic term but some IM3 at -30 dBm (0.87 dB of IIP3 at ss_cold), so the
+cubic term is refitted with the limit in place until the model gives the transistors' IIP3.

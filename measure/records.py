@@ -61,14 +61,19 @@ def _key(name):
     return name.lower()
 
 
-def _number(text, path, line_number):
+def parse_number(text, where):
+    """A finite number, or an error that names where the text came from."""
     try:
         value = float(text)
     except ValueError:
-        raise MeasureError(f"{path}:{line_number}: '{text}' is not a number") from None
+        raise MeasureError(f"{where}: '{text}' is not a number") from None
     if not math.isfinite(value):
-        raise MeasureError(f"{path}:{line_number}: '{text}' is not a finite number")
+        raise MeasureError(f"{where}: '{text}' is not a finite number")
     return value
+
+
+def _number(text, path, line_number):
+    return parse_number(text, f"{path}:{line_number}")
 
 
 def _is_number(text):

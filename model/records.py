@@ -18,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import figure, progress, run_post  # noqa: E402
 from measure.decks import command_deck, run_ngspice  # noqa: E402
-from measure.records import MeasureError, check_time, read_record  # noqa: E402
+from measure.records import MeasureError, check_time, parse_number, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
 
@@ -329,13 +329,7 @@ def read_csv(path, fields):
 
 
 def number(row, name, path):
-    try:
-        value = float(row[name])
-    except ValueError:
-        raise MeasureError(f"{path}: '{row[name]}' in column {name} is not a number") from None
-    if not math.isfinite(value):
-        raise MeasureError(f"{path}: '{row[name]}' in column {name} is not a finite number")
-    return value
+    return parse_number(row[name], f"{path}, column {name}")
 
 
 def failed(rows):

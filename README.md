@@ -23,13 +23,17 @@ is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads.
 
 The core (`lna_core`) is drawn: a gdstk script places its rows and arrays in common-centroid
 form, and every row of the sign-off runs on its extracted netlist. The constant-gm bias, the
-gate-bias replica and the buffer are still simulated as schematics with estimated wire loads. The
-Verilog-A model is not built yet. What is not met or not built is listed in `signoff/pending`.
+gate-bias replica and the buffer are simulated as schematics with estimated wire loads. A
+Verilog-A model (`model/lna.va`) is fitted at every corner to the extracted transistors. What is
+not met is listed in `signoff/pending`.
+
+The datasheet, `doc/datasheet.rst`, tells you how to connect the LNA and use its model, and holds
+its curves.
 
 ## Results
 
 Every figure below comes from `signoff run signoff/lna.toml`, with `lna_core` extracted from its
-layout and the other blocks as schematics, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
+layout and the other blocks as schematics, except where the table names a `signoff sim` run, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
 85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C,
 low). The mismatch rows draw 30 fixed-seed samples at tt and ss_hot. The noise figure is referred
 to a source at 290 K at every corner.
@@ -39,7 +43,7 @@ to a source at 290 K at every corner.
 | Gain at 500 MHz, pins to mixer load | at least 13 dB | 20.5 dB | 19.4 dB | ff_cold |
 | Lower -3 dB edge | at most 100 MHz | 3.0 MHz | 3.9 MHz | ff_cold |
 | Upper -3 dB edge | at least 1000 MHz | 1368 MHz | 1130 MHz | ss_hot |
-| S11, 100 MHz to 1 GHz | at most -9 dB | -10.7 dB | -10.7 dB | ss_hot |
+| S11, 100 MHz to 1 GHz (`signoff sim signoff/lna.toml ac --samples 0`) | at most -9 dB | -10.46 dB | -10.46 dB | tt |
 | Noise figure at 500 MHz | at most 4.5 dB | 3.88 dB | 4.31 dB | ss_hot |
 | IIP3, 300 and 310 MHz | at least -8 dBm | 0.04 dBm | -2.4 dBm | ss_hot |
 | Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.99 | 0.97 | ss_cold |
@@ -52,10 +56,10 @@ to a source at 290 K at every corner.
 | Power | at most 15 mW at tt | 12.1 mW | | |
 | Transient gain of the whole circuit from a supply ramp | at least 13 dB | 20.5 dB | 19.3 dB | ff_cold |
 | Gain over 30 mismatch samples | at least 13 dB | | 20.0 dB | tt |
-| S11 over 30 mismatch samples | at most -9 dB | | -10.5 dB | tt |
-| Model gain against the transistors | at most 0.5 dB | not built | | |
+| S11 over 30 mismatch samples (`signoff sim signoff/lna.toml ac --corner tt --samples 30`) | at most -9 dB | | -10.28 dB | tt |
+| Model gain against the transistors (`signoff sim signoff/lna.toml model --samples 0`) | at most 0.5 dB | 0.017 dB | 0.021 dB | ff_cold |
 | Stretch: noise figure at tt | 3 dB | 3.88 dB, missed | | |
-| Stretch: S11 | -12 dB | -10.7 dB, missed | | |
+| Stretch: S11 | -12 dB | -10.46 dB, missed | | |
 
 The project adds rows of its own from the plan's budgets, all met on the extracted core:
 
@@ -63,7 +67,8 @@ The project adds rows of its own from the plan's budgets, all met on the extract
 |---|---|---|---|
 | Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.40 dB | ss_hot |
 | Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.5 Ohm | ff_cold |
-| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.7 dB | ss_hot |
+| S11, the budget that leaves 1 dB for extraction (`signoff sim`, as above) | at most -10 dB | -10.46 dB | tt |
+| Parallel input resistance of the fitted model at 500 MHz (`signoff sim`, as above) | 75 to 135 Ohm | 82.2 Ohm | ff_cold |
 | Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.39 | ss_cold |
 | M1 above saturation | at least 0.05 V | 0.116 V | ss_hot |
 | M1c above saturation | at least 0.25 V | 0.377 V | ss_hot |
@@ -79,24 +84,21 @@ attempts are recorded in `runs/noise_attempts.md`.
 
 ![Gain and S11](doc/img/response.png)
 
+S11 was first read at 955 MHz in place of 1 GHz, because ngspice's `meas` left out the sweep's
+end point; `doc/failures.rst` has the fix. The curves of noise, two-tone output and start-up are
+in the datasheet.
+
 The drawn core is 97.8 by 172.6 um (0.017 mm^2). `signoff run signoff/lna_core.toml` reports
 zero DRC errors in KLayout's and Magic's rules, an LVS match, and the gain row at every corner on
 the extracted core (19.4 dB at ff_cold).
 
 ![Layout of the core](doc/img/lna_core_layout.png)
 
-## Ports
-
-| Port | Direction | Function |
-|---|---|---|
-| `inp`, `inn` | in | RF input, AC-coupled off chip; the pins sit near 0.31 V at tt |
-| `outp`, `outn` | out | To the mixer input, about 0.9 V DC |
-| `vdd` | supply | 1.71 to 1.89 V |
-| `vss` | ground | |
-
 ## Set-up and use
 
-You need the chip machine's tools: ngspice 45, Magic and netgen, the SKY130 kit (sky130A under
+The ports, operating conditions and connection are in `doc/datasheet.rst`.
+
+You need the chip machine's tools: ngspice 45, Magic and netgen, OpenVAF, the SKY130 kit (sky130A under
 `$PDK_ROOT`), GNU make, Python 3 with numpy, matplotlib, pytest and gdstk, and `signoff`, the
 project's sign-off tool, which is installed on the machine. `.ci/run` installs the Python packages
 and checks the rest.
@@ -113,7 +115,10 @@ tests and then `signoff run` on every configuration in `signoff/` (`lna.toml` an
 
 `make blocks` runs every block testbench in `benches/blocks/` by hand at the four corners, `make
 crossings` runs the shortest benches at the crossings, and `make plots` redraws the curves and the
-layout picture.
+layout picture. `make model-records` runs the long records on the Verilog-A model at every corner
+(gain, S11 and noise figure from 10 MHz to 3 GHz, IIP3 across the band and the 1 dB compression
+point) and writes them to `runs/model/`, and `make model-spots` checks one spot of each against
+the extracted transistors at tt (`runs/model/spots.md`).
 
 `signoff` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL or ERROR stops the build.
@@ -127,8 +132,9 @@ While designing, `signoff sim signoff/lna.toml BENCH --corner tt` runs one bench
 | `benches/` | The ngspice testbenches of the sign-off, the measurement blocks that they include (`ac_sweep.spice`, `noise_figure.spice`, `loop_probe.spice`) and their post steps; `benches/blocks/` holds the block testbenches |
 | `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model and the sizing analysis |
 | `layout/` | The core's gdstk script (`lna_core.py`) with its transistor rows (`mos_rows.py`) and MIM arrays and resistor strips (`passives.py`) |
-| `runs/` | Recorded runs: the noise attempts and the crossings |
+| `model/` | The Verilog-A model (`lna.va`), its fit (`fit.py`), the block decks that the fit reads, and the long records on the model (`records.py`) |
+| `runs/` | Recorded runs: the noise attempts, the crossings and the long records on the model (`runs/model/`) |
 | `measure/` | Measurement code of the post steps |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | Design note, block notes, design review, design failures and plots |
+| `doc/` | Datasheet, design note, block notes, design review, design failures and plots |

@@ -57,10 +57,8 @@ load than the specified one lowers the upper band edge.
 Performance
 -----------
 
-Every figure in this table comes from ``signoff run signoff/lna.toml`` with ``lna_core`` extracted
-from its layout and the other blocks as schematics, except S11, which comes from ``signoff sim
-signoff/lna.toml ac --samples 0`` on the same netlist after the bench's fix for the band's end
-point (``doc/failures.rst``). The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors
+Every figure in this table comes from ``signoff run signoff/lna.toml``, run by ``.ci/run`` on a
+clean clone, with ``lna_core`` extracted from its layout and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors
 and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). The noise
 figure is referred to a source at 290 K at every corner.
 
@@ -84,7 +82,7 @@ Gain over 30 mismatch samples                       at least 13 dB              
 Model gain against the transistors at 500 MHz       at most 0.5 dB   0.017 dB   0.021 dB (ff_cold)
 =================================================== ================ ========== ==========================
 
-The model's agreement comes from ``signoff sim signoff/lna.toml model --samples 0``. The noise
+The noise
 figure is specified at 500 MHz only. Across the band it rises towards both edges. From 500 to 100 MHz at tt the noise
 factor's excess grows from 1.44 to 1.95, about half of it in the gate-bias resistors (0.02 to
 0.26) and most of the rest in M1 (0.39 to 0.60), in a run of the noise bench moved to 100 MHz by

@@ -178,7 +178,7 @@ fail the check that it names.
 =================== ============================== ==================================================
 Fault               Slip                           Caught by
 =================== ============================== ==================================================
-pair_polarity       ``fbp`` tied to ``coutp``,     row ``s11`` (-8.3 dB at tt)
+pair_polarity       ``fbp`` tied to ``coutp``,     row ``s11`` (-8.91 dB at ff_cold)
                     so the pair feeds back
                     negatively
 pair_polarity_match the same patch                 row ``input_resistance``

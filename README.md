@@ -33,7 +33,7 @@ its curves.
 ## Results
 
 Every figure below comes from `signoff run signoff/lna.toml`, with `lna_core` extracted from its
-layout and the other blocks as schematics, except where the table names a `signoff sim` run, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
+layout and the other blocks as schematics, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
 85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C,
 low). The mismatch rows draw 30 fixed-seed samples at tt and ss_hot. The noise figure is referred
 to a source at 290 K at every corner.
@@ -42,22 +42,22 @@ to a source at 290 K at every corner.
 |---|---|---|---|---|
 | Gain at 500 MHz, pins to mixer load | at least 13 dB | 20.5 dB | 19.4 dB | ff_cold |
 | Lower -3 dB edge | at most 100 MHz | 3.0 MHz | 3.9 MHz | ff_cold |
-| Upper -3 dB edge | at least 1000 MHz | 1368 MHz | 1130 MHz | ss_hot |
-| S11, 100 MHz to 1 GHz (`signoff sim signoff/lna.toml ac --samples 0`) | at most -9 dB | -10.46 dB | -10.46 dB | tt |
+| Upper -3 dB edge | at least 1000 MHz | 1368 MHz | 1131 MHz | ss_hot |
+| S11, 100 MHz to 1 GHz | at most -9 dB | -10.46 dB | -10.46 dB | tt |
 | Noise figure at 500 MHz | at most 4.5 dB | 3.88 dB | 4.31 dB | ss_hot |
-| IIP3, 300 and 310 MHz | at least -8 dBm | 0.04 dBm | -2.4 dBm | ss_hot |
+| IIP3, 300 and 310 MHz | at least -8 dBm | 0.05 dBm | -2.4 dBm | ss_hot |
 | Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.99 | 0.97 | ss_cold |
 | IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.96 to 3.00 | 3.17 | ss_hot |
 | Pair loop gain | at most 0.75 | 0.18 | 0.18 | tt |
 | Kick decay, with source and input open | at most 20 ns | 0.41 ns | 0.56 ns | ss_hot |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | 20.8 | ss_hot |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | 20.9 | ss_hot |
 | abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | ss_hot |
 | Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.32 us | 0.46 us | ss_cold |
 | Power | at most 15 mW at tt | 12.1 mW | | |
 | Transient gain of the whole circuit from a supply ramp | at least 13 dB | 20.5 dB | 19.3 dB | ff_cold |
 | Gain over 30 mismatch samples | at least 13 dB | | 20.0 dB | tt |
-| S11 over 30 mismatch samples (`signoff sim signoff/lna.toml ac --corner tt --samples 30`) | at most -9 dB | | -10.28 dB | tt |
-| Model gain against the transistors (`signoff sim signoff/lna.toml model --samples 0`) | at most 0.5 dB | 0.017 dB | 0.021 dB | ff_cold |
+| S11 over 30 mismatch samples | at most -9 dB | | -10.28 dB | tt |
+| Model gain against the transistors | at most 0.5 dB | 0.017 dB | 0.021 dB | ff_cold |
 | Stretch: noise figure at tt | 3 dB | 3.88 dB, missed | | |
 | Stretch: S11 | -12 dB | -10.46 dB, missed | | |
 
@@ -67,8 +67,8 @@ The project adds rows of its own from the plan's budgets, all met on the extract
 |---|---|---|---|
 | Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.40 dB | ss_hot |
 | Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.5 Ohm | ff_cold |
-| S11, the budget that leaves 1 dB for extraction (`signoff sim`, as above) | at most -10 dB | -10.46 dB | tt |
-| Parallel input resistance of the fitted model at 500 MHz (`signoff sim`, as above) | 75 to 135 Ohm | 82.2 Ohm | ff_cold |
+| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.46 dB | tt |
+| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 82.2 Ohm | ff_cold |
 | Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.39 | ss_cold |
 | M1 above saturation | at least 0.05 V | 0.116 V | ss_hot |
 | M1c above saturation | at least 0.25 V | 0.377 V | ss_hot |

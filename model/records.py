@@ -21,6 +21,7 @@ from measure.decks import command_deck, run_ngspice  # noqa: E402
 from measure.records import MeasureError, check_time, parse_number, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
+from model.fit import COMPRESSION_HZ, SOURCE_OHM, TWO_TONE_WINDOW, emf_amplitude  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 CARDS_COMMAND = "signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff"
@@ -28,13 +29,10 @@ BENCH = ROOT / "build" / "records_work" / "signoff" / "spec" / "model"
 OUT = ROOT / "runs" / "model"
 WORK = ROOT / "build" / "records_work"
 
-SOURCE_OHM = 100
 IN_BAND_HZ = (100e6, 1e9)
 TONE_DBM = -30
 SPACING_HZ = 10e6
 PAIRS_HZ = tuple(step * 100e6 for step in range(1, 11))
-TWO_TONE_WINDOW = 200e-9
-COMPRESSION_HZ = 500e6
 COMPRESSION_WINDOW = 40e-9
 MODEL_LEVELS_DBM = tuple(range(-40, 6))
 TRANSISTOR_LEVELS_DBM = (-40, -20, -16, -14, -12, -10, -8, -6, -4, -2, 0)
@@ -199,11 +197,6 @@ class Compression:
     def source_gain_db(self):
         """Load voltage over half the source's open-circuit voltage, which a change of the match also moves."""
         return 20 * math.log10(self.vout / (emf_amplitude(self.pin_dbm) / 2))
-
-
-def emf_amplitude(pin_dbm):
-    """Differential open-circuit amplitude of the source for an available power."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 def measure_compression(folder, pin_dbm):

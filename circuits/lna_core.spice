@@ -2,7 +2,7 @@
 
 .subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
 
-* Common-gate devices: 28 fingers of 4 um a side, 1.43 mA at tt (gm/ID 13)
+* Common-gate devices: 28 fingers of 4 um a side, 1.16 mA at tt
 * The fingers are 4 um wide so that the drawn gate resistance stays near 6 Ohm; each finger is its own
 * instance because ngspice picks the model bin from an instance's total width.
 xm1p0 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933 $ 4/0.16, junctions of the drawn row
@@ -85,90 +85,82 @@ xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Gate bias: two 10 kOhm strips in series with 1.5 pF, high-pass corner near 5 MHz
-xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrgp1 rgp g1p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrgn0 vg1 rgn vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrgn1 rgn g1n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+* Gate bias: two 40 kOhm strips in series with 1.5 pF, high-pass corner near 1.3 MHz
+* The strips are long because their noise at M1's gate falls as their resistance rises, and at 100 MHz it was a
+* fifth of the noise factor with 20 kOhm.
+xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrgp1 rgp g1p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrgn0 vg1 rgn vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrgn1 rgn g1n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
-* Positive-feedback pair: 7 degenerated N-unit fingers a side, so that it keeps a third of its current at -25 dBm per tone at ss cold
-xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9 as=11.32 pd=66.25 ps=82.83
-xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=56 l=0.2 nf=7 ad=9 as=11.32 pd=66.25 ps=82.83
-* Degeneration: one N-unit strip a finger, 1.43 kOhm, gm R near 1.4 at the pins
-xr2p0 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p1 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p2 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p3 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p4 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p5 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2p6 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n0 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n1 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n2 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n3 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n4 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n5 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr2n6 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-* Gate drive: two 5.2 um units over four 4.5 um units, 0.11 pF over 0.17 pF, pass about 0.3 of the opposite output,
-* A_POS near 0.3; the units are small because this divider loads the opposite output
+* Positive-feedback pair: 8 degenerated N-unit fingers a side, so that it keeps a third of its current at -25 dBm per tone at ss cold
+xm2p inp g2p s2p vss sky130_fd_pr__nfet_01v8 w=64 l=0.2 nf=8 ad=10.3 as=12.9 pd=75.7 ps=94.7
+xm2n inn g2n s2n vss sky130_fd_pr__nfet_01v8 w=64 l=0.2 nf=8 ad=10.3 as=12.9 pd=75.7 ps=94.7
+* Degeneration: one N-unit strip a finger, 2.86 kOhm, gm R near 2.6 at the pins
+xr2p0 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p1 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p2 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p3 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p4 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p5 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p6 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2p7 s2p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n0 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n1 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n2 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n3 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n4 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n5 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n6 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr2n7 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+* Gate drive: two 5.2 um units over two 4.5 um units, 0.11 pF over 0.09 pF, pass about 0.45 of the opposite output,
+* A_POS near 0.3 with the heavier degeneration; the units are small because this divider loads the opposite output
 xc3p0 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3p1 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sp2 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sp3 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3n0 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3n1 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
 xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sn2 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sn3 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-* Gate bias: six 10 kOhm strips in series with 0.35 pF and the gate, high-pass corner near 7 MHz
-xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p2 rb2p1 rb2p2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p3 rb2p2 rb2p3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p4 rb2p3 rb2p4 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2p5 rb2p4 g2p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n0 vbn rb2n0 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n1 rb2n0 rb2n1 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n2 rb2n1 rb2n2 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n3 rb2n2 rb2n3 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n4 rb2n3 rb2n4 vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xrb2n5 rb2n4 g2n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+* Gate bias: six 40 kOhm strips in series with 0.25 pF and the gate, high-pass corner near 3 MHz
+xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2p2 rb2p1 rb2p2 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2p3 rb2p2 rb2p3 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2p4 rb2p3 rb2p4 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2p5 rb2p4 g2p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n0 vbn rb2n0 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n1 rb2n0 rb2n1 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n2 rb2n1 rb2n2 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n3 rb2n2 rb2n3 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n4 rb2n3 rb2n4 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xrb2n5 rb2n4 g2n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
-* Cross-coupled sinks: 14 degenerated N-unit fingers a side, 68 uA each at tt
-xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=18 as=18 pd=132.5 ps=132.5
-xm3n inn g3n s3n vss sky130_fd_pr__nfet_01v8 w=112 l=0.2 nf=14 ad=18 as=18 pd=132.5 ps=132.5
+* Cross-coupled sinks: 9 degenerated N-unit fingers a side, 68 uA each at tt
+* M1 carries the pair's and the sinks' current, so fewer sink fingers hold the input resistance that the heavier
+* degeneration takes away, and keep M1c out of triode at -25 dBm per tone at 85 C.
+xm3p inp g3p s3p vss sky130_fd_pr__nfet_01v8 w=72 l=0.2 nf=9 ad=11.6 as=11.6 pd=85.1 ps=85.1
+xm3n inn g3n s3n vss sky130_fd_pr__nfet_01v8 w=72 l=0.2 nf=9 ad=11.6 as=11.6 pd=85.1 ps=85.1
 * Degeneration: one N-unit strip a finger
-xr3dp0 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp1 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp2 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp3 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp4 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp5 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp6 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp7 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp8 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp9 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp10 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp11 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp12 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dp13 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn0 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn1 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn2 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn3 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn4 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn5 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn6 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn7 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn8 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn9 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn10 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn11 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn12 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
-xr3dn13 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=5
+xr3dp0 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp1 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp2 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp3 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp4 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp5 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp6 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp7 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dp8 s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn0 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn1 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn2 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn3 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn4 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn5 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn6 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn7 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
+xr3dn8 s3n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 * Gate drive: six 11 um units, 1.5 pF against about 0.1 pF, pass 0.94 of the opposite pin
 xc2p0 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc2p1 g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
@@ -182,11 +174,11 @@ xc2n2 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc2n3 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc2n4 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xc2n5 g3n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Gate bias: two 10 kOhm strips in series with 1.6 pF, high-pass corner near 5 MHz
-xr3p0 vbn r3p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xr3p1 r3p g3p vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xr3n0 vbn r3n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
-xr3n1 r3n g3n vss sky130_fd_pr__res_high_po w=0.35 l=9.08
+* Gate bias: two 40 kOhm strips in series with 1.6 pF, high-pass corner near 1.2 MHz
+xr3p0 vbn r3p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xr3p1 r3p g3p vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xr3n0 vbn r3n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
+xr3n1 r3n g3n vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 
 * Cascode gate bypass: eight 11 um units, 2 pF, hold vcas quiet up to the band edge
 xcvcas0 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise figure with the drawn gate resistance"""
+"""Noise figure with the drawn gate resistance, at 500 MHz, at the band's ends and the band's worst"""
 
 import argparse
 import sys
@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 from measure import figure, progress, run_post  # noqa: E402
 from measure.decks import command_deck, environment, run_ngspice  # noqa: E402
 from measure.gate_resistance import GateEnds, add_gate_resistance  # noqa: E402
-from measure.noise import core_groups, read_summary, shares  # noqa: E402
+from measure.noise import core_groups, read_run, run_figures  # noqa: E402
 
 GATES = ("g1p", "g1n", "g2p", "g2n", "g3p", "g3n")
 
@@ -51,10 +51,9 @@ def main():
     run_ngspice(deck, folder, arguments.timeout)
 
     # Name the devices by the netlist before the gates moved onto the resistors
-    split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core_groups(original))
-    for name, share in sorted(split.items(), key=lambda item: -item[1]):
-        figure(f"share_{name}", share)
-    figure("nf_gate_db", noise_figure)
+    run = read_run(folder, core_groups(original))
+    for name, value in run_figures(run, "nf_gate"):
+        figure(name, value)
 
 
 if __name__ == "__main__":

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Noise split post step"""
+"""Noise split post step: shares and noise figures at 500 MHz and at the band's ends, and the band's worst"""
 
 import argparse
 import sys
@@ -8,26 +8,26 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure import add_run_directory, figure, progress, run_directory, run_post  # noqa: E402
-from measure.noise import core_groups, read_summary, shares  # noqa: E402
+from measure.noise import core_groups, read_run, run_figures  # noqa: E402
 
 
 def main():
-    parser = argparse.ArgumentParser(description="Print each block's share of the noise factor")
+    parser = argparse.ArgumentParser(description="Print each block's share of the noise factor and the noise figure "
+                                                 "at 500 MHz, 100 MHz and 1 GHz, and the worst from 100 MHz to 1 GHz")
     add_run_directory(parser)
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
 
-    # Read and group the contributions
-    progress(f"noise: reading {folder / 'noise_split.txt'}")
+    # Read and group the contributions of each spot, and the sweep across the band
+    progress(f"noise: reading the splits and the band sweep in {folder}")
     # Name the devices of an extracted core from its netlist, which signoff leaves in the run folder
     cells = folder / "cells.spice"
     core = core_groups(cells.read_text()) if cells.is_file() else None
-    split, noise_figure = shares(read_summary(folder / "noise_split.txt"), core)
+    run = read_run(folder, core)
 
-    # Print the shares, largest first
-    for name, share in sorted(split.items(), key=lambda item: -item[1]):
-        figure(f"share_{name}", share)
-    figure("nf_split_db", noise_figure)
+    # The deck prints nf_db itself, so the 500 MHz figure of the split keeps a name of its own
+    for name, value in run_figures(run, "nf", name_500="nf_split_db"):
+        figure(name, value)
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@
 import math
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -11,6 +12,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 AC_SWEEP = ROOT / "benches" / "ac_sweep.spice"
 NOISE_FIGURE = ROOT / "benches" / "noise_figure.spice"
+NOISE_POST = ROOT / "benches" / "noise_post.py"
 
 HIGH_PASS = 10e6
 LOW_PASS = 1e9
@@ -96,6 +98,15 @@ def test_noise_figure_of_a_terminated_amplifier(tmp_path, resistance, celsius):
     factor = 1 + (celsius + 273.15) / 290 * 50 / resistance
     found = run(tmp_path, deck(resistance, NOISE_FIGURE, celsius))
     assert found["nf_db"] == pytest.approx(10 * math.log10(factor), abs=0.005)
+    # The post step reads the same answer at the band's ends and across the band, which the deck writes
+    done = subprocess.run([sys.executable, str(NOISE_POST), "--dir", str(tmp_path)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    assert done.returncode == 0, done.stderr
+    post = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    for name in ("nf_split_db", "nf_100mhz_db", "nf_1ghz_db", "nf_band_db"):
+        assert post[name] == pytest.approx(10 * math.log10(factor), abs=0.005), name
+    assert 100 <= post["nf_band_mhz"] <= 1000
+    assert post["share_other_100mhz"] == pytest.approx(factor - 1, rel=0.01)
 
 
 def test_deck_without_measures_fails(tmp_path):

@@ -5,19 +5,20 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from measure.noise import core_groups, read_summary, shares
-from measure.records import MeasureError
+from measure.records import MeasureError, write_record
 
 ROOT = Path(__file__).resolve().parents[1]
 CORE = "onoise.m.xdut.xopen.xcore"
 LOAD = "onoise_r.xdut.xopen.xcore.xrlp"
 
 
-def write_summary(path, values):
+def write_summary(path, values, frequency=5e8):
     names = ["frequency", "frequency", "inoise_spectrum", *values]
-    row = [5e8, 5e8, 1e-9, *values.values()]
+    row = [frequency, frequency, 1e-9, *values.values()]
     path.write_text(" ".join(names) + "\n" + " ".join(f"{value:.9e}" for value in row) + "\n")
     return path
 
@@ -98,6 +99,13 @@ def test_garbled_and_missing_files_fail(tmp_path):
 
 def test_script_prints_shares_and_fails_without_input(tmp_path):
     write_summary(tmp_path / "noise_split.txt", known_case())
+    # The same case at the band's ends and across the band, which the script also reads
+    write_summary(tmp_path / "noise_split_100mhz.txt", known_case(), 1e8)
+    write_summary(tmp_path / "noise_split_1ghz.txt", known_case(), 1e9)
+    ends = np.array([1e8, 1e9])
+    write_record(tmp_path / "noise_band.txt", "frequency", ends, {
+        "onoise_spectrum": np.full(2, 2.0), "onoise_rsp": np.ones(2), "onoise_rsn": np.ones(2),
+        "source_kelvin": np.full(2, 290.0)})
     script = [sys.executable, str(ROOT / "benches" / "noise_post.py"), "--dir", str(tmp_path)]
     done = subprocess.run(script, capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr

@@ -13,12 +13,11 @@ sys.path.insert(0, str(ROOT / "benches" / "blocks"))
 
 from corner_headers import header, library_path  # noqa: E402
 
-# Process, supply, temperature and passives the four sign-off corners leave out
+# Process, supply, temperature and passives the sign-off corners leave out
 CROSSINGS = [
     {"name": "ss_cold_low", "process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
     {"name": "ff_hot_high", "process": "ff", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},
-    {"name": "ss_hot_low", "process": "ss", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
     {"name": "tt_cold_high", "process": "tt", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
 LNA_BENCHES = ["ac", "noise", "noise_gate", "loop", "kick", "sparams"]

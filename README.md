@@ -78,9 +78,18 @@ The kit's MOS models carry no gate resistance and the extraction adds none, so t
 bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 um fingers
 contacted at both ends) from the corner's poly and contact parameters. `make crossings` runs the
 shortest benches at the crossings of the specification's ranges that the corners leave out, and
-writes `runs/crossings.md`. At 85 C with low resistors the noise figure is over the limit (4.57 dB
-at ff and 4.63 dB at ss, 4.65 and 4.70 dB with the gate resistance), which `signoff/pending` lists. The noise
-attempts are recorded in `runs/noise_attempts.md`.
+writes `runs/crossings.md`. At ff, 85 C and 1.71 V with low resistors the noise figure is over
+the limit (4.57 dB, 4.65 dB with the gate resistance), which `signoff/pending` lists. The same
+point at ss is no longer a crossing: it is the locked corner `ss_hot_low`. The noise attempts are
+recorded in `runs/noise_attempts.md`.
+
+The `noise` and `noise_gate` benches also run .noise at 100 MHz and at 1 GHz, each with its own
+split (`nf_100mhz_db`, `nf_1ghz_db` and `share_<group>_100mhz`, `share_<group>_1ghz`, and the
+`nf_gate_` versions), and sweep the band from 100 MHz to 1 GHz at 20 points a decade with both
+ends for the worst noise figure against 290 K (`nf_band_db`, at `nf_band_mhz`). The project rows
+`nf_band` and `nf_gate_band` hold it to 4.5 dB at every corner. The figure rises towards the
+band's low end: on the extracted core it reads 4.70 dB at 100 MHz at tt (4.76 dB with the gate
+resistance) and 5.55 dB at `ss_hot_low` (5.60 dB), so both rows are missed.
 
 ![Gain and S11](doc/img/response.png)
 

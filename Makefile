@@ -3,7 +3,10 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF ?= signoff
-BENCHES = ac noise loop kick sparams twotone whole
+# The benches of the main job; the model's bench takes minutes and runs with the sign-off
+BENCHES = ac noise noise_gate loop kick sparams twotone whole
+# Cores for the main job's simulations
+JOBS ?= 2
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables analysis gds sim plots blocks crossings model-records model-spots pytest signoff test clean
@@ -27,19 +30,16 @@ gds: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py layout/mos_rows.py layout/passives.py
 	$(PYTHON) layout/lna_core.py --out $@
 
-# Run every bench at the typical corner and print its table
-sim: analysis
-	@for bench in $(BENCHES); do \
-		echo "== $$bench"; \
-		$(SIGNOFF) sim signoff/lna.toml $$bench --corner tt --samples 0 || exit 1; \
-	done
+# Run the benches at the typical corner on the extracted core and print their figures and rows
+sim: analysis gds
+	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim
 
 # Run every block testbench at the four corners, by hand and outside the sign-off
 blocks:
 	benches/blocks/run_corners.sh cgm_bias_op.sp cgm_bias_start.sp gate_replica_op.sp lna_core_ac.sp sf_buffer_ac.sp sf_buffer_tran.sp
 
 # Run the shortest benches at the crossings of the specification's ranges, by hand and outside the sign-off
-crossings:
+crossings: gds
 	$(PYTHON) benches/crossings.py
 
 # Draw the datasheet's curves from fresh runs, and the layout picture

@@ -112,8 +112,9 @@ You need the chip machine's tools: ngspice 45, Magic and netgen, OpenVAF, the SK
 project's sign-off tool, which is installed on the machine. `.ci/run` installs the Python packages
 and checks the rest.
 
-Run the main job, which builds the transistor tables, prints the sizing analysis and runs every
-bench at the typical corner:
+Run the main job, which builds the transistor tables, prints the sizing analysis, draws the core
+and runs every bench of the transistors at the typical corner on the extracted core (the model's
+bench, which takes minutes, runs in `make test`):
 
     make sim
 

@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 # The benches of the main job; the model's bench takes minutes and runs with the sign-off
 BENCHES = ac noise noise_gate loop kick sparams twotone whole
 # Cores for the main job's simulations
-JOBS ?= 2
+JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all tables analysis gds sim plots blocks crossings model-records model-spots pytest signoff test clean
@@ -34,7 +34,7 @@ build/gds/lna_core.gds: layout/lna_core.py layout/mos_rows.py layout/passives.py
 sim: analysis gds
 	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim
 
-# Run every block testbench at the four corners, by hand and outside the sign-off
+# Run every block testbench at the five corners, by hand and outside the sign-off
 blocks:
 	benches/blocks/run_corners.sh cgm_bias_op.sp cgm_bias_start.sp gate_replica_op.sp lna_core_ac.sp sf_buffer_ac.sp sf_buffer_tran.sp
 

@@ -61,26 +61,30 @@ Chosen point
 ======================= ============================================ =============================================
 Device                  Size                                         Reason
 ======================= ============================================ =============================================
-M1                      28 fingers, 4/0.16 um                        gm 17 mS at 1.43 mA, gm/ID 13; 4 um fingers
-                                                                     keep the drawn gate resistance near 6 Ohm
+M1                      28 fingers, 4/0.16 um                        gm 15 mS at 1.16 mA; 4 um fingers keep the
+                                                                     drawn gate resistance near 6 Ohm
 M1c                     14 fingers, 8/0.16 um                        low Vgs, so M1 keeps its margin at 85 C, low R
-RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 22 dB with 0.55 V of drop
-C1                      six 11 um MIM units, 1.5 pF                  A_NEG 0.86 against 0.2 pF at M1's gate
-M2                      7 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
-C3, shunt               two 5.2 um over four 4.5 um units, 0.11 over  A_POS near 0.3
-                        0.17 pF
-M3                      14 degenerated N-unit fingers                B_POS 0.14 with low noise per current
+RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 21 dB with 0.45 V of drop
+C1                      six 11 um MIM units, 1.5 pF                  A_NEG 0.85 against 0.2 pF at M1's gate
+M2                      8 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
+C3, shunt               two 5.2 um over two 4.5 um units, 0.11 over   A_POS near 0.27 with 2.86 kOhm a finger
+                        0.09 pF
+M3                      9 degenerated N-unit fingers                 B_POS 0.07; fewer fingers hold the match
 C2                      six 11 um units, 1.5 pF                      passes 0.94 of the opposite pin
-RG, R3, RB2             two, two and six 10 kOhm strips              every high-pass corner below 8 MHz
+RG, R3, RB2             two, two and six 40 kOhm strips              high-pass corners near 1 to 3 MHz, and little
+                                                                     noise at 100 MHz
 ======================= ============================================ =============================================
 
-The N unit is one nfet finger of 8/0.2 um with 1.43 kOhm of res_high_po in its source, made in
+The N unit is one nfet finger of 8/0.2 um with 2.86 kOhm of res_high_po in its source, made in
 ``cgm_bias`` and copied by every finger of the pair and the sinks through ``vbn``. At l = 0.2 um
 the fingers at the pins carry about 90 % of the unit's current (68 uA at tt), because their drains
-sit lower. The degeneration (gm R near 1.4 at the pins) brings the noise of the pair and the sinks
-towards that of their resistors. The gate-bias replica is two fingers of M1 fed from a local P
-mirror at a low current density, above a resistor that sets the pins near 0.33 V at tt. ``vcas``
-hangs 0.21 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
+sit lower. The degeneration (gm R near 2.6 at the pins) brings the noise of the pair and the sinks
+close to that of their resistors. A sink's noise current is then close to 4kT I/V_R, where V_R is
+the drop on its resistor, so the noise of every current that M1 returns to ground falls as that
+drop rises. The drop is 0.19 V at tt, twice the first design's, and the pins sit 0.12 V higher
+to carry it. The gate-bias replica is two fingers of M1 fed from a local P
+mirror at a low current density, above a resistor that sets the pins near 0.43 V at tt. ``vcas``
+hangs 0.09 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
 about 0.9 V and no P source would saturate above ``vcas`` at 1.71 V.
 
 The analysis's sweep (``python3 design/analysis.py --sweep``) shows the trade-off that fixed C3:
@@ -93,22 +97,22 @@ Block testbenches
 
 Each block was first run on a testbench of its own in ``benches/blocks/``, with the bias block
 feeding it and its next stage's input as the load. ``benches/blocks/run_corners.sh`` runs them by
-hand at the four corners, with the corner headers written as the sign-off tool writes them (the
+hand at the five corners, with the corner headers written as the sign-off tool writes them (the
 kit's section of the process, with the passive corner swapped in). The core and replica figures
 below are from ``lna_core_ac.sp`` and ``gate_replica_op.sp`` run by that script; the bias and buffer figures are in ``doc/blocks_bias_buffer.rst``.
 
-======================================= ======== ======== ======== ========
-Figure                                  tt       ss_hot   ss_cold  ff_cold
-======================================= ======== ======== ======== ========
-Core gain at 500 MHz, 60 fF load (dB)   22.2     22.2     22.0     21.5
-S11 at 1 GHz, the worst in band (dB)    -12.1    -12.0    -12.2    -12.3
-Pin level (V)                           0.31     0.34     0.22     0.27
-M1 above saturation (V)                 0.29     0.12     0.32     0.47
-M1c above saturation (V)                0.46     0.37     0.60     0.56
-Core current, both sides (mA)           2.81     2.78     1.94     2.80
-vg1 (V)                                 1.17     1.22     1.11     1.10
-vcas (V)                                1.59     1.48     1.54     1.70
-======================================= ======== ======== ======== ========
+=================================== ======== ======== ======== ======== ==========
+Figure                              tt       ss_hot   ss_cold  ff_cold  ss_hot_low
+=================================== ======== ======== ======== ======== ==========
+Core gain at 500 MHz, 60 fF (dB)    21.2     21.3     21.1     20.6     20.2
+S11 at 1 GHz, worst in band (dB)    -13.4    -13.4    -13.4    -13.4    -13.8
+Pin level (V)                       0.43     0.47     0.32     0.38     0.48
+M1 above saturation (V)             0.30     0.13     0.32     0.48     0.07
+M1c above saturation (V)            0.42     0.35     0.57     0.51     0.34
+Core current, both sides (mA)       2.37     2.32     1.67     2.40     3.23
+vg1 (V)                             1.29     1.36     1.22     1.22     1.40
+vcas (V)                            1.72     1.62     1.64     1.82     1.61
+=================================== ======== ======== ======== ======== ==========
 
 Analysis against simulation
 ---------------------------

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry is a failure met while the LNA was designed, with its cause and the fix. The runs are
-``signoff sim signoff/lna.toml BENCH`` at the four corners unless another command is named.
+``signoff sim signoff/lna.toml BENCH`` at the corners of their day unless another command is named.
 
 M1 out of saturation at the slow hot corner
 -------------------------------------------
@@ -162,3 +162,38 @@ because the followers run out of swing. The model was given an output limit (``v
 a fitted sharpness, fitted at each corner from single-tone runs at -10 and -4 dBm in the model
 bench. The limit adds no cubic term but some IM3 at -30 dBm (0.87 dB of IIP3 at ss_cold), so the
 cubic term is refitted with the limit in place until the model gives the transistors' IIP3.
+
+Input resistance 76.8 Ohm at ff_cold with heavier degeneration
+--------------------------------------------------------------
+The first step against the noise at ``ss_hot_low`` gave each pair and sink finger 2.15 kOhm of
+degeneration in place of 1.43 kOhm and raised C3 to restore A_POS. The noise figure there fell
+from 4.54 to 4.24 dB on the schematic, but the input resistance at ff_cold fell from 82.5 to
+76.8 Ohm, because the sinks' lower transconductance took B_POS down and M1 still carried 1.43 mA.
+M1's current is the sum of the pair's and the sinks' fingers, so two sink fingers were taken out.
+That lowers gm1 and the input conductance with it, and lowers the sinks' noise too.
+
+Pair cut off with a stronger gate drive
+---------------------------------------
+With the C3 shunt cut from four units to two, so that the divider passes more of the output to
+the more heavily degenerated pair, ``pair_current_floor`` read 0.29 at ss_cold (``signoff sim ...
+twotone --corner ss_cold`` on the schematic). The pair's signal current had grown with A_POS while
+its bias stayed at seven fingers. The pair was given an eighth finger and the sinks gave up one
+more, which brought the floor back to 0.39 at the same A_POS.
+
+IM3 slope out of its range at either end of the pins' level
+-----------------------------------------------------------
+With 2.86 kOhm a finger, ``twotone`` gave an IM3 slope of 2.69 at ss_cold between -30 and
+-25 dBm per tone. The pins sat only 0.07 V above the sinks' saturation there, and on the two-tone
+peaks the pair and the sinks left saturation. Raising the pins 25 mV moved the same slope to
+3.32 at ss_hot, because ``vcas`` rose with them and M1c's margin fell to 0.32 V, about the output
+swing at -25 dBm per tone. Taking one more sink finger out lowered the loads' drop, which gave
+M1c back 30 mV. The slopes then read 2.75 to 2.86 at ss_cold and 2.99 to 3.21 at ss_hot on the
+schematic.
+
+``make sim`` stopped on a fresh clone
+-------------------------------------
+The README's main job ran its first bench on the extracted core before anything had drawn it, and
+stopped with "there is no file build/gds/lna_core.gds". ``make test`` built the layout first, so
+CI never met the gap. ``sim`` and ``crossings`` now depend on ``gds``, and ``.ci/run`` runs
+``make sim`` on its clean clone before the tests.
+

@@ -16,7 +16,7 @@ xloadp vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=60 ad=139.2 as=139
 eunitn dunit 0 vbn 0 1
 vunitn dunit dunitm 0
 xunitn dunitm vbn sunit 0 sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrunitn sunit 0 0 sky130_fd_pr__res_high_po w=1.41 l=4
+xrunitn sunit 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.2
 
 * P unit probe on its own supply, drain held at vbp
 vddp vddp 0 {vdd}

@@ -15,7 +15,7 @@ xloadpa vdda vbpa vdda vdda sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=60 ad=139.2 a
 eunita dunita 0 vbna 0 1
 vunita dunita dunitma 0
 xunita dunitma vbna sunita 0 sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrunita sunita 0 0 sky130_fd_pr__res_high_po w=1.41 l=4
+xrunita sunita 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.2
 
 * Slow ramp block with gate loads and N unit probe
 xbiasb vbnb vbpb vddb 0 cgm_bias
@@ -24,7 +24,7 @@ xloadpb vddb vbpb vddb vddb sky130_fd_pr__pfet_01v8 w=480 l=0.5 nf=60 ad=139.2 a
 eunitb dunitb 0 vbnb 0 1
 vunitb dunitb dunitmb 0
 xunitb dunitmb vbnb sunitb 0 sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrunitb sunitb 0 0 sky130_fd_pr__res_high_po w=1.41 l=4
+xrunitb sunitb 0 0 sky130_fd_pr__res_high_po w=1.41 l=11.2
 
 .control
 set num_threads=1

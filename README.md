@@ -123,7 +123,7 @@ tests and then `signoff run` on every configuration in `signoff/` (`lna.toml` an
 
     make test
 
-`make blocks` runs every block testbench in `benches/blocks/` by hand at the four corners, `make
+`make blocks` runs every block testbench in `benches/blocks/` by hand at the five corners, `make
 crossings` runs the shortest benches at the crossings, and `make plots` redraws the curves and the
 layout picture. `make model-records` runs the long records on the Verilog-A model at every corner
 (gain, S11 and noise figure from 10 MHz to 3 GHz, IIP3 across the band and the 1 dB compression

@@ -32,3 +32,34 @@ share raises the input conductance, and the input resistance at ff_cold (78.6 Oh
 its 75 Ohm budget row (77.7 Ohm with the final cascode and C1, 75.4 Ohm at ss, -40 C with low
 resistors). The loads, which raise the input resistance and lower the noise, are held by
 M1c's headroom at 1.71 V.
+
+# Noise figure attempts at ss_hot_low and across the band
+
+The fifth corner, `ss_hot_low` (ss, 1.71 V, 85 C, resistors and capacitors low), put the
+extracted core at 4.63 dB at 500 MHz and 5.55 dB at 100 MHz. The attempts below were simulated on
+the schematic with `signoff sim CONFIG noise ac --corner tt,ss_hot,ss_cold,ff_cold,ss_hot_low
+--samples 0`, where CONFIG is `signoff/lna.toml` with the schematic folder moved to a scratch copy
+of `circuits/` and the core's layout key removed. The figures at 100 MHz and 1 GHz are the same
+noise deck moved to those frequencies. `twotone` was run at ss_cold, ss_hot and ss_hot_low where
+the table says so. Figures are in dB against a 290 K source, without the gate resistance.
+
+| | Change | NF at ss_hot_low, 100 MHz / 500 MHz / 1 GHz | NF at ss_hot, 100 MHz / 500 MHz / 1 GHz | Input resistance at ff_cold (Ohm) | Other figures |
+|---|---|---|---|---|---|
+| 0 | the landed circuit | 5.65 / 4.54 / 4.70 | not run | 82.5 | gate-bias resistors 0.63 and flicker 0.27 of noise factor at 100 MHz |
+| 4 | RG, R3 and RB2 four times longer (40 kOhm strips), degeneration 2.15 kOhm a finger, C3 0.16 pF, pins and `vcas` 49 mV higher | 4.73 / 4.24 / 4.46 | 4.35 / 3.98 / 4.31 | 76.8 | dropped: under the 75 Ohm budget after extraction |
+| 5 | as 4, with 12 sink fingers, C3 back to 0.11 pF and two shunt units in place of four | 4.82 / 4.26 / 4.46 | 4.44 / 4.04 / 4.33 | 83.0 | dropped: `pair_current_floor` 0.29 at ss_cold |
+| 6 | as 5, with 8 pair fingers, 10 sink fingers and three shunt units | 4.88 / 4.32 / 4.52 | 4.52 / 4.12 / 4.42 | 83.0 | floor 0.39 at ss_cold (run with 11 sink fingers) |
+| 7 | degeneration 2.86 kOhm a finger, two shunt units, pins and `vcas` about 0.12 V above attempt 0 (0.43 and 1.72 V at tt) | 4.74 / 4.19 / 4.40 | 4.43 / 4.02 / 4.32 | 79.9 | dropped: IM3 slope 3.32 at ss_hot (2.69 at ss_cold with the pins 25 mV lower) |
+| 8 | as 7, with 9 sink fingers | 4.78 / 4.22 / 4.43 | 4.49 / 4.07 / 4.38 | 82.5 | IM3 slopes 2.75 to 3.21, floor 0.43 at ss_cold |
+| 9 | as 8, with 48 P units and a 30-finger follower in the buffer | 4.75 / 4.19 / 4.41 | 4.46 / 4.05 / 4.36 | not run | 2.2 mW more at tt for 0.02 dB at 1 GHz, so it was left out |
+| 10 | as 8, with M1 in 42 fingers (was 28), the replica in 3 fingers and 7 sink fingers | 4.63 / 4.14 / 4.39 | 4.35 / 4.04 / 4.41 | 82.4 | dropped: IM3 slopes 2.38 to 2.70 at ss_cold, where the third-order terms nearly cancel at -35 dBm; S11 -11.5 dB |
+
+Attempt 8 is the design. Its split at `ss_hot_low` at 500 MHz is M1 0.59, RL 0.46, M3 0.20,
+M2 0.19 and the buffer 0.18. At 100 MHz M1 rises to 0.79 with its flicker noise, and the
+gate-bias resistors give 0.15 in all (0.63 before attempt 4).
+
+Four attempts were aimed at the band's edges: longer gate-bias resistors (4), heavier
+degeneration (7 and 8), a stronger buffer (9) and a wider M1 against its flicker noise (10). The low edge stays over 4.5 dB at `ss_hot_low`
+and `ss_hot`, because M1's flicker noise at 100 MHz adds about 0.2 of noise factor there. A wider
+M1 lowers it (attempt 10), but it adds capacitance at the pins and moved the IM3 slope at ss_cold
+out of its range. The extracted figures of the design are below.

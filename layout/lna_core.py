@@ -122,31 +122,31 @@ def pieces():
         for device, values in devices.items():
             print(f"  {device}: nf={values['nf']} w={values['w']:g} gate {values['rg']} Ohm")
     arrays = {
-        "c1": passives.mim_array("c1", ["ABABAB", "BABABA"], {"A": ("g1p", "inn"), "B": ("g1n", "inp")},
+        "c1": passives.mim_array("c1", ["ABBA", "BAAB", "ABBA"], {"A": ("g1p", "inn"), "B": ("g1n", "inp")},
                                  large, left=("g1p", "inp")),
-        "c2": passives.mim_array("c2", ["BAABBA", "ABBAAB"], {"A": ("g3p", "inn"), "B": ("g3n", "inp")},
+        "c2": passives.mim_array("c2", ["BAAB", "ABBA", "BAAB"], {"A": ("g3p", "inn"), "B": ("g3n", "inp")},
                                  large, left=("g3p", "inp")),
         "c3": passives.mim_array("c3", ["AB", "BA"], {"A": ("g2p", "fbp"), "B": ("g2n", "fbn")},
                                  small, left=("g2p", "fbp")),
-        "c3s_p": passives.mim_array("c3s_p", ["AB", "BA"], {"A": ("g2p", "vss"), "B": ("g2n", "vss")},
-                                    shunt, left=("g2p",)),
-        "c3s_n": passives.mim_array("c3s_n", ["AB", "BA"], {"A": ("g2n", "vss"), "B": ("g2p", "vss")},
-                                    shunt, left=("g2n",)),
+        "c3s": passives.mim_array("c3s", ["AB", "BA"], {"A": ("g2p", "vss"), "B": ("g2n", "vss")},
+                                  shunt, left=("g2p",)),
         "cvcas": passives.mim_array("cvcas", ["AA", "AA"], {"A": ("vcas", "vss")}, large),
     }
     strips = {
-        "rl": passives.resistor_group("rl", "ABBA", {"A": ("vdd", "coutp"), "B": ("vdd", "coutn")}, 5.73, 12.28),
-        "r2": passives.resistor_group("r2", "ABBAABBAABBAAB", {"A": ("s2p", "vss"), "B": ("s2n", "vss")}, 1.41, 5.0),
+        "rl": passives.resistor_group("rl", "ABBA", {"A": ("vdd", "coutp"), "B": ("vdd", "coutn")}, 5.73, 12.28,
+                                      separate=True),
+        "r2": passives.resistor_group("r2", "ABBAABBAABBAABBA", {"A": ("s2p", "vss"), "B": ("s2n", "vss")},
+                                      1.41, 11.2),
     }
     for side, other in (("p", "n"), ("n", "p")):
         strips[f"r3d_{side}"] = passives.resistor_group(
-            f"r3d_{side}", "ABBAABBAABBAAB", {"A": (f"s3{side}", "vss"), "B": (f"s3{other}", "vss")}, 1.41, 5.0)
+            f"r3d_{side}", "AABBABBAA", {"A": (f"s3{side}", "vss"), "B": (f"s3{other}", "vss")}, 1.41, 11.2)
         strips[f"rg_{side}"] = passives.resistor_folded(
-            f"rg_{side}", ("vg1", f"g1{side}"), 0.35, 9.08, 2, nodes=(f"rg{side}",))
+            f"rg_{side}", ("vg1", f"g1{side}"), 0.35, 39.2, 2, nodes=(f"rg{side}",))
         strips[f"r3_{side}"] = passives.resistor_folded(
-            f"r3_{side}", ("vbn", f"g3{side}"), 0.35, 9.08, 2, nodes=(f"r3{side}",))
+            f"r3_{side}", ("vbn", f"g3{side}"), 0.35, 39.2, 2, nodes=(f"r3{side}",))
         strips[f"rb2_{side}"] = passives.resistor_folded(
-            f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 9.08, 6, nodes=tuple(f"rb2{side}{k}" for k in range(5)))
+            f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 39.2, 6, nodes=tuple(f"rb2{side}{k}" for k in range(5)))
     return rows, arrays, strips
 
 
@@ -162,7 +162,7 @@ def build():
 
     # Tracks of the p side in x (um); the n side takes them mirrored
     riser = (-16.0, -14.0)
-    cascode_node, output, degeneration = (-2.6, -1.4), (-6.0, -4.0), (-2.6, -1.4)
+    cascode_node, degeneration = (-2.6, -1.4), (-2.6, -1.4)
     gate1_stack, gate3_stack, jumper = (-19.5, -18.3), (-13.0, -11.8), (-9.5, -8.3)
 
     def put(name, piece, x, y, turn=0, mirror=False):
@@ -176,7 +176,8 @@ def build():
     # Stack the centre column bottom up. Boxes include the rows' psdm overhang,
     # so M1 overlaps M1c by 0.25 um to abut their taps.
     column = [("c2", arrays["c2"], 0, 3.45), ("m3", rows["m3_row"], 0, 1.5), ("c3", arrays["c3"], 0, 1.5),
-              ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5), ("rl", strips["rl"], 2, 1.0),
+              ("c3s", arrays["c3s"], 0, 1.5), ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5),
+              ("rl", strips["rl"], 2, 3.0),
               ("m1c", rows["m1c_row"], 0, -0.25), ("m1", rows["m1_row"], 0, 3.5), ("c1", arrays["c1"], 0, MARGIN)]
     y = RING + MARGIN
     for name, piece, turn, gap in column:
@@ -185,11 +186,15 @@ def build():
     top = snap(y + RING)
 
     # Place the flank pieces, the n side mirroring the p side
+    # The long gate-bias strings stand beside C1 and C2, and RB2 beside C3
     m3_bottom = pins["m3"]["vss"][-1][2]
     m2_bottom = pins["m2"]["vss"][-1][2]
-    flank = [("cvcas", inner, pins["rl"]["vdd"][0][4] + 4.0, 0), ("rg", inner, pins["m1"]["inp"][0][2] - 1.2, 3),
-             ("c3s", inner, m2_bottom + 1.5, 3), ("r3d", -30.0, m3_bottom + 3.0, 3),
-             ("rb2", -40.0, m3_bottom + 15.0, 0), ("r3", inner + 1.0, m3_bottom + 2.0, 0)]
+    c1_bottom, c2_top = pins["c1"]["g1p"][0][2], pins["c2"]["g3p"][0][4]
+    c3_middle = (pins["c3"]["g2p"][0][2] + pins["c3"]["g2p"][0][4]) / 2
+    bias_x = snap(pins["c1"]["g1p"][0][1] - 8.0)
+    flank = [("cvcas", inner, pins["rl"]["vdd"][0][4] + 4.0, 0), ("rg", bias_x, c1_bottom - 1.5, 0),
+             ("r3d", -37.0, m3_bottom + 3.0, 3), ("rb2", inner, c3_middle - 1.0, 0),
+             ("r3", bias_x, c2_top - 45.3, 2)]
     for side, mirror in (("p", False), ("n", True)):
         for name, x, y, turn in flank:
             piece = arrays.get(name) or arrays.get(f"{name}_{side}") or strips[f"{name}_{side}"]
@@ -212,6 +217,12 @@ def build():
     rect("met3", -0.5, m3_taps[-1][2], 0.5, m3_taps[0][4])
     for box in taps + m3_taps:
         via("met2", "met3", -0.5, box[2], 0.5, box[4])
+
+    # Ground the shunt's bottom plates through its channels to the centre strip
+    low = pins["c3s"]["vss"][0][2]
+    pitch = passives.UNIT_SHUNT + 2 * (passives.PLATE + passives.PLATE_GAP) + passives.WIRE
+    for row in range(3):
+        via("met2", "met3", -0.5, low + row * pitch, 0.5, low + row * pitch + passives.WIRE)
 
     # Run the bias buses across the core: vg1 in the top channel, vbn under the ground strip
     vg1 = (-half, pins["m1"]["vss"][0][4] + 0.8, half, pins["m1"]["vss"][0][4] + 1.3)
@@ -271,22 +282,16 @@ def build():
         box("met2", end[0], end[1], end[2], vg1[3])
         mark(own("g1"), "met4", spine[0], strap[1], gate1_stack[0] - 0.5, strap[3])
 
-        # Join the cascode node on met4, over M1's strapped buses, and the output on met3
-        for net, (x0, x1), low, high, layer in (("d1", cascode_node, "m1c", "m1", "met4"),
-                                               ("cout", output, "rl", "m1c", "met3")):
-            lower, upper = pin(low, own(net)), pin(high, own(net))
-            box(layer, x0, lower[1], x1, upper[3])
-            stack("met2", layer, x0, lower[1], x1, lower[3])
-            stack("met2", layer, x0, upper[1], x1, upper[3])
-            mark(own(net), layer, x0, upper[1], x1, upper[3])
+        # Join the cascode node on met4, over M1's strapped buses
+        lower, upper = pin("m1c", own("d1")), pin("m1", own("d1"))
+        x0, x1 = cascode_node
+        box("met4", x0, lower[1], x1, upper[3])
+        stack("met2", "met4", x0, lower[1], x1, lower[3])
+        stack("met2", "met4", x0, upper[1], x1, upper[3])
+        mark(own("d1"), "met4", x0, upper[1], x1, upper[3])
 
-        # Bring the output, vdd and R2's ground out to the side below the bypass array
+        # Bring vdd and R2's ground out to the side
         vdd = pin("rl", "vdd")
-        exit_y = (vdd[3] + 0.9, vdd[3] + 2.9)
-        box("met3", output[0], exit_y[0], output[1], pin("rl", own("cout"))[1])
-        stack("met3", "met4", output[0], exit_y[0], output[1], exit_y[1])
-        box("met4", -half, exit_y[0], output[1], exit_y[1])
-        edge(own("cout"), "met4", *exit_y)
         box("met2", -half, vdd[1], vdd[0], vdd[3])
         edge("vdd", "met2", vdd[1], vdd[3])
         ground = pin("r2", "vss")
@@ -305,42 +310,26 @@ def build():
         box("met3", -half + 0.125, plate[1] + 5.0, plate[2], plate[1] + 6.0)
         stack("met1", "met3", -half + 0.125, plate[1] + 5.0, -half + RING - 0.125, plate[1] + 6.0)
 
-        # Drive the C3 spine from M2's lower gate strap
-        top_strap, bottom_strap = pin("m2", own("g2")), pin("m2", own("g2"), 1)
-        spine = pin("c3", own("g2"))
-        box("met2", spine[0], bottom_strap[1], bottom_strap[0], bottom_strap[3])
-        stack("met2", "met4", spine[0], bottom_strap[1], spine[2], bottom_strap[3])
-        box("met4", spine[0], spine[3], spine[2], bottom_strap[3])
+        # Drive the C3 and C3s spines from M2's lower gate strap
+        strap, spine, shunt = pin("m2", own("g2"), 1), pin("c3", own("g2")), pin("c3s", own("g2"))
+        x0, x1 = min(spine[0], shunt[0]), max(spine[2], shunt[2])
+        box("met2", x0, strap[1], strap[0], strap[3])
+        stack("met2", "met4", x0, strap[1], x1, strap[3])
+        box("met4", spine[0], spine[3] - 1.0, spine[2], strap[3])
+        box("met4", shunt[0], shunt[1], shunt[2], strap[3])
         mark(own("g2"), "met4", *spine)
 
-        # Feed the C3s half: its upper spine from this side's upper strap, its lower one from the twin's
-        arm = pin(f"c3s_{side}", own("g2"))
-        x0 = arm[2] + 2.5
-        box("met2", x0, top_strap[1], top_strap[0], top_strap[3])
-        stack("met2", "met4", x0, top_strap[1], x0 + 1.2, top_strap[3])
-        box("met4", x0, top_strap[1], x0 + 1.2, arm[3])
-        box("met4", arm[2], arm[1], x0 + 1.2, arm[3])
-        arm, strap = pin(f"c3s_{side}", twin("g2")), pin("m2", twin("g2"), 1)
-        x0 = arm[2] + 0.5
-        box("met2", x0, strap[1], strap[0], strap[3])
-        stack("met2", "met4", x0, strap[1], x0 + 1.2, strap[3])
-        box("met4", arm[0], arm[1], x0 + 1.2, max(arm[3], strap[3]))
-        box("met4", x0, strap[1], x0 + 1.2, arm[3])
-        plate = pin(f"c3s_{side}", "vss", 0)
-        box("met3", -half + 0.125, plate[1], plate[0], plate[3])
-        stack("met1", "met3", -half + 0.125, plate[1], -half + RING - 0.125, plate[3])
-
-        # Hang RB2 between the C3 spine and vbn, and take C3's bottom plate out to the side
+        # Hang RB2 between the C3 spine and vbn
         end = pin(f"rb2_{side}", own("g2"))
         stack("met2", "met4", *end)
         box("met4", end[0], end[1], spine[2], end[3])
         end = pin(f"rb2_{side}", "vbn")
         box("met2", end[0], vbn[1], end[2], end[3])
-        # The exit runs just under C3's top, above R3d and RB2
+
+        # Pin C3's bottom plate on met4 beside the array, for a short route from the opposite output
         plate = pin("c3", own("fb"))
-        stack("met2", "met3", plate[0], plate[3] - 1.5, plate[2], plate[3] - 0.5)
-        box("met2", -half, plate[3] - 1.5, plate[2], plate[3] - 0.5)
-        edge(own("fb"), "met2", plate[3] - 1.5, plate[3] - 0.5)
+        stack("met3", "met4", plate[0], plate[1] + 3.5, plate[2], plate[1] + 5.0)
+        mark(own("fb"), "met4", plate[0], plate[1] + 3.5, plate[2], plate[1] + 5.0)
 
         # Join M2's sources to R2
         lower, upper = pin("m2", own("s2")), pin("r2", own("s2"))
@@ -355,7 +344,7 @@ def build():
         end = pin(f"r3_{side}", own("g3"))
         box("met2", gate3_stack[0], strap[1], strap[0], strap[3])
         stack("met2", "met4", gate3_stack[0], strap[1], gate3_stack[1], strap[3])
-        box("met4", end[0], strap[1], gate3_stack[1], strap[3])
+        box("met4", min(end[0], spine[0]), strap[1], gate3_stack[1], strap[3])
         box("met4", spine[0], spine[3], spine[2], strap[3])
         stack("met2", "met4", *end)
         box("met4", end[0], strap[1], end[2], end[3])
@@ -369,12 +358,40 @@ def build():
         box("met2", near[2], bus[1], bus[0], bus[3])
         mark(own("s3"), "met2", *bus)
         bus = pin("m3", twin("s3"))
+        box("met2", jumper[0], bus[1], bus[0], bus[3])
         stack("met2", "met4", jumper[0], bus[1], jumper[1], bus[3])
         stack("met2", "met4", far[0], bus[1], far[2], bus[3])
         box("met2", far[0], bus[1], far[2], far[1])
         box("met4", far[0], bus[1], jumper[1], bus[3])
         ground = pin(f"r3d_{side}", "vss")
         box("met1", ground[0], strip[1], ground[2], ground[1])
+
+    # Take each A head of RL out on its own, join them above the heads on met4,
+    # and keep coutn on the B heads' bus
+    left, right = sorted(pins["rl"]["coutp"], key=lambda pad: pad[1])
+    drain, vdd = pins["m1c"]["coutp"][0], pins["rl"]["vdd"][0]
+    exit_y = (vdd[4] + 0.9, vdd[4] + 2.9)
+    bar = (left[4] + 0.6, left[4] + 1.6)
+    track = (-9.0, -7.0)
+    rect("met3", track[0], exit_y[0], track[1], drain[4])
+    via("met2", "met3", track[0], left[2], track[1], left[4])
+    via("met2", "met3", track[0], drain[2], track[1], drain[4])
+    via("met3", "met4", track[0], bar[0], track[1], bar[1])
+    via("met2", "met4", -track[1], right[2], -track[0], right[4])
+    rect("met4", -track[1], right[2], -track[0], bar[1])
+    rect("met4", track[0], bar[0], -track[0], bar[1])
+    via("met3", "met4", track[0], exit_y[0], track[1], exit_y[1])
+    rect("met4", -half, exit_y[0], track[1], exit_y[1])
+    label("coutp", "met4", (-half, exit_y[0], -half + RING, exit_y[1]))
+
+    heads, drain = pins["rl"]["coutn"][0], pins["m1c"]["coutn"][0]
+    track = (3.5, 5.5)
+    rect("met3", track[0], exit_y[0], track[1], drain[4])
+    via("met2", "met3", track[0], heads[2], track[1], heads[4])
+    via("met2", "met3", track[0], drain[2], track[1], drain[4])
+    via("met3", "met4", track[0], exit_y[0], track[1], exit_y[1])
+    rect("met4", track[0], exit_y[0], half, exit_y[1])
+    label("coutn", "met4", (half - RING, exit_y[0], half, exit_y[1]))
 
     # Name the joins inside the gate-bias strings
     for name in ("rg", "r3", "rb2"):

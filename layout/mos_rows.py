@@ -263,9 +263,9 @@ CORE_ROWS = [
     ("m1c_row", dict(name="xm1cp", source="d1p", gate="vcas", drain="coutp"),
      dict(name="xm1cn", source="d1n", gate="vcas", drain="coutn"), 14, 0.16, 8.0, False),
     ("m2_row", dict(name="xm2p", source="s2p", gate="g2p", drain="inp"),
-     dict(name="xm2n", source="s2n", gate="g2n", drain="inn"), 7, 0.2, 8.0, True),
+     dict(name="xm2n", source="s2n", gate="g2n", drain="inn"), 8, 0.2, 8.0, True),
     ("m3_row", dict(name="xm3p", source="s3p", gate="g3p", drain="inp"),
-     dict(name="xm3n", source="s3n", gate="g3n", drain="inn"), 14, 0.2, 8.0, True),
+     dict(name="xm3n", source="s3n", gate="g3n", drain="inn"), 9, 0.2, 8.0, True),
 ]
 
 

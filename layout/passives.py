@@ -198,11 +198,13 @@ def strip_row(cell, width, length, count):
     return pitch, {side: (b[0][0], b[0][1], b[1][0], b[1][1]) for side, b in ((-1, pads[0]), (1, pads[-1]))}
 
 
-def resistor_group(name, order, nets, width, length):
+def resistor_group(name, order, nets, width, length, separate=False):
     """Parallel strips in a letter order such as "ABBA"; nets: letter -> (top net, bottom net).
 
     At each end the first strip's net takes an outer met1 bus with met2 over it,
-    and the other net a met2 bus over the heads.
+    and the other net a met2 bus over the heads.  With separate, an end that carries
+    two nets gets no outer bus: the first net's heads come out one by one as met2
+    pads, and the other net's bus covers its own heads only.
     """
     cell = gdstk.Cell(name)
     points = {}
@@ -214,6 +216,18 @@ def resistor_group(name, order, nets, width, length):
         edge = y1 if side > 0 else y0
         bus = (edge + side * BUS_GAP, edge + side * (BUS_GAP + WIRE))
         left, right = x0, x1 + (len(order) - 1) * pitch
+
+        # Keep the outer net's heads apart, so that no bus runs past the other net's heads
+        if separate and inner != outer:
+            for index, net in enumerate(ends):
+                box = (index * pitch + x0, y0, index * pitch + x1, y1)
+                vias(cell, "via1", box, 0.15, 0.17, 0.1)
+                if net == outer:
+                    points.setdefault(outer, []).append(rect(cell, "met2", *box))
+            own = [index for index, net in enumerate(ends) if net == inner]
+            points.setdefault(inner, []).append(
+                rect(cell, "met2", own[0] * pitch + x0, y0, own[-1] * pitch + x1, y1))
+            continue
 
         # Join heads to the buses
         for index, net in enumerate(ends):

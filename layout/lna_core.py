@@ -26,6 +26,7 @@ CUTS = {"met1": ("via1", 0.15, 0.17, 0.09), "met2": ("via2", 0.2, 0.2, 0.09), "m
 RING = 0.75
 MARGIN = 1.0
 FLANK_HALF = 48.9
+SHUNT_GAP = 5.8
 
 
 def snap(value):
@@ -128,8 +129,8 @@ def pieces():
                                  large, left=("g3p", "inp")),
         "c3": passives.mim_array("c3", ["AB", "BA"], {"A": ("g2p", "fbp"), "B": ("g2n", "fbn")},
                                  small, left=("g2p", "fbp")),
-        "c3s": passives.mim_array("c3s", ["AB", "BA"], {"A": ("g2p", "vss"), "B": ("g2n", "vss")},
-                                  shunt, left=("g2p",)),
+        "c3s_p": passives.mim_array("c3s_p", ["A", "A"], {"A": ("g2p", "vss")}, shunt),
+        "c3s_n": passives.mim_array("c3s_n", ["A", "A"], {"A": ("g2n", "vss")}, shunt),
         "cvcas": passives.mim_array("cvcas", ["AA", "AA"], {"A": ("vcas", "vss")}, large),
     }
     strips = {
@@ -176,12 +177,18 @@ def build():
     # Stack the centre column bottom up. Boxes include the rows' psdm overhang,
     # so M1 overlaps M1c by 0.25 um to abut their taps.
     column = [("c2", arrays["c2"], 0, 3.45), ("m3", rows["m3_row"], 0, 1.5), ("c3", arrays["c3"], 0, 1.5),
-              ("c3s", arrays["c3s"], 0, 1.5), ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5),
+              ("c3s", arrays["c3s_p"], 0, 1.5), ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5),
               ("rl", strips["rl"], 2, 3.0),
               ("m1c", rows["m1c_row"], 0, -0.25), ("m1", rows["m1_row"], 0, 3.5), ("c1", arrays["c1"], 0, MARGIN)]
     y = RING + MARGIN
     for name, piece, turn, gap in column:
-        put(name, piece, None, y, turn)
+        if name == "c3s":
+            # The shunt halves stand apart, so that g2p and g2n share no channel or fringe
+            width = size(piece)[0]
+            put("c3s_p", piece, -SHUNT_GAP / 2 - width, y)
+            put("c3s_n", arrays["c3s_n"], SHUNT_GAP / 2, y)
+        else:
+            put(name, piece, None, y, turn)
         y = snap(y + size(piece, turn)[1] + gap)
     top = snap(y + RING)
 
@@ -218,11 +225,22 @@ def build():
     for box in taps + m3_taps:
         via("met2", "met3", -0.5, box[2], 0.5, box[4])
 
-    # Ground the shunt's bottom plates through its channels to the centre strip
-    low = pins["c3s"]["vss"][0][2]
+    # Ground the shunt halves across the centre strip, and feed each from its own gate strap
+    (_, inner_x, low, _, _), = [box for box in pins["c3s_p"]["vss"] if box[1] > -SHUNT_GAP / 2 - 3.0]
     pitch = passives.UNIT_SHUNT + 2 * (passives.PLATE + passives.PLATE_GAP) + passives.WIRE
     for row in range(3):
-        via("met2", "met3", -0.5, low + row * pitch, 0.5, low + row * pitch + passives.WIRE)
+        y0 = low + row * pitch
+        rect("met3", inner_x, y0, -inner_x, y0 + passives.WIRE)
+        via("met2", "met3", -0.5, y0, 0.5, y0 + passives.WIRE)
+    for side in ("p", "n"):
+        net = f"g2{side}"
+        spine = min(pins[f"c3s_{side}"][net], key=lambda box: abs(box[1] + box[3]))
+        strap = pins["m2"][net][1]
+        via("met2", "met4", spine[1], strap[2], spine[3], strap[4])
+        rect("met4", spine[1], spine[4] - 1.0, spine[3], strap[4])
+        # C3's spine climbs into the half's lowest channel
+        _, x0, _, x1, y1 = pins["c3"][net][0]
+        rect("met4", x0, y1 - 1.0, x1, low + passives.WIRE)
 
     # Run the bias buses across the core: vg1 in the top channel, vbn under the ground strip
     vg1 = (-half, pins["m1"]["vss"][0][4] + 0.8, half, pins["m1"]["vss"][0][4] + 1.3)
@@ -310,19 +328,13 @@ def build():
         box("met3", -half + 0.125, plate[1] + 5.0, plate[2], plate[1] + 6.0)
         stack("met1", "met3", -half + 0.125, plate[1] + 5.0, -half + RING - 0.125, plate[1] + 6.0)
 
-        # Drive the C3 and C3s spines from M2's lower gate strap
-        strap, spine, shunt = pin("m2", own("g2"), 1), pin("c3", own("g2")), pin("c3s", own("g2"))
-        x0, x1 = min(spine[0], shunt[0]), max(spine[2], shunt[2])
-        box("met2", x0, strap[1], strap[0], strap[3])
-        stack("met2", "met4", x0, strap[1], x1, strap[3])
-        box("met4", spine[0], spine[3] - 1.0, spine[2], strap[3])
-        box("met4", shunt[0], shunt[1], shunt[2], strap[3])
+        spine = pin("c3", own("g2"))
         mark(own("g2"), "met4", *spine)
 
         # Hang RB2 between the C3 spine and vbn
         end = pin(f"rb2_{side}", own("g2"))
         stack("met2", "met4", *end)
-        box("met4", end[0], end[1], spine[2], end[3])
+        box("met4", end[0], end[1], spine[2], end[1] + 0.4)
         end = pin(f"rb2_{side}", "vbn")
         box("met2", end[0], vbn[1], end[2], end[3])
 
@@ -369,29 +381,24 @@ def build():
     # Take each A head of RL out on its own, join them above the heads on met4,
     # and keep coutn on the B heads' bus
     left, right = sorted(pins["rl"]["coutp"], key=lambda pad: pad[1])
-    drain, vdd = pins["m1c"]["coutp"][0], pins["rl"]["vdd"][0]
-    exit_y = (vdd[4] + 0.9, vdd[4] + 2.9)
+    drain = pins["m1c"]["coutp"][0]
     bar = (left[4] + 0.6, left[4] + 1.6)
     track = (-9.0, -7.0)
-    rect("met3", track[0], exit_y[0], track[1], drain[4])
+    rect("met3", track[0], left[2], track[1], drain[4])
     via("met2", "met3", track[0], left[2], track[1], left[4])
     via("met2", "met3", track[0], drain[2], track[1], drain[4])
     via("met3", "met4", track[0], bar[0], track[1], bar[1])
     via("met2", "met4", -track[1], right[2], -track[0], right[4])
     rect("met4", -track[1], right[2], -track[0], bar[1])
     rect("met4", track[0], bar[0], -track[0], bar[1])
-    via("met3", "met4", track[0], exit_y[0], track[1], exit_y[1])
-    rect("met4", -half, exit_y[0], track[1], exit_y[1])
-    label("coutp", "met4", (-half, exit_y[0], -half + RING, exit_y[1]))
+    label("coutp", "met4", (track[0], bar[0], track[1], bar[1]))
 
     heads, drain = pins["rl"]["coutn"][0], pins["m1c"]["coutn"][0]
     track = (3.5, 5.5)
-    rect("met3", track[0], exit_y[0], track[1], drain[4])
+    rect("met3", track[0], heads[2], track[1], drain[4])
     via("met2", "met3", track[0], heads[2], track[1], heads[4])
-    via("met2", "met3", track[0], drain[2], track[1], drain[4])
-    via("met3", "met4", track[0], exit_y[0], track[1], exit_y[1])
-    rect("met4", track[0], exit_y[0], half, exit_y[1])
-    label("coutn", "met4", (half - RING, exit_y[0], half, exit_y[1]))
+    via("met2", "met4", track[0], drain[2], track[1], drain[4])
+    label("coutn", "met4", (track[0], drain[2], track[1], drain[4]))
 
     # Name the joins inside the gate-bias strings
     for name in ("rg", "r3", "rb2"):

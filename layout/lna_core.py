@@ -198,7 +198,7 @@ def build():
     m2_bottom = pins["m2"]["vss"][-1][2]
     c1_bottom, c2_top = pins["c1"]["g1p"][0][2], pins["c2"]["g3p"][0][4]
     c3_middle = (pins["c3"]["g2p"][0][2] + pins["c3"]["g2p"][0][4]) / 2
-    bias_x = snap(pins["c1"]["g1p"][0][1] - 8.0)
+    bias_x = snap(-half + RING + 12.0)
     flank = [("cvcas", inner, pins["rl"]["vdd"][0][4] + 4.0, 0), ("rg", bias_x, c1_bottom - 1.5, 0),
              ("r3d", -37.0, m3_bottom + 3.0, 3), ("rb2", inner, c3_middle - 1.0, 0),
              ("r3", bias_x, c2_top - 45.3, 2)]
@@ -207,6 +207,8 @@ def build():
             piece = arrays.get(name) or arrays.get(f"{name}_{side}") or strips[f"{name}_{side}"]
             width = size(piece, turn)[0]
             put(f"{name}_{side}", piece, snap(-x - width) if mirror else x, snap(y), turn, mirror)
+
+    top = snap(max(top, pins["rg_p"]["vg1"][0][2] + size(strips["rg_p"])[1] + MARGIN + RING))
 
     # Ring the core with substrate taps and lay the ground strip under M3
     core.ring(-half, 0, half, top)
@@ -292,7 +294,7 @@ def build():
         box("met2", gate1_stack[0], strap[1], strap[0], strap[3])
         stack("met2", "met4", gate1_stack[0], strap[1], gate1_stack[1], strap[3])
         end = pin(f"rg_{side}", own("g1"))
-        box("met4", min(spine[0], end[0]), strap[1], gate1_stack[1], strap[3])
+        box("met4", min(spine[0], end[0]), strap[1], max(spine[2], gate1_stack[1]), strap[3])
         box("met4", spine[0], strap[1], spine[2], spine[1])
         stack("met2", "met4", *end)
         box("met4", end[0], end[1], end[2], strap[3])

@@ -145,9 +145,10 @@ Layout
 ``layout/lna_core.py`` draws the core with gdstk (``make gds`` writes
 ``build/gds/lna_core.gds``), from the transistor rows of ``layout/mos_rows.py`` and the MIM arrays
 and resistor strips of ``layout/passives.py``. The p half and the n half mirror each other about
-the vertical centre line. The transistor rows, RL and R2 stack in the centre column between C1 at
-the top and C2 at the bottom, and the bypass, C3s, R3d and gate-bias pieces sit on the flanks as
-mirrored halves with p and n swapped, so each pair shares a centroid.
+the vertical centre line. From the bottom up, the centre column holds C2, M3, C3, the two shunt
+halves, M2, R2, RL, M1c, M1 and C1. The 40 kOhm gate-bias strings stand upright on the flanks: RG
+beside C1, R3 beside C2 and RB2 beside C3, with R3d and the cascode bypass between them. The core
+is 97.8 x 227.9 um (0.022 mm2).
 
 ============ ============================================================================
 Piece        Matching
@@ -156,18 +157,53 @@ M1, M2, M3   p and n interleaved by island (A B B A, or the odd split with the c
              centroids), one dummy finger at each end, a p-tap along both long edges
 M1c          p and n side by side, mirrored; its halves share only the gate, and an
              interleaved row put coutp's bus over coutn's strips
-C1, C2       2 x 6 checkerboards of 11 um units
-C3, C3s      a 2 x 2 cross-quad of 5.2 um units; two mirrored 2 x 2 halves of 4.5 um units
-RL, R2, R3d  strips in A B B A order
+C1, C2       3 x 4 arrays of 11 um units, rows A B B A, B A A B, A B B A, so each plate pair
+             has one edge channel and one inner channel
+C3           a 2 x 2 cross-quad of 5.2 um units
+C3s          two mirrored 1 x 2 halves of 4.5 um units, one a side, 5.8 um apart
+RL           strips in A B B A order; each A head is taken out on its own and the A heads
+             are joined on met4 above the row, and coutn's bus covers the B heads only
+R2, R3d      strips in A B B A order (R3d as two mirrored halves of A A B B A B B A A)
 ============ ============================================================================
 
 Every gate finger has a contacted poly head at both ends, with two cuts each. The drawn gate
-resistance at tt is 6.3 Ohm on M1, 33 Ohm on M2 and 17 Ohm on M3; the ``noise_gate`` bench
-computes the same from the corner's poly and contact parameters. Magic's extraction adds
-1.4 pF of wiring in all. About 12 fF of each MIM unit's own fringe lands between its plates, and
-the checkerboards put 41 fF between inp and inn and 25 fF between g1p and g1n. The first drawing
-lost 20 % of the upper band edge at ss_hot (971 MHz); splitting the cascodes and shrinking C3's
-units brought it back to 1130 MHz (``doc/failures.rst``).
+resistance at tt is 6.3 Ohm on M1, 29 Ohm on M2 and 26 Ohm on M3. The outputs and the pair's
+feedback inputs are pinned on met4 beside their arrays (``coutp`` on the bar over RL's A heads,
+``coutn`` over M1c's drain bus, ``fbp`` and ``fbn`` on C3's bottom-plate spines), so the level
+above reaches them on met5 and the core carries no exit wires on these nets.
+
+Extraction by ``signoff run signoff/lna_core.toml`` puts these wiring capacitances on the
+feedback gates. You can print them from that run's netlist with ``python3 layout/check_balance.py``.
+
+=========== ========== ========== ===========
+Gates       p (fF)     n (fF)     Difference
+=========== ========== ========== ===========
+g1          138.17     137.24     +0.67 %
+g3          121.94     120.68     +1.04 %
+=========== ========== ========== ===========
+
+The check fails when the netlist is missing or a gate net is not in it. M2's gates carry
+25.9 fF of wiring to ground and 9.2 fF between g2p and g2n, most of it the fringe of the C3
+cross-quad and of the shunt units. At ``ff_cold`` the extracted input resistance is 78.5 Ohm
+against 82.5 Ohm on the schematic. Adding 25 fF from each of M2's gates to ground and 10 fF
+between them to the schematic gives 78.3 Ohm, so M2's gate load accounts for the whole difference.
+
+The extracted core against the schematic (``signoff sim signoff/lna.toml ac noise --samples 0``,
+with and without ``--schematic``):
+
+=========================== =============== =============== =============== =============== ===============
+Figure                      ``tt``          ``ss_hot``      ``ss_cold``     ``ff_cold``     ``ss_hot_low``
+=========================== =============== =============== =============== =============== ===============
+Gain (dB)                   19.66 / 19.93   20.04 / 20.36   19.90 / 20.21   18.54 / 18.77   18.85 / 19.12
+Upper band edge (MHz)       1517 / 1695     1262 / 1405     1345 / 1499     1869 / 2098     1702 / 1884
+S11 (dB)                    -11.71 / -12.48 -11.61 / -12.31 -11.67 / -12.43 -11.74 / -12.65 -12.00 / -12.90
+Input resistance (Ohm)      86.0 / 90.3     96.1 / 101.0    93.3 / 97.7     78.5 / 82.5     85.9 / 90.0
+Noise figure, 500 MHz (dB)  3.68 / 3.57     4.20 / 4.07     3.09 / 2.99     3.17 / 3.08     4.34 / 4.22
+Noise figure, 100 MHz (dB)  4.25 / 4.19     4.56 / 4.49     3.68 / 3.61     4.05 / 4.00     4.83 / 4.78
+Noise figure, 1 GHz (dB)    3.96 / 3.76     4.61 / 4.38     3.36 / 3.17     3.31 / 3.15     4.64 / 4.43
+=========================== =============== =============== =============== =============== ===============
+
+Each cell gives the extracted core first and the schematic second.
 
 Planted faults
 --------------

@@ -113,16 +113,17 @@ xr2n4 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 xr2n5 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 xr2n6 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 xr2n7 s2n vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
-* Gate drive: two 5.2 um units over two 4.5 um units, 0.11 pF over 0.09 pF, pass about 0.45 of the opposite output,
+* Gate drive: two 5.2 um units over two 3 um units, 0.11 pF over 0.04 pF, pass about 0.45 of the opposite output,
 * A_POS near 0.3 with the heavier degeneration; the units are small because this divider loads the opposite output
+* The shunt units are sized against the extracted core, where the gate's wiring adds about 26 fF a side.
 xc3p0 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3p1 g2p fbp sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sp0 g2p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc3sp1 g2p vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 xc3n0 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
 xc3n1 g2n fbn sky130_fd_pr__cap_mim_m3_1 w=5.2 l=5.2
-xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
-xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=4.5 l=4.5
+xc3sn0 g2n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+xc3sn1 g2n vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Gate bias: six 40 kOhm strips in series with 0.25 pF and the gate, high-pass corner near 3 MHz
 xrb2p0 vbn rb2p0 vss sky130_fd_pr__res_high_po w=0.35 l=39.2
 xrb2p1 rb2p0 rb2p1 vss sky130_fd_pr__res_high_po w=0.35 l=39.2

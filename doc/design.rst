@@ -67,8 +67,8 @@ M1c                     14 fingers, 8/0.16 um                        low Vgs, so
 RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 21 dB with 0.45 V of drop
 C1                      six 11 um MIM units, 1.5 pF                  A_NEG 0.85 against 0.2 pF at M1's gate
 M2                      8 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
-C3, shunt               two 5.2 um over two 4.5 um units, 0.11 over   A_POS near 0.27 with 2.86 kOhm a finger
-                        0.09 pF
+C3, shunt               two 5.2 um over two 3 um units, 0.11 over    A_POS near 0.27 with 2.86 kOhm a finger; the
+                        0.04 pF, 0.07 pF with the drawn wiring       shunt is sized against the extracted core
 M3                      9 degenerated N-unit fingers                 B_POS 0.07; fewer fingers hold the match
 C2                      six 11 um units, 1.5 pF                      passes 0.94 of the opposite pin
 RG, R3, RB2             two, two and six 40 kOhm strips              high-pass corners near 1 to 3 MHz, and little

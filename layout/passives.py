@@ -18,7 +18,7 @@ TEXT = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
 # MIM unit sides (capm square, um)
 UNIT_LARGE = 11.0
 UNIT_SMALL = 5.2
-UNIT_SHUNT = 4.5
+UNIT_SHUNT = 3.0
 
 # MIM array spacings.  Magic's capm.11 wants 1.34 um from capm to any other
 # met3 shape, the plate's own channel included, so the rows are far apart.

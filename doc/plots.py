@@ -37,7 +37,7 @@ TONE_START = 53e-6
 
 SIZE = (6, 4)
 DPI = 90
-COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green"}
+COLOURS = {"tt": "tab:blue", "ss_hot": "tab:red", "ss_cold": "tab:purple", "ff_cold": "tab:green", "ss_hot_low": "tab:orange"}
 
 
 @dataclass

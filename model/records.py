@@ -23,7 +23,7 @@ from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
 from model.fit import COMPRESSION_HZ, SOURCE_OHM, TWO_TONE_WINDOW, emf_amplitude  # noqa: E402
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low")
 CARDS_COMMAND = "signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff"
 BENCH = ROOT / "build" / "records_work" / "signoff" / "spec" / "model"
 OUT = ROOT / "runs" / "model"

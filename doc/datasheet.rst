@@ -11,7 +11,7 @@ A constant-gm bias sets every current and a gate-bias replica sets the pins' DC 
 needs nothing but its supply.
 
 The top cell is ``lna_top`` in ``circuits/lna_top.spice``. Its core, ``lna_core``, is drawn by
-``layout/lna_core.py`` (97.8 by 172.6 um, 0.017 mm\ :sup:`2`). The bias, the replica and the
+``layout/lna_core.py`` (97.8 by 224.9 um, 0.022 mm\ :sup:`2`). The bias, the replica and the
 buffer are schematics with estimated wire loads.
 
 Ports
@@ -22,7 +22,7 @@ Port           Direction Function
 ============== ========= ============================================================================
 ``inp, inn``   input     RF input from a 100 Ohm differential source. The pins sit near 0.31 V at tt
                          and must be AC-coupled off chip.
-``outp, outn`` output    To the mixer input, DC-coupled, about 0.88 V at tt.
+``outp, outn`` output    To the mixer input, DC-coupled, about 0.87 V at tt.
 ``vdd``        supply    1.71 to 1.89 V.
 ``vss``        ground    Ground and substrate.
 ============== ========= ============================================================================
@@ -37,71 +37,72 @@ Supply                          1.71 to 1.89 V, one supply for the core, bias an
 Temperature                     -40 to 85 C
 Source                          100 Ohm differential, AC-coupled (the benches use 1 nF a side)
 Load                            500 fF a side and 20 kOhm differential (the mixer's input)
-Supply current                  6.7 mA at tt (12.06 mW at 1.8 V)
+Supply current                  6.26 mA at tt (11.27 mW at 1.8 V)
 =============================== ===============================================================
 
 Connecting the LNA
 ------------------
 
 Connect ``vdd`` and ``vss`` and the IP biases itself. The constant-gm bias has its own start-up
-circuit, and the core current settles within 0.46 us of the supply reaching 90 % of its final
+circuit, and the core current settles within 0.80 us of the supply reaching 90 % of its final
 value on a 1 us or a 50 us ramp (``startup`` row). There is no enable and no bias pin.
 
 Couple the source to ``inp`` and ``inn`` through capacitors, because the pins carry the DC level
 that the replica sets for the sinks and the pair. The benches use 1 nF a side, which puts the
-fixture's corner well below 100 MHz. The outputs are the followers' sources at about 0.88 V at tt,
-and the mixer can take them directly or through its own coupling capacitors. The followers'
-output impedance is about 151 + 21j Ohm differential at 500 MHz at tt, so a heavier capacitive
+fixture's corner well below 100 MHz. The outputs are the followers' sources at about 0.87 V at tt (``make blocks``),
+and the mixer can take them directly or through its own coupling capacitors. The followers' output impedance rises with frequency (the model's ``rout``,
+``lout`` and ``rout_high`` below), so a heavier capacitive
 load than the specified one lowers the upper band edge.
 
 Performance
 -----------
 
-Every figure in this table comes from ``signoff run signoff/lna.toml``, run by ``.ci/run`` on a
-clean clone, with ``lna_core`` extracted from its layout and the other blocks as schematics. The corners are tt (1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors
-and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C, low). The noise
-figure is referred to a source at 290 K at every corner.
+Every figure in this table comes from ``signoff run signoff/lna.toml`` in this revision, with
+``lna_core`` extracted from its layout and the other blocks as schematics. The corners are tt
+(1.8 V, 27 C), ss_hot (1.71 V, 85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C,
+high), ff_cold (1.89 V, -40 C, low) and ss_hot_low (1.71 V, 85 C, low). The noise figure is
+referred to a source at 290 K at every corner.
 
 =================================================== ================ ========== ==========================
 Figure                                              Limit            tt         Worst
 =================================================== ================ ========== ==========================
-Gain at 500 MHz, pins to mixer load                 at least 13 dB   20.5 dB    19.4 dB (ff_cold)
-Lower -3 dB edge                                    at most 100 MHz  3.0 MHz    3.9 MHz (ff_cold)
-Upper -3 dB edge                                    at least 1 GHz   1368 MHz   1131 MHz (ss_hot)
-S11, 100 MHz to 1 GHz                               at most -9 dB    -10.46 dB  -10.46 dB (tt)
-Noise figure at 500 MHz                             at most 4.5 dB   3.88 dB    4.31 dB (ss_hot)
-Noise figure with the drawn gate resistance                          3.96 dB    4.40 dB (ss_hot)
-IIP3, tones at 300 and 310 MHz                      at least -8 dBm  0.05 dBm   -2.35 dBm (ss_hot)
-IM3 slope, per 5 dB step                            2.7 to 3.3       2.96, 3.00 3.17 (ss_hot)
-Pair loop gain at DC                                at most 0.75     0.18       0.18
-Rollett K, 10 MHz to 10 GHz                         at least 1       21.4       20.9 (ss_hot)
-abs(Delta), 10 MHz to 10 GHz                        at most 1        0.69       0.72 (ss_hot)
-Start-up after 90 % of the supply ramp              at most 2 us     0.32 us    0.46 us (ss_cold)
-Power                                               at most 15 mW    12.06 mW
-Gain over 30 mismatch samples                       at least 13 dB              20.0 dB (tt)
-Model gain against the transistors at 500 MHz       at most 0.5 dB   0.017 dB   0.021 dB (ff_cold)
+Gain at 500 MHz, pins to mixer load                 at least 13 dB   19.7 dB    18.6 dB (ff_cold)
+Lower -3 dB edge                                    at most 100 MHz  1.6 MHz    2.0 MHz (ss_hot_low)
+Upper -3 dB edge                                    at least 1 GHz   1558 MHz   1305 MHz (ss_hot)
+S11, 100 MHz to 1 GHz                               at most -9 dB    -11.21 dB  -10.85 dB (ss_hot)
+Noise figure at 500 MHz                             at most 4.5 dB   3.67 dB    4.33 dB (ss_hot_low)
+Noise figure with the drawn gate resistance                          3.73 dB    4.38 dB (ss_hot_low)
+Noise figure, worst from 100 MHz to 1 GHz                            4.26 dB    4.84 dB (ss_hot_low)
+IIP3, tones at 300 and 310 MHz                      at least -8 dBm  -0.16 dBm  -2.86 dBm (ss_hot)
+IM3 slope, per 5 dB step                            2.7 to 3.3       2.92, 2.96 2.75 (ss_cold)
+Pair loop gain at DC                                at most 0.75     0.19       0.19
+Rollett K, 10 MHz to 10 GHz                         at least 1       17.3       16.5 (ss_hot)
+abs(Delta), 10 MHz to 10 GHz                        at most 1        0.67       0.71 (ss_hot)
+Start-up after 90 % of the supply ramp              at most 2 us     0.56 us    0.80 us (ss_cold)
+Power                                               at most 15 mW    11.27 mW
+Gain over 30 mismatch samples                       at least 13 dB              19.3 dB (tt)
+Input resistance over 30 mismatch samples           75 to 135 Ohm               79.8 Ohm (ff_cold)
+Model gain against the transistors at 500 MHz       at most 0.5 dB   0.027 dB   0.027 dB (ss_hot_low)
 =================================================== ================ ========== ==========================
 
-The noise
-figure is specified at 500 MHz only. Across the band it rises towards both edges. From 500 to 100 MHz at tt the noise
-factor's excess grows from 1.44 to 1.95, about half of it in the gate-bias resistors (0.02 to
-0.26) and most of the rest in M1 (0.39 to 0.60), in a run of the noise bench moved to 100 MHz by
-hand on the extracted tt netlist. In the transistors' sweep of the model bench it is over 4.5 dB
-at ss_hot below 163 MHz and above 783 MHz (4.85 dB at 100 MHz and 4.72 dB at 1 GHz), at tt below
-118 MHz and at ff_cold below 107 MHz. The stretch rows are missed: the noise
-figure at tt is 3.88 dB against 3 dB, and S11 is -10.46 dB against -12 dB.
+The noise figure is specified at 500 MHz. Across the band it rises towards both edges, and the
+project's own limit of 4.5 dB from 100 MHz to 1 GHz is missed at ss_hot (4.56 dB at 100 MHz,
+4.59 dB at 1 GHz) and at ss_hot_low (4.84 and 4.63 dB). At 100 MHz the rise is M1's flicker
+noise, and at 1 GHz it is the buffer's noise as the core's gain falls. The README's noise table
+gives the figure at 100 MHz, 500 MHz and 1 GHz at every corner. The stretch rows are missed: the
+noise figure at tt is 3.67 dB against 3 dB, and S11 is -10.85 dB against -12 dB.
 
 Curves
 ------
 
 .. figure:: img/response.png
 
-   Gain and S11 against frequency at the four corners, extracted core, from ``signoff sim
+   Gain and S11 against frequency at the five corners, extracted core, from ``signoff sim
    signoff/lna.toml ac --samples 0``.
 
 .. figure:: img/noise.png
 
-   Noise figure against a 290 K source from 100 MHz to 1 GHz at the four corners, extracted core,
+   Noise figure against a 290 K source from 100 MHz to 1 GHz at the five corners, extracted core,
    from the transistors' sweep in ``signoff sim signoff/lna.toml model --samples 0``.
 
 .. figure:: img/twotone.png
@@ -109,7 +110,7 @@ Curves
    Two-tone output against input power per tone at 300 and 310 MHz, with lines of slope 1 and 3
    through the three levels and their crossing (IIP3), extracted core, from ``signoff sim
    signoff/lna.toml twotone --samples 0``. The crossing averages the three levels, so it differs
-   from the sign-off's IIP3, which is the worst single level (-2.35 dBm at ss_hot).
+   from the sign-off's IIP3, which is the worst single level (-2.86 dBm at ss_hot).
 
 .. figure:: img/startup.png
 
@@ -154,10 +155,10 @@ amplitude at -10 and -4 dBm. Compile the model with OpenVAF and load it in ngspi
    .control
    pre_osdi lna.osdi
    .endc
-   .model lna_fit lna rin=90.22 cin=1.137p gain=11.15 f_low=3.577meg f_high=1.627g
-   + f_high2=5.847g g3=-7.168 vout_max=1.126 sharpness=2.9
-   + vn=0.6559n f_noise=62.59meg noise_slope=1.68 vno=2.632n
-   + rout=134.9 lout=11.51n rout_high=42.99
+   .model lna_fit lna rin=98.56 cin=0.9775p gain=9.964 f_low=1.458meg f_high=2.043g
+   + f_high2=5.277g g3=-5.839 vout_max=1.007 sharpness=2.2
+   + vn=0.6077n f_noise=52.36meg noise_slope=1.42 vno=3.435n
+   + rout=134.9 lout=11.23n rout_high=49.84
    nlna inp inn outp outn lna_fit
 
 ``model/lna_top_model.spice`` wraps the model in a subcircuit named ``lna_top``, so any of the
@@ -170,37 +171,39 @@ to ``build/signoff/lna.sim.model/spec/model/CORNER/model_card.spice``. The table
 ``signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff``, the first
 step of ``make model-records``.
 
-================================== ========= ========= ========= =========
-Parameter                          tt        ss_hot    ss_cold   ff_cold
-================================== ========= ========= ========= =========
-``rin`` (Ohm)                      90.2      103.4     98.7      82.2
-``cin`` (fF)                       1137      1184      1154      1063
-``gain`` (dB)                      20.94     21.45     21.24     19.67
-``f_low`` (MHz)                    3.58      2.86      3.04      4.55
-``f_high`` (MHz)                   1627      1325      1415      2029
-``f_high2`` (MHz)                  5847      4909      5095      7624
-``g3`` (1/V\ :sup:`2`)             -7.17     -9.06     -6.17     -5.80
-``vout_max`` (V)                   1.126     1.123     1.108     1.108
-``sharpness``                      2.90      2.25      1.85      2.05
-``vn`` (nV/sqrt(Hz))               0.656     0.773     0.600     0.557
-``f_noise`` (MHz)                  62.6      47.7      59.2      85.5
-``noise_slope``                    1.68      1.70      1.58      1.64
-``vno`` (nV/sqrt(Hz))              2.63      2.92      2.26      2.18
-``rout`` (Ohm)                     134.9     154.6     145.4     114.0
-``lout`` (nH)                      11.5      16.7      14.8      7.4
-``rout_high`` (Ohm)                43.0      47.8      47.5      36.8
-Gain into the load, transistors    20.518    20.815    20.688    19.390
-Gain into the load, model          20.535    20.819    20.696    19.411
-IIP3 at -30 dBm, transistors (dBm) 0.15      -1.88     -1.44     1.02
-IIP3 at -30 dBm, model (dBm)       0.11      -1.92     -1.47     1.00
-Load amplitude at -4 dBm, trans.   1.364 V   1.343 V   1.311 V   1.275 V
-Load amplitude at -4 dBm, model    1.357 V   1.332 V   1.307 V   1.271 V
-Model P1dB at 500 MHz (dBm)        -11.75    -13.50    -13.65    -11.37
-================================== ========= ========= ========= =========
+================================== ========= ========= ========= ========= ==========
+Parameter                          tt        ss_hot    ss_cold   ff_cold   ss_hot_low
+================================== ========= ========= ========= ========= ==========
+``rin`` (Ohm)                      98.6      114.0     109.3     87.7      96.8
+``cin`` (fF)                       977       1018      1003      919       907
+``gain`` (dB)                      19.97     20.50     20.30     18.75     19.08
+``f_low`` (MHz)                    1.46      1.13      1.21      1.91      1.92
+``f_high`` (MHz)                   2043      1693      1813      2479      2596
+``f_high2`` (MHz)                  5277      4367      4525      7076      4761
+``g3`` (1/V\ :sup:`2`)             -5.84     -6.99     0.00      -1.69     -9.99
+``vout_max`` (V)                   1.007     1.019     0.968     0.931     1.038
+``sharpness``                      2.20      1.90      1.50      1.65      2.10
+``vn`` (nV/sqrt(Hz))               0.608     0.752     0.579     0.484     0.642
+``f_noise`` (MHz)                  52.4      36.0      53.3      81.0      51.8
+``noise_slope``                    1.42      1.44      1.28      1.40      1.64
+``vno`` (nV/sqrt(Hz))              3.44      3.74      2.89      2.87      4.18
+``rout`` (Ohm)                     134.9     154.6     145.4     114.1     133.2
+``lout`` (nH)                      11.2      16.1      14.4      7.3       8.9
+``rout_high`` (Ohm)                49.8      55.9      55.5      42.3      43.4
+Gain into the load, transistors    19.681    20.086    19.943    18.557    18.863
+Gain into the load, model          19.708    20.105    19.965    18.584    18.891
+IIP3 at -30 dBm, transistors (dBm) 0.02      -2.38     -1.14     1.08      -1.87
+IIP3 at -30 dBm, model (dBm)       -0.08     -2.44     -2.89     0.98      -1.93
+Load amplitude at -4 dBm, trans.   1.214 V   1.220 V   1.171 V   1.089 V   1.185 V
+Load amplitude at -4 dBm, model    1.210 V   1.216 V   1.170 V   1.092 V   1.180 V
+Model P1dB at 500 MHz (dBm)        -12.85    -14.36    -14.80    -12.57    -12.79
+================================== ========= ========= ========= ========= ==========
 
 ``gain`` is the voltage gain from the pins to an open output, and the gain rows are into the
 mixer load at 500 MHz. The noise figure at 500 MHz is held exactly by the fit, and the model
-equals the transistors there to 0.0001 dB at every corner.
+equals the transistors there to 0.0001 dB at every corner. At ss_cold the fit's ``g3`` is zero:
+the output limit alone gives more IM3 at -30 dBm than the transistors do, so the model's IIP3
+there is 1.75 dB below theirs and pessimistic.
 
 The model leaves out the common mode (each pin sees half the differential impedance to ground),
 the pins' and outputs' DC levels, the reverse transfer, the supply and any expansive
@@ -215,20 +218,20 @@ The records that are too long for the transistors run on the model, at every cor
 command and the model card that made it: ``sweep_CORNER.csv`` (gain, S11 and noise figure from
 10 MHz to 3 GHz), ``iip3_CORNER.csv`` (tone pairs f and f + 10 MHz at -30 dBm per tone, f from
 100 MHz to 1 GHz) and ``p1db_CORNER.csv`` (one tone at 500 MHz from -40 to +5 dBm). A point that
-fails is kept as a row with its reason, and none failed in the committed run. The headline
-figures of that run, on the model, from 100 MHz to 1 GHz:
+fails is kept as a row with its reason, and none failed in the committed run of this revision.
+The headline figures of that run, on the model, from 100 MHz to 1 GHz:
 
-========================================= ========= ========= ========= =========
-Figure (model)                            tt        ss_hot    ss_cold   ff_cold
-========================================= ========= ========= ========= =========
-Gain, least to greatest (dB)              19.31 to  19.07 to  19.14 to  18.63 to
-                                          20.87     21.36     21.16     19.60
-Worst S11 (dB)                            -9.77     -9.02     -9.40     -10.36
-Greatest noise figure (dB)                4.62      4.78      3.82      4.55
-IIP3 at 100 MHz and at 1 GHz (dBm)        -0.25,    -2.35,    -1.96,    0.79,
-                                          0.60      -1.06     -0.01     1.56
-Input 1 dB compression at 500 MHz (dBm)   -11.76    -13.52    -13.65    -11.37
-========================================= ========= ========= ========= =========
+========================================= ========= ========= ========= ========= ==========
+Figure (model)                            tt        ss_hot    ss_cold   ff_cold   ss_hot_low
+========================================= ========= ========= ========= ========= ==========
+Gain, least to greatest (dB)              18.82 to  18.80 to  18.82 to  18.03 to  18.23 to
+                                          19.90     20.43     20.23     18.70     19.02
+Worst S11 (dB)                            -10.70    -9.67     -10.02    -11.44    -11.36
+Greatest noise figure (dB)                4.17      4.53      3.60      3.96      4.76
+IIP3 at 100 MHz and at 1 GHz (dBm)        -0.93,    -3.07,    -3.55,    0.02,     -2.44,
+                                          0.65      -1.21     -0.41     2.24      -1.48
+Input 1 dB compression at 500 MHz (dBm)   -12.85    -14.36    -14.80    -12.56    -12.80
+========================================= ========= ========= ========= ========= ==========
 
 The compression point is the available power at which the load voltage over half the source's
 open-circuit voltage has fallen 1 dB, so a change of the match with level counts too.
@@ -239,21 +242,21 @@ writes ``runs/model/spots.md``. The differences, model minus transistors, are:
 =============================== ================ ============ ============ ==========
 Record                          Point            Model        Transistors  Difference
 =============================== ================ ============ ============ ==========
-Gain                            100 MHz          20.87 dB     20.87 dB     +0.003 dB
-Gain                            1 GHz            19.31 dB     19.31 dB     +0.004 dB
-Gain                            2 GHz            15.51 dB     14.77 dB     +0.75 dB
-S11                             100 MHz          -24.2 dB     -27.8 dB     +3.6 dB
-S11                             1 GHz            -9.77 dB     -10.46 dB    +0.69 dB
-S11                             2 GHz            -5.0 dB      -7.7 dB      +2.7 dB
-Noise figure                    100 MHz          4.62 dB      4.70 dB      -0.08 dB
-Noise figure                    1 GHz            4.13 dB      4.14 dB      -0.01 dB
-Noise figure                    2 GHz            5.29 dB      5.36 dB      -0.06 dB
-IIP3                            900 and 910 MHz  0.51 dBm     0.71 dBm     -0.20 dB
-Input 1 dB compression          500 MHz          -11.76 dBm   -11.94 dBm   +0.18 dB
+Gain                            100 MHz          19.90 dB     19.90 dB     +0.003 dB
+Gain                            1 GHz            18.82 dB     18.83 dB     -0.007 dB
+Gain                            2 GHz            15.53 dB     14.85 dB     +0.68 dB
+S11                             100 MHz          -30.1 dB     -31.0 dB     +0.96 dB
+S11                             1 GHz            -10.70 dB    -11.21 dB    +0.50 dB
+S11                             2 GHz            -5.7 dB      -8.0 dB      +2.35 dB
+Noise figure                    100 MHz          4.18 dB      4.26 dB      -0.08 dB
+Noise figure                    1 GHz            3.91 dB      3.94 dB      -0.03 dB
+Noise figure                    2 GHz            5.08 dB      5.16 dB      -0.08 dB
+IIP3                            900 and 910 MHz  0.53 dBm     0.36 dBm     +0.17 dB
+Input 1 dB compression          500 MHz          -12.85 dBm   -13.13 dBm   +0.28 dB
 =============================== ================ ============ ============ ==========
 
 The model's input is a resistance and a capacitance fitted at 500 MHz, so its S11 is worse than
-the transistors' towards 1 GHz (by 0.69 dB at tt) and its worst in-band S11 on the model
-(-9.02 dB at ss_hot) is not the circuit's. Read the match from the transistors' curves above.
-Above the band the model's gain runs high (0.75 dB at 2 GHz), because the followers' output
+the transistors' towards 1 GHz (by 0.50 dB at tt) and its worst in-band S11 on the model
+(-9.67 dB at ss_hot) is not the circuit's. Read the match from the transistors' curves above.
+Above the band the model's gain runs high (0.68 dB at 2 GHz), because the followers' output
 impedance turns capacitive there and the model's does not.

@@ -125,21 +125,22 @@ their nets.
 =============================== ================ ===============================
 Figure at tt                    Analysis         Simulation
 =============================== ================ ===============================
-Zin at 500 MHz, differential    91.0 - j29.5 Ohm 81.8 - j26.4 Ohm
-S11 at 1 GHz                    -11.4 dB         -10.46 dB (worst in band)
-Core gain at 500 MHz            21.6 dB          22.0 dB (20.5 dB chain, 1.5 dB buffer loss)
-Noise figure                    3.70 dB          3.88 dB
-Share of RL                     0.30             0.30
-Share of M1                     0.36             0.39
-Share of M3 with its resistor   0.41             0.40
-Share of M2 with its resistor   0.21             0.20
-Share of the buffer             0.05             0.13
-Pair loop gain                  0.21             0.18
+Zin at 500 MHz, differential    93.3 - j26.1 Ohm 90.3 - j27.3 Ohm
+S11 at 1 GHz                    -12.6 dB         -11.21 dB (worst in band)
+Core gain at 500 MHz            20.6 dB          21.1 dB (19.7 dB chain, 1.5 dB buffer loss)
+Noise figure                    3.49 dB          3.67 dB
+Share of RL                     0.36             0.35
+Share of M1                     0.51             0.54
+Share of M3 with its resistor   0.15             0.15
+Share of M2 with its resistor   0.14             0.14
+Share of the buffer             0.07             0.14
+Pair loop gain                  0.18             0.19
 =============================== ================ ===============================
 
-The extraction lowers the input resistance by about 4 Ohm, mostly through the capacitance that
-the checkerboards put between the p and n plates and the wiring at the pins, which the analysis
-leaves out. The buffer's share is underestimated because the analysis takes the followers' noise from the
+The extracted input resistance is about 7 Ohm below the schematic's at tt, and the analysis's
+follows the schematic. The schematic's C3 shunt is two 3 um units, sized so that with the 26 fF
+of wiring that the drawn gates of M2 carry it gives the divider of the analysis, and the rest is
+the capacitance between the p and n plates of C1 and C2 and the wiring at the pins. The buffer's share is underestimated because the analysis takes the followers' noise from the
 tables at one bias and leaves out their output loading. The buffer is the first place to look for
 the noise figure's margin after extraction.
 
@@ -152,7 +153,7 @@ and resistor strips of ``layout/passives.py``. The p half and the n half mirror 
 the vertical centre line. From the bottom up, the centre column holds C2, M3, C3, the two shunt
 halves, M2, R2, RL, M1c, M1 and C1. The 40 kOhm gate-bias strings stand upright on the flanks: RG
 beside C1, R3 beside C2 and RB2 beside C3, with R3d and the cascode bypass between them. The core
-is 97.8 x 227.9 um (0.022 mm2).
+is 97.8 x 224.9 um (0.022 mm2).
 
 ============ ============================================================================
 Piece        Matching
@@ -164,7 +165,7 @@ M1c          p and n side by side, mirrored; its halves share only the gate, and
 C1, C2       3 x 4 arrays of 11 um units, rows A B B A, B A A B, A B B A, so each plate pair
              has one edge channel and one inner channel
 C3           a 2 x 2 cross-quad of 5.2 um units
-C3s          two mirrored 1 x 2 halves of 4.5 um units, one a side, 5.8 um apart
+C3s          two mirrored 1 x 2 halves of 3 um units, one a side
 RL           strips in A B B A order; each A head is taken out on its own and the A heads
              are joined on met4 above the row, and coutn's bus covers the B heads only
 R2, R3d      strips in A B B A order (R3d as two mirrored halves of A A B B A B B A A)
@@ -186,25 +187,27 @@ g1          138.17     137.24     +0.67 %
 g3          121.94     120.68     +1.04 %
 =========== ========== ========== ===========
 
-The check fails when the netlist is missing or a gate net is not in it. M2's gates carry
-25.9 fF of wiring to ground and 9.2 fF between g2p and g2n, most of it the fringe of the C3
-cross-quad and of the shunt units. At ``ff_cold`` the extracted input resistance is 78.5 Ohm
-against 82.5 Ohm on the schematic. Adding 25 fF from each of M2's gates to ground and 10 fF
-between them to the schematic gives 78.3 Ohm, so M2's gate load accounts for the whole difference.
+The check fails when the netlist is missing or a gate net is not in it. M2's gates carry about
+26 fF of wiring to ground and 9 fF between g2p and g2n, most of it the fringe of the C3
+cross-quad and of the shunt units. With the shunt's first 4.5 um units that wiring took the
+extracted input resistance at ``ff_cold`` to 78.5 Ohm against 82.5 Ohm on the schematic, so the
+shunt units were cut to 3 um in the netlist and the drawing alike. The extracted core then has
+the divider, and the input resistance (82.4 Ohm at ``ff_cold``), that the schematic had with the
+larger units, and the schematic itself now reads about 6 Ohm higher.
 
-The extracted core against the schematic (``signoff sim signoff/lna.toml ac noise --samples 0``,
-with and without ``--schematic``):
+The extracted core against the schematic, from ``signoff run signoff/lna.toml`` and from
+``signoff sim signoff/lna.toml ac noise --schematic --samples 0``:
 
 =========================== =============== =============== =============== =============== ===============
 Figure                      ``tt``          ``ss_hot``      ``ss_cold``     ``ff_cold``     ``ss_hot_low``
 =========================== =============== =============== =============== =============== ===============
-Gain (dB)                   19.66 / 19.93   20.04 / 20.36   19.90 / 20.21   18.54 / 18.77   18.85 / 19.12
-Upper band edge (MHz)       1517 / 1695     1262 / 1405     1345 / 1499     1869 / 2098     1702 / 1884
-S11 (dB)                    -11.71 / -12.48 -11.61 / -12.31 -11.67 / -12.43 -11.74 / -12.65 -12.00 / -12.90
-Input resistance (Ohm)      86.0 / 90.3     96.1 / 101.0    93.3 / 97.7     78.5 / 82.5     85.9 / 90.0
-Noise figure, 500 MHz (dB)  3.68 / 3.57     4.20 / 4.07     3.09 / 2.99     3.17 / 3.08     4.34 / 4.22
-Noise figure, 100 MHz (dB)  4.25 / 4.19     4.56 / 4.49     3.68 / 3.61     4.05 / 4.00     4.83 / 4.78
-Noise figure, 1 GHz (dB)    3.96 / 3.76     4.61 / 4.38     3.36 / 3.17     3.31 / 3.15     4.64 / 4.43
+Gain (dB)                   19.68 / 19.95   20.09 / 20.40   19.94 / 20.25   18.56 / 18.78   18.86 / 19.13
+Upper band edge (MHz)       1558 / 1757     1305 / 1468     1391 / 1564     1910 / 2158     1738 / 1936
+S11 (dB)                    -11.21 / -11.61 -10.85 / -11.10 -10.98 / -11.32 -11.50 / -12.19 -11.57 / -12.12
+Input resistance (Ohm)      90.3 / 97.1     100.6 / 108.1   97.7 / 104.4    82.4 / 88.6     90.0 / 96.5
+Noise figure, 500 MHz (dB)  3.67 / 3.56     4.18 / 4.06     3.08 / 2.98     3.16 / 3.07     4.33 / 4.21
+Noise figure, 100 MHz (dB)  4.26 / 4.21     4.56 / 4.49     3.68 / 3.62     4.06 / 4.03     4.84 / 4.81
+Noise figure, 1 GHz (dB)    3.94 / 3.74     4.59 / 4.35     3.34 / 3.15     3.29 / 3.14     4.63 / 4.42
 =========================== =============== =============== =============== =============== ===============
 
 Each cell gives the extracted core first and the schematic second.
@@ -218,18 +221,17 @@ fail the check that it names.
 =================== ============================== ==================================================
 Fault               Slip                           Caught by
 =================== ============================== ==================================================
-pair_polarity       ``fbp`` tied to ``coutp``,     row ``s11`` (-8.91 dB at ff_cold)
-                    so the pair feeds back
-                    negatively
-pair_polarity_match the same patch                 row ``input_resistance``
+pair_polarity       ``fbp`` tied to ``coutp``,     not caught: row ``s11`` reads -9.22 dB at ff_cold
+                    so the pair feeds back         under it, inside -9 dB, and it stays in
+                    negatively                     ``signoff/pending`` as a listed miss
+pair_polarity_match the same patch                 row ``input_resistance`` (49.0 Ohm at ff_cold)
 c1_tenth            C1 sized a tenth (3.5 um units row ``model_input_resistance``: the fitted model's
-                    in the netlist and the layout) input resistance is 153.8 Ohm at tt
+                    in the netlist and the layout) input resistance is 148.6 to 176.2 Ohm
 c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.toml``
                     side
 =================== ============================== ==================================================
 
-The figure for c1_tenth is from ``signoff sim signoff/lna.toml model --corner tt`` on a patched
-copy, where the transistors' gain also fell from 20.5 to 16.7 dB and the noise figure rose to
-5.16 dB. The gain row still passes under that slip (16.7 dB against 13 dB), and on a patched
-schematic S11 stayed at -10.16 dB at tt (``signoff sim`` of the ``ac`` bench with ``--schematic``).
-The noise-figure row and the two input-resistance rows catch it.
+The figures are from the fault runs of ``signoff run signoff/lna.toml`` in this revision. With
+the heavier degeneration the pair's share of the input conductance is a little smaller, so turning its
+feedback over no longer takes S11 past the specification's limit (it read -8.91 dB in the
+first drawn core). The input-resistance row still sees the slip.

@@ -197,3 +197,13 @@ stopped with "there is no file build/gds/lna_core.gds". ``make test`` built the 
 CI never met the gap. ``sim`` and ``crossings`` now depend on ``gds``, and ``.ci/run`` runs
 ``make sim`` on its clean clone before the tests.
 
+
+Model IIP3 1.75 dB low at ss_cold
+---------------------------------
+With the heavier degeneration the transistors' IM3 at ss_cold comes close to cancelling at
+-35 dBm, and their IIP3 at -30 dBm is -1.14 dBm. The fit of ``g3`` is bounded at zero, because
+the model's input compresses as a tanh, and at zero the output limit alone already gives more IM3
+than the transistors, so the model's IIP3 there is -2.89 dBm (``signoff run signoff/lna.toml``,
+model bench). The model is pessimistic at that corner and the agreement row, on the gain, is met.
+It is not mended in this revision, and the model's held-out rows are listed in
+``signoff/pending``.

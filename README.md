@@ -32,64 +32,78 @@ its curves.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/lna.toml`, with `lna_core` extracted from its
-layout and the other blocks as schematics, over the corners tt (1.8 V, 27 C), ss_hot (1.71 V,
-85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high) and ff_cold (1.89 V, -40 C,
-low). The mismatch rows draw 30 fixed-seed samples at tt and ss_hot. The noise figure is referred
-to a source at 290 K at every corner.
+Every figure below comes from `signoff run signoff/lna.toml` in this revision, with `lna_core`
+extracted from its layout and the other blocks as schematics, over the corners tt (1.8 V, 27 C),
+ss_hot (1.71 V, 85 C, resistors and capacitors high), ss_cold (1.71 V, -40 C, high), ff_cold
+(1.89 V, -40 C, low) and ss_hot_low (1.71 V, 85 C, low). The mismatch rows draw 30 fixed-seed
+samples at tt and ss_hot, and the project's match rows draw them at ff_cold. The noise figure is
+referred to a source at 290 K at every corner.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
+|---|---|---|---|---|---|---|
+| Gain at 500 MHz, pins to mixer load (dB) | at least 13 | 19.68 | 20.09 | 19.94 | 18.56 | 18.86 |
+| Lower -3 dB edge (MHz) | at most 100 | 1.6 | 1.2 | 1.3 | 2.0 | 2.0 |
+| Upper -3 dB edge (MHz) | at least 1000 | 1558 | 1305 | 1391 | 1910 | 1738 |
+| S11, 100 MHz to 1 GHz (dB) | at most -9 | -11.21 | -10.85 | -10.98 | -11.50 | -11.57 |
+| Noise figure at 500 MHz (dB) | at most 4.5 | 3.67 | 4.18 | 3.08 | 3.16 | 4.33 |
+| IIP3, 300 and 310 MHz, worst level (dBm) | at least -8 | -0.16 | -2.86 | -1.44 | 0.86 | -2.12 |
+| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.98 to 0.99 | 0.97 to 0.99 | 0.97 to 0.99 | 0.98 to 0.99 | 0.98 to 0.99 |
+| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.92 to 2.96 | 2.99 to 3.17 | 2.75 to 2.87 | 2.91 | 2.99 to 3.08 |
+| Pair loop gain | at most 0.75 | 0.19 | 0.19 | 0.18 | 0.18 | 0.17 |
+| Kick decay, with source and input open (ns) | at most 20 | 0.37 | 0.48 | 0.44 | 0.27 | 0.29 |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.3 | 16.5 | 17.1 | 18.2 | 18.5 |
+| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.67 | 0.71 | 0.70 | 0.64 | 0.68 |
+| Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.56 | 0.73 | 0.80 | 0.46 | 0.51 |
+| Power (mW) | at most 15 at tt | 11.27 | | | | |
+| Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.63 | 20.03 | 19.88 | 18.51 | 18.81 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.027 | 0.019 | 0.022 | 0.027 | 0.027 |
+
+Over 30 mismatch samples the gain is at least 19.34 dB and S11 at most -10.71 dB (tt and ss_hot,
+limits 13 and -9 dB). The stretch rows are missed: the noise figure at tt is 3.67 dB against 3 dB,
+and the worst S11 is -10.85 dB against -12 dB.
+
+The project adds rows of its own from the plan's budgets:
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| Gain at 500 MHz, pins to mixer load | at least 13 dB | 20.5 dB | 19.4 dB | ff_cold |
-| Lower -3 dB edge | at most 100 MHz | 3.0 MHz | 3.9 MHz | ff_cold |
-| Upper -3 dB edge | at least 1000 MHz | 1368 MHz | 1131 MHz | ss_hot |
-| S11, 100 MHz to 1 GHz | at most -9 dB | -10.46 dB | -10.46 dB | tt |
-| Noise figure at 500 MHz | at most 4.5 dB | 3.88 dB | 4.31 dB | ss_hot |
-| IIP3, 300 and 310 MHz | at least -8 dBm | 0.05 dBm | -2.4 dBm | ss_hot |
-| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.99 | 0.97 | ss_cold |
-| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.96 to 3.00 | 3.17 | ss_hot |
-| Pair loop gain | at most 0.75 | 0.18 | 0.18 | tt |
-| Kick decay, with source and input open | at most 20 ns | 0.41 ns | 0.56 ns | ss_hot |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.4 | 20.9 | ss_hot |
-| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | ss_hot |
-| Start-up after 90 % of a 1 us or 50 us ramp | at most 2 us | 0.32 us | 0.46 us | ss_cold |
-| Power | at most 15 mW at tt | 12.1 mW | | |
-| Transient gain of the whole circuit from a supply ramp | at least 13 dB | 20.5 dB | 19.3 dB | ff_cold |
-| Gain over 30 mismatch samples | at least 13 dB | | 20.0 dB | tt |
-| S11 over 30 mismatch samples | at most -9 dB | | -10.28 dB | tt |
-| Model gain against the transistors | at most 0.5 dB | 0.017 dB | 0.021 dB | ff_cold |
-| Stretch: noise figure at tt | 3 dB | 3.88 dB, missed | | |
-| Stretch: S11 | -12 dB | -10.46 dB, missed | | |
+| Noise figure at 500 MHz with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 3.73 dB | 4.38 dB | ss_hot_low |
+| Worst noise figure from 100 MHz to 1 GHz (`nf_band`) | at most 4.5 dB | 4.26 dB | 4.84 dB, missed | ss_hot_low |
+| The same with the drawn gate resistance (`nf_gate_band`) | at most 4.5 dB | 4.31 dB | 4.88 dB, missed | ss_hot_low |
+| Differential input resistance at 500 MHz | 75 to 135 Ohm | 90.3 Ohm | 82.4 Ohm | ff_cold |
+| The same over 30 mismatch samples | 75 to 135 Ohm | | 79.8 Ohm | ff_cold |
+| S11 over 30 mismatch samples | at most -9 dB | | -11.30 dB | ff_cold |
+| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -11.21 dB | -10.85 dB | ss_hot |
+| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 98.6 Ohm | 87.7 Ohm | ff_cold |
+| Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.58 | 0.41 | ss_cold |
+| M1 above saturation | at least 0.05 V | 0.296 V | 0.070 V | ss_hot_low |
+| M1c above saturation | at least 0.25 V | 0.423 V | 0.339 V | ss_hot_low |
+| Pair and sinks above saturation | at least 0.05 V | 0.124 V | 0.092 V | ss_cold |
 
-The project adds rows of its own from the plan's budgets, all met on the extracted core:
+The `noise` and `noise_gate` benches run .noise at 500 MHz, at 100 MHz and at 1 GHz, each with
+its own split, and sweep the band at 20 points a decade with both ends for the worst figure. On the
+extracted core the noise figure reads, in dB at 100 MHz, 500 MHz and 1 GHz:
 
-| Row | Limit | Worst | Worst at |
-|---|---|---|---|
-| Noise figure with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 4.40 dB | ss_hot |
-| Differential input resistance at 500 MHz | 75 to 135 Ohm | 76.5 Ohm | ff_cold |
-| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.46 dB | tt |
-| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 82.2 Ohm | ff_cold |
-| Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.39 | ss_cold |
-| M1 above saturation | at least 0.05 V | 0.116 V | ss_hot |
-| M1c above saturation | at least 0.25 V | 0.377 V | ss_hot |
-| Pair and sinks above saturation | at least 0.05 V | 0.077 V | ss_cold |
+| Corner | Without gate resistance | With gate resistance |
+|---|---|---|
+| tt | 4.26, 3.67, 3.94 | 4.31, 3.73, 4.00 |
+| ss_hot | 4.56, 4.18, 4.59 | 4.62, 4.26, 4.67 |
+| ss_cold | 3.68, 3.08, 3.34 | 3.73, 3.15, 3.41 |
+| ff_cold | 4.06, 3.16, 3.29 | 4.09, 3.21, 3.34 |
+| ss_hot_low | 4.84, 4.33, 4.63 | 4.88, 4.38, 4.68 |
+
+The specification's row at 500 MHz is met at every corner. The band's rows are missed at
+ss_hot and ss_hot_low, where M1's flicker noise at 100 MHz and the buffer's noise at 1 GHz push
+the figure over 4.5 dB, and `signoff/pending` lists them. The attempts are recorded in
+`runs/noise_attempts.md`.
 
 The kit's MOS models carry no gate resistance and the extraction adds none, so the `noise_gate`
 bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 um fingers
 contacted at both ends) from the corner's poly and contact parameters. `make crossings` runs the
 shortest benches at the crossings of the specification's ranges that the corners leave out, and
-writes `runs/crossings.md`. At ff, 85 C and 1.71 V with low resistors the noise figure is over
-the limit (4.57 dB, 4.65 dB with the gate resistance), which `signoff/pending` lists. The same
-point at ss is no longer a crossing: it is the locked corner `ss_hot_low`. The noise attempts are
-recorded in `runs/noise_attempts.md`.
-
-The `noise` and `noise_gate` benches also run .noise at 100 MHz and at 1 GHz, each with its own
-split (`nf_100mhz_db`, `nf_1ghz_db` and `share_<group>_100mhz`, `share_<group>_1ghz`, and the
-`nf_gate_` versions), and sweep the band from 100 MHz to 1 GHz at 20 points a decade with both
-ends for the worst noise figure against 290 K (`nf_band_db`, at `nf_band_mhz`). The project rows
-`nf_band` and `nf_gate_band` hold it to 4.5 dB at every corner. The figure rises towards the
-band's low end: on the extracted core it reads 4.70 dB at 100 MHz at tt (4.76 dB with the gate
-resistance) and 5.55 dB at `ss_hot_low` (5.60 dB), so both rows are missed.
+writes `runs/crossings.md`. Every row of the specification is met there. The worst noise figure
+at 500 MHz is 4.27 dB at ff, 85 C and 1.71 V with low resistors (4.32 dB with the gate
+resistance), and the band's rows are missed at ff and 85 C (4.84 dB at 100 MHz with low
+resistors), as at the slow hot corners.
 
 ![Gain and S11](doc/img/response.png)
 
@@ -97,9 +111,9 @@ S11 was first read at 955 MHz in place of 1 GHz, because ngspice's `meas` left o
 end point; `doc/failures.rst` has the fix. The curves of noise, two-tone output and start-up are
 in the datasheet.
 
-The drawn core is 97.8 by 172.6 um (0.017 mm^2). `signoff run signoff/lna_core.toml` reports
+The drawn core is 97.8 by 224.9 um (0.022 mm^2). `signoff run signoff/lna_core.toml` reports
 zero DRC errors in KLayout's and Magic's rules, an LVS match, and the gain row at every corner on
-the extracted core (19.4 dB at ff_cold).
+the extracted core (18.56 dB at ff_cold).
 
 ![Layout of the core](doc/img/lna_core_layout.png)
 

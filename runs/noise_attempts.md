@@ -63,3 +63,10 @@ degeneration (7 and 8), a stronger buffer (9) and a wider M1 against its flicker
 and `ss_hot`, because M1's flicker noise at 100 MHz adds about 0.2 of noise factor there. A wider
 M1 lowers it (attempt 10), but it adds capacitance at the pins and moved the IM3 slope at ss_cold
 out of its range. The extracted figures of the design are below.
+
+On the extracted core (`signoff run signoff/lna.toml`, with the C3 shunt cut to 3 um units
+against the drawn wiring) the design reads, at 100 MHz, 500 MHz and 1 GHz: 4.84, 4.33 and
+4.63 dB at `ss_hot_low` (4.88, 4.38 and 4.68 dB with the gate resistance), and 4.56, 4.18 and
+4.59 dB at `ss_hot`. The specification's row at 500 MHz is met at all five corners with 0.12 dB
+to spare with the gate resistance, 0.08 dB short of the 4.3 dB aimed for. The band's rows stay
+missed, at 4.84 dB, and are listed in `signoff/pending`.

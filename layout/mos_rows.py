@@ -271,8 +271,8 @@ CORE_ROWS = [
 
 if __name__ == "__main__":
     # Print sizes, junctions, gate centroids and gate resistance (Ohm) of every row
-    for name, a, b, fingers, length, finger in CORE_ROWS:
-        cell, pins, devices, (width, height) = mos_row(name, a, b, fingers, length, finger)
+    for name, a, b, fingers, length, finger, interleave in CORE_ROWS:
+        cell, pins, devices, (width, height) = mos_row(name, a, b, fingers, length, finger, interleave)
         print(f"{name}: {width:.3f} x {height:.3f} um")
         for device, values in devices.items():
             print(f"  {device}:", " ".join(f"{key}={value:g}" for key, value in values.items()))

@@ -26,7 +26,7 @@ xon2 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.5
 xon3 vbn pg vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ third copy
 * The N unit is one degenerated finger, the same as each finger of the core's pair and sinks
 xnu vbn vbn nus vss sky130_fd_pr__nfet_01v8 w=8 l=0.2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ N unit diode
-xrnu nus vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 2.86 kOhm, gm R near 2.8 at 75 uA, so the pair and sinks make little more noise than their resistors
+xrnu nus vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2 $ 2.86 kOhm, gm R near 3.1 at 75 uA, so the pair and sinks make little more noise than their resistors
 xcn vbn vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, holds vbn during supply steps and filters mirror noise
 
 * P unit output leg

@@ -13,6 +13,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import figure, progress, run_post  # noqa: E402
+from measure.compression import emf_amplitude  # noqa: E402
 from measure.noise import REFERENCE_KELVIN  # noqa: E402
 from measure.records import MeasureError, check_time, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
@@ -136,11 +137,6 @@ def compress_input(parameters, vin):
 def limit_output(parameters, vband):
     ratio = vband**2 / parameters.vout_max**2
     return vband / (1 + ratio**parameters.sharpness) ** (1 / (2 * parameters.sharpness))
-
-
-def emf_amplitude(pin_dbm):
-    """Differential open-circuit amplitude of the source for an available power in dBm."""
-    return math.sqrt(8 * SOURCE_OHM * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 def output_amplitude(parameters, pin_dbm, frequency=COMPRESSION_HZ):

@@ -18,10 +18,11 @@ sys.path.insert(0, str(ROOT))
 
 from measure import figure, progress, run_post  # noqa: E402
 from measure.decks import command_deck, run_ngspice  # noqa: E402
+from measure.compression import find_p1db, source_gain_db  # noqa: E402
 from measure.records import MeasureError, check_time, parse_number, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
-from model.fit import COMPRESSION_HZ, SOURCE_OHM, TWO_TONE_WINDOW, emf_amplitude  # noqa: E402
+from model.fit import COMPRESSION_HZ, SOURCE_OHM, TWO_TONE_WINDOW  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low")
 CARDS_COMMAND = "signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff"
@@ -38,9 +39,6 @@ MODEL_LEVELS_DBM = tuple(range(-40, 6))
 TRANSISTOR_LEVELS_DBM = (-40, -20, -16, -14, -12, -10, -8, -6, -4, -2, 0)
 SPOT_FREQUENCIES_HZ = (100e6, 1e9, 2e9)
 SPOT_PAIR_HZ = 900e6
-
-# Log-interpolate the compression only from a level that has clearly started to compress
-LEAST_LOG_DROP_DB = 0.1
 
 SWEEP_FIELDS = ["frequency_mhz", "gain_db", "s11_db", "nf_db", "status"]
 PAIR_FIELDS = ["f1_mhz", "f2_mhz", "pin_dbm", "fund_dbv", "im3_dbv", "floor_dbv", "iip3_dbm", "status"]
@@ -196,7 +194,7 @@ class Compression:
     @property
     def source_gain_db(self):
         """Load voltage over half the source's open-circuit voltage, which a change of the match also moves."""
-        return 20 * math.log10(self.vout / (emf_amplitude(self.pin_dbm) / 2))
+        return source_gain_db(self.pin_dbm, self.vout)
 
 
 def measure_compression(folder, pin_dbm):
@@ -209,34 +207,6 @@ def measure_compression(folder, pin_dbm):
         if amplitude < LEAST_AMPLITUDE:
             raise MeasureError(f"{record.path}: {name} holds no {COMPRESSION_HZ / 1e6:g} MHz tone ({amplitude:.3g} V)")
     return Compression(pin_dbm, vin, vout)
-
-
-def find_p1db(levels):
-    """Input level where the gain has fallen 1 dB below its value at the lowest level, from (pin_dbm, gain_db) pairs."""
-    levels = sorted(levels)
-    pins = np.array([level[0] for level in levels], dtype=float)
-    gains = np.array([level[1] for level in levels], dtype=float)
-    if len(levels) < 2 or len(set(pins)) != len(pins):
-        raise MeasureError(f"at least two distinct levels are needed, got {list(pins)}")
-    drop = gains[0] - gains
-    beyond = np.flatnonzero(drop >= 1)
-    if len(beyond) == 0:
-        worst = int(np.argmax(drop))
-        raise MeasureError(
-            f"no 1 dB point inside the sweep: the gain falls at most {drop[worst]:.3f} dB (at {pins[worst]:g} dBm) "
-            f"from {pins[0]:g} to {pins[-1]:g} dBm"
-        )
-    upper = int(beyond[0])
-    lower = upper - 1
-
-    # A weak cubic's compression grows as the input power, so its logarithm is straight in dBm
-    if drop[lower] >= LEAST_LOG_DROP_DB:
-        compression = np.log(1 - 10 ** (-drop[[lower, upper]] / 20))
-        target = math.log(1 - 10 ** (-1 / 20))
-        fraction = (target - compression[0]) / (compression[1] - compression[0])
-    else:
-        fraction = (1 - drop[lower]) / (drop[upper] - drop[lower])
-    return float(pins[lower] + fraction * (pins[upper] - pins[lower]))
 
 
 def level_row(pin_dbm, folder, error=None):

@@ -10,6 +10,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
+from measure.compression import emf_amplitude  # noqa: E402
 from measure.decks import command_deck  # noqa: E402
 from measure.records import MeasureError, write_record  # noqa: E402
 from model import records  # noqa: E402
@@ -26,7 +27,7 @@ class Stub:
 def compression_record(folder, pin_dbm, shape):
     """One 500 MHz level through a matched input, so that the pins see half the source's open-circuit voltage."""
     time = np.arange(0, 200e-9 + 1e-13, 20e-12)
-    amplitude = records.emf_amplitude(pin_dbm) / 2
+    amplitude = emf_amplitude(pin_dbm) / 2
     vin = amplitude * np.cos(2 * math.pi * records.COMPRESSION_HZ * time)
     folder.mkdir(parents=True, exist_ok=True)
     write_record(folder / "record_compression.txt", "time", time, {"vin": vin, "vout": shape(vin)})
@@ -48,7 +49,7 @@ def tanh_p1db_dbm(vsat):
     angle = (np.arange(20000) + 0.5) * 2 * math.pi / 20000
 
     def drop_db(pin_dbm):
-        amplitude = records.emf_amplitude(pin_dbm) / 2
+        amplitude = emf_amplitude(pin_dbm) / 2
         fundamental = 2 * np.mean(vsat * np.tanh(amplitude * np.cos(angle) / vsat) * np.cos(angle))
         return -20 * math.log10(fundamental / amplitude)
 
@@ -62,7 +63,7 @@ def tanh_p1db_dbm(vsat):
 def test_cubic_of_known_p1db_is_found(tmp_path):
     # Pins at half the open-circuit amplitude: 1 + 3/4 a3 A^2 = 10^(-1/20) at -8 dBm
     known_dbm = -8.0
-    pin_squared = (records.emf_amplitude(known_dbm) / 2) ** 2
+    pin_squared = (emf_amplitude(known_dbm) / 2) ** 2
     a3 = -(1 - 10 ** (-1 / 20)) * 4 / (3 * pin_squared)
     row, p1db = p1db_of(tmp_path, range(-40, 1), lambda vin: 10 * (vin + a3 * vin**3))
     print(f"cubic: P1dB {p1db:.4f} dBm against {known_dbm} dBm")
@@ -88,15 +89,15 @@ def test_expansion_has_no_1db_point(tmp_path):
 
 def test_source_amplitude_of_a_known_power():
     # 1 mW into a matched 100 Ohm load is 0.447 V peak, half the open-circuit amplitude
-    assert records.emf_amplitude(0) == pytest.approx(2 * math.sqrt(2 * 1e-3 * 100), rel=1e-12)
-    assert records.emf_amplitude(-30) == pytest.approx(0.0282843, rel=1e-5)
+    assert emf_amplitude(0) == pytest.approx(2 * math.sqrt(2 * 1e-3 * 100), rel=1e-12)
+    assert emf_amplitude(-30) == pytest.approx(0.0282843, rel=1e-5)
 
 
 def test_gains_of_a_level():
     # A matched input makes both gains equal; a 50 Ohm input makes the pins a third of the source
-    level = records.Compression(-20, records.emf_amplitude(-20) / 2, 1.0)
+    level = records.Compression(-20, emf_amplitude(-20) / 2, 1.0)
     assert level.source_gain_db == pytest.approx(level.gain_db, abs=1e-9)
-    level = records.Compression(-20, records.emf_amplitude(-20) / 3, 1.0)
+    level = records.Compression(-20, emf_amplitude(-20) / 3, 1.0)
     assert level.gain_db - level.source_gain_db == pytest.approx(20 * math.log10(1.5), abs=1e-9)
 
 
@@ -104,7 +105,7 @@ def test_two_tone_of_known_iip3_at_900_mhz(tmp_path):
     # A cubic's IM3 meets the fundamental where 3/4 |a3| A^2 = 1 at the pins
     a3 = -6.0
     time = np.arange(0, 300e-9 + 1e-13, 10e-12)
-    amplitude = records.emf_amplitude(records.TONE_DBM) / 2
+    amplitude = emf_amplitude(records.TONE_DBM) / 2
     vin = amplitude * sum(np.cos(2 * math.pi * tone * time) for tone in (900e6, 910e6))
     write_record(tmp_path / "record_twotone.txt", "time", time, {"vout": 10 * (vin + a3 * vin**3)})
     known_dbm = 10 * math.log10(4 / (3 * abs(a3)) / (2 * records.SOURCE_OHM) / 1e-3)

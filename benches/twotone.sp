@@ -25,12 +25,13 @@ cloadp outp 0 500f
 cloadn outn 0 500f
 rload outp outn 20k
 
+.include stack_probes.spice
+
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 save outp outn xdut.xopen.xcore.s2p
-
 * Find the pair's bias from the drop on its degeneration
 op
 let pair_bias = v(xdut.xopen.xcore.s2p)
@@ -41,14 +42,36 @@ let vout = v(outp) - v(outn)
 wrdata twotone_m35.txt vout
 alterparam ptone=-30
 reset
+save outp outn xdut.xopen.xcore.s2p
 tran 20p 300n 0 20p
 let vout = v(outp) - v(outn)
 wrdata twotone_m30.txt vout
 alterparam ptone=-25
 reset
+* A reset drops the saves, so name them again with the probes'
+save outp outn xdut.xopen.xcore.s2p
+save @m.xqm1p.msky130_fd_pr__nfet_01v8[vds] @m.xqm1p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm1n.msky130_fd_pr__nfet_01v8[vds] @m.xqm1n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm1cp.msky130_fd_pr__nfet_01v8[vds] @m.xqm1cp.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm1cn.msky130_fd_pr__nfet_01v8[vds] @m.xqm1cn.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm2p.msky130_fd_pr__nfet_01v8[vds] @m.xqm2p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm2n.msky130_fd_pr__nfet_01v8[vds] @m.xqm2n.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm3p.msky130_fd_pr__nfet_01v8[vds] @m.xqm3p.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xqm3n.msky130_fd_pr__nfet_01v8[vds] @m.xqm3n.msky130_fd_pr__nfet_01v8[vdsat]
 tran 20p 300n 0 20p
 let vout = v(outp) - v(outn)
 wrdata twotone_m25.txt vout
+
+* Keep each probe's margin above saturation at the largest level
+let m1p = @m.xqm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xqm1p.msky130_fd_pr__nfet_01v8[vdsat]
+let m1n = @m.xqm1n.msky130_fd_pr__nfet_01v8[vds] - @m.xqm1n.msky130_fd_pr__nfet_01v8[vdsat]
+let m1cp = @m.xqm1cp.msky130_fd_pr__nfet_01v8[vds] - @m.xqm1cp.msky130_fd_pr__nfet_01v8[vdsat]
+let m1cn = @m.xqm1cn.msky130_fd_pr__nfet_01v8[vds] - @m.xqm1cn.msky130_fd_pr__nfet_01v8[vdsat]
+let m2p = @m.xqm2p.msky130_fd_pr__nfet_01v8[vds] - @m.xqm2p.msky130_fd_pr__nfet_01v8[vdsat]
+let m2n = @m.xqm2n.msky130_fd_pr__nfet_01v8[vds] - @m.xqm2n.msky130_fd_pr__nfet_01v8[vdsat]
+let m3p = @m.xqm3p.msky130_fd_pr__nfet_01v8[vds] - @m.xqm3p.msky130_fd_pr__nfet_01v8[vdsat]
+let m3n = @m.xqm3n.msky130_fd_pr__nfet_01v8[vds] - @m.xqm3n.msky130_fd_pr__nfet_01v8[vdsat]
+wrdata stack_m25.txt m1p m1n m1cp m1cn m2p m2n m3p m3n
 
 * Check that the pair keeps its current at the largest level
 meas tran pair_least min v(xdut.xopen.xcore.s2p) from=100n to=300n

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from measure import add_run_directory, figure, parse_list, progress, run_directory, run_post
 from measure.records import check_time, read_record
 from measure.spectrum import two_tone
+from measure.stack import least_margins
 
 
 def level_file(level):
@@ -23,6 +24,7 @@ def main():
     parser.add_argument("--levels-dbm", default="-35,-30,-25", help="available power per tone, one record each")
     parser.add_argument("--tones-mhz", default="300,310")
     parser.add_argument("--window-ns", type=float, default=200, help="whole beat periods at the record's end")
+    parser.add_argument("--stack-record", default="stack_m25.txt", help="probe margins at the largest level")
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
 
@@ -53,6 +55,16 @@ def main():
         figure("fund_db", level.fund_db)
     for level in result.levels:
         figure("im3_db", level.im3_db)
+
+    # Read the stack's margins over the largest level's window
+    path = folder / arguments.stack_record
+    progress(f"twotone: reading {path}")
+    stack = read_record(path)
+    time = check_time(stack)
+    margins = least_margins(stack, time[-1] - arguments.window_ns * 1e-9, time[-1])
+    for device, margin in margins.items():
+        progress(f"twotone: {device} least margin above saturation {margin * 1e3:.1f} mV")
+        figure(f"{device}_margin_v", margin)
 
 
 if __name__ == "__main__":

@@ -73,9 +73,20 @@ def quiet_records(most=20e-12, iip3_dbm=QUIET_IIP3_DBM):
     return cubic_records(least=most / 2, most=most, iip3_dbm=iip3_dbm)
 
 
+# Least margin of each probe column in the stack record that write_levels adds
+STACK_LEAST = {"m1p": 0.21, "m1n": 0.18, "m1cp": 0.09, "m1cn": 0.12, "m2p": 0.04, "m2n": 0.05, "m3p": 0.07, "m3n": 0.06}
+
+
 def write_levels(folder, records):
     for level, time, vout in records:
         write_record(folder / f"twotone_m{abs(level)}.txt", "time", time, {"vout": vout})
+
+    # Add the stack probes of the largest level, each dipping 50 mV below its mean at its own time
+    time = records[-1][1]
+    columns = {}
+    for index, (name, least) in enumerate(STACK_LEAST.items()):
+        columns[name] = least + 0.05 * (1 - np.cos(2 * math.pi * 10e6 * time + index))
+    write_record(folder / "stack_m25.txt", "time", time, columns)
 
 
 def run_script(folder, *options):
@@ -233,6 +244,22 @@ def test_script_prints_every_level_and_step(tmp_path):
     assert found["fund_slope"] == pytest.approx([1, 1], abs=0.05)
     assert found["im3_slope"] == pytest.approx([3, 3], abs=0.05)
     assert len(found["fund_db"]) == 3 and len(found["im3_db"]) == 3
+
+    # Take the worse side of each device
+    assert found["m1_margin_v"] == pytest.approx([0.18], abs=2e-3)
+    assert found["m1c_margin_v"] == pytest.approx([0.09], abs=2e-3)
+    assert found["m2_margin_v"] == pytest.approx([0.04], abs=2e-3)
+    assert found["m3_margin_v"] == pytest.approx([0.06], abs=2e-3)
+
+
+def test_script_fails_without_the_stack_record(tmp_path):
+    write_levels(tmp_path, quiet_records())
+    (tmp_path / "stack_m25.txt").unlink()
+    result = run_script(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "stack_m25.txt" in result.stderr
+    assert "m1_margin_v" not in result.stdout
 
 
 def test_script_fails_on_missing_file(tmp_path):

@@ -4,9 +4,10 @@ LNA kick response
 .param vdd=1.8
 .param rsource=50
 
-* Supply and device, with the pair's loop closed here so that the core outputs are reachable
+* Supply and device, with the pair's loop closed by its route here so that the core outputs are reachable
 vdd vdd 0 {vdd}
-xdut inp inn outp outn coutp coutn coutn coutp vdd 0 lna_open
+xdut inp inn outp outn coutp coutn fbp fbn vdd 0 lna_open
+xroute coutp coutn fbp fbn 0 pair_route
 
 * Source resistors, raised to 1 TOhm for the open-input run
 vsp sp 0 0

@@ -1,8 +1,8 @@
 * Differential loop probe at fbp and fbn
 
-* Series voltage and shunt current, antiphase on the two sides; coutn drives fbp and coutp drives fbn
-vzp fbp coutn dc 0 ac 1
-vzn fbn coutp dc 0 ac 1 180
+* Series voltage and shunt current, antiphase on the two sides, between the route's ends and the feedback inputs
+vzp fbp routep dc 0 ac 1
+vzn fbn routen dc 0 ac 1 180
 izp 0 fbp dc 0 ac 0
 izn 0 fbn dc 0 ac 0
 
@@ -12,7 +12,7 @@ set num_threads=1
 * Inject voltage
 ac dec 20 1k 10g
 let vx = v(fbp) - v(fbn)
-let vy = v(coutn) - v(coutp)
+let vy = v(routep) - v(routen)
 let tv = -vy / vx
 
 * Inject current

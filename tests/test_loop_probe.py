@@ -19,7 +19,7 @@ CASES = [
 
 
 def known_loop(transconductance, output_load, input_load):
-    """Each output driven by its own side's feedback input; the probe closes the loop crosswise."""
+    """Each output driven by its own side's feedback input; a crosswise route and the probe close the loop."""
     return f"""Known differential loop
 gp 0 coutp fbp 0 {transconductance:g}
 gn 0 coutn fbn 0 {transconductance:g}
@@ -27,6 +27,8 @@ routp coutp 0 {output_load:g}
 routn coutn 0 {output_load:g}
 rinp fbp 0 {input_load:g}
 rinn fbn 0 {input_load:g}
+vroutep coutn routep 0
+vrouten coutp routen 0
 .include {PROBE}
 .end
 """

@@ -3,7 +3,7 @@
 PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF ?= signoff
-# The benches of the main job; the model's bench takes minutes and runs with the sign-off
+# The benches of the main job; the model and compression benches take minutes and run with the sign-off
 BENCHES = ac noise noise_gate loop kick sparams twotone whole
 # Cores for the main job's simulations
 JOBS ?= $(shell nproc)
@@ -20,9 +20,9 @@ build/tables/noise_fit.csv: design/gmid.py design/noise_fit.py design/tables.py
 	$(PYTHON) design/gmid.py
 	$(PYTHON) design/noise_fit.py
 
-# Size the core from the tables
+# Size the core from the tables, and print the input stack at the five corners
 analysis: tables
-	$(PYTHON) design/analysis.py --sweep
+	$(PYTHON) design/analysis.py --sweep --stack
 
 # Draw the core from its layout script
 gds: build/gds/lna_core.gds

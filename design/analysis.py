@@ -11,6 +11,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from design import halfcircuit as hc  # noqa: E402
+from design import stack  # noqa: E402
 from design import tables  # noqa: E402
 
 BOLTZMANN = hc.BOLTZMANN
@@ -182,12 +183,19 @@ def sweep_positive_feedback(sizing):
 def main():
     parser = argparse.ArgumentParser(description="Half-circuit analysis of the LNA core at its chosen point")
     parser.add_argument("--sweep", action="store_true", help="also sweep the positive-feedback ratios")
+    parser.add_argument("--stack", action="store_true",
+                        help="also simulate the input stack's levels and margins at the five corners with ngspice")
     arguments = parser.parse_args()
     sizing = Sizing()
     print("Half-circuit analysis at 27 C, typical tables")
     report(sizing)
     if arguments.sweep:
         sweep_positive_feedback(sizing)
+    if arguments.stack:
+        try:
+            stack.report()
+        except stack.StackError as error:
+            raise SystemExit(f"error: {error}") from None
 
 
 if __name__ == "__main__":

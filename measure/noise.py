@@ -20,6 +20,7 @@ GROUPS = [
     ("m3", r".*xcore\.x(m3|r3d)[pn]\d*"),
     ("rg", r".*xcore\.xrg[pn]\d*"),
     ("gate", r".*xcore\.rgate\d+"),
+    ("bus", r".*xcore\.rbus\d+"),
     ("r3", r".*xcore\.xr3[pn]\d*"),
     ("rb2", r".*xcore\.xrb2[pn]\d*"),
     ("bias", r".*(xbias|xreplica)\..*|.*xcore\.x(mb|rbd).*"),

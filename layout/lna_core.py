@@ -26,6 +26,9 @@ CUTS = {"met1": ("via1", 0.15, 0.17, 0.09), "met2": ("via2", 0.2, 0.2, 0.09), "m
 RING = 0.75
 MARGIN = 1.0
 FLANK_HALF = 48.9
+# Half height of the input pins' leads, and the space kept by metal wider than 3 um
+LEAD = 2.0
+WIDE = 0.4
 SHUNT_GAP = 5.8
 
 
@@ -282,12 +285,90 @@ def build():
             x0, y0, x1, y1 = pin(row, own("in"))
             box("met2", riser[0], y0, x0, y1)
             stack("met2", "met3", riser[0], y0, riser[1], y1)
-        x0, y0, x1, y1 = pin("m1", own("in"))
-        stack("met2", "met3", riser[1], y0, -riser[1] - 0.5, y1)
         spine = pin("c1", own("in"))
         middle = (spine[1] + spine[3]) / 2
-        box("met3", -half, middle - 1.0, spine[2], middle + 1.0)
-        edge(own("in"), "met3", middle - 1.0, middle + 1.0)
+        box("met3", -half, middle - LEAD, spine[2], middle + LEAD)
+        edge(own("in"), "met3", middle - LEAD, middle + LEAD)
+
+        def sheet(low, high, x0, y0, x1, y1):
+            # Pad every metal from low to high and cut between them 0.2 um inside the box, so that the cuts
+            # of abutting boxes keep their space
+            metals = METALS[METALS.index(low):METALS.index(high) + 1]
+            for metal in metals:
+                box(metal, x0, y0, x1, y1)
+            for metal in metals[:-1]:
+                layer, size, space, _ = CUTS[metal]
+                core.cuts(layer, (min(sign * x0, sign * x1), y0, max(sign * x0, sign * x1), y1), size, space, 0.2)
+
+        # Strap the pin's lead on met3 and met4: a plate beside C1 down to RG's pad, a neck between
+        # the pad and the g1 spine, and a band past M1's end into the riser. The plate is wide metal,
+        # so it keeps 0.4 um from other nets.
+        g1_spine, g1_strap, g1_end = pin("c1", own("g1")), pin("m1", own("g1")), pin(f"rg_{side}", own("g1"))
+        over_straps = max(pins["m1"][net][0][4] for net in ("g1p", "g1n")) + WIDE
+        band = (pin(f"cvcas_{side}", "vss")[3] + WIDE, top_jog[1])
+        plate = (-half + RING, g1_end[3] + WIDE, g1_spine[0] - WIDE, middle + LEAD)
+        neck = g1_end[2] + WIDE
+        sheet("met3", "met4", *plate)
+        box("met3", neck, band[0], plate[2], plate[1])
+        sheet("met3", "met4", neck, over_straps, plate[2], plate[1])
+        sheet("met3", "met4", g1_spine[2] + WIDE, over_straps, riser[1], band[1])
+        sheet("met3", "met4", gate1_stack[1] + WIDE, band[0], riser[1], over_straps)
+
+        # Keep the band's met3 clear of the g1 stack's pad
+        notch = (gate1_stack[0] - WIDE, g1_strap[1] - WIDE, gate1_stack[1] + WIDE, g1_strap[3] + WIDE)
+        box("met3", plate[2], band[0], notch[0], band[1])
+        box("met3", notch[0], notch[3], notch[2], band[1])
+        box("met3", notch[0], band[0], notch[2], notch[1])
+        box("met3", notch[2], band[0], riser[0], band[1])
+
+        # Stack met4 on the riser between the met4 runs that cross it, clear of the bypass's spine
+        crossings = [(pins["m1c"]["vcas"][3][2], pins["m1c"]["vcas"][3][4]),
+                     (pin(f"rb2_{side}", own("g2"))[1], pin(f"rb2_{side}", own("g2"))[1] + 0.4)]
+        levels = [max(pins["m3"][net][0][4] for net in ("s3p", "s3n")) + 0.3]
+        levels += [y + shift for crossing in sorted(crossings) for y, shift in zip(crossing, (-0.3, 0.3))]
+        levels.append(band[0])
+        left = max(riser[0], pin(f"cvcas_{side}", "vcas", 1)[2] + 0.3)
+        for low, high in zip(levels[::2], levels[1::2]):
+            sheet("met3", "met4", left, low, riser[1], high)
+
+        def double(x0, x1, bus, wide, gaps3=(), gaps4=()):
+            # Lay met3 over the bus and met4 over met3, each broken round the gaps (x spans of other nets)
+            def pieces(gaps):
+                edges = [x0] + [x for low, high in sorted(gaps) for x in (low - 0.3, high + 0.3)] + [x1]
+                return [(left, right) for left, right in zip(edges[::2], edges[1::2]) if right - left > 1.0]
+
+            for left, right in pieces(gaps3):
+                sheet("met2", "met3", left, bus[0], right, bus[1])
+                box("met3", left, wide[0], right, wide[1])
+            for left, right in pieces(gaps4):
+                box("met4", left, wide[0], right, wide[1])
+                for low, high in pieces(gaps3):
+                    if min(right, high) - max(left, low) > 1.0:
+                        sheet("met3", "met4", max(left, low), wide[0], min(right, high), wide[1])
+
+        # Widen M1's bus on met3 and met4 outward over the gate straps, by as much as the inner bus can
+        # take before the centre ground strap, so that g1p and g1n see the same. Met4 stops short of the
+        # cascode nodes where they cross.
+        x0, y0, x1, y1 = pin("m1", own("in"))
+        reach = snap(min(pins["m1"][net][0][2] for net in ("inp", "inn")) - pins["m1"]["vss"][-1][4] - 0.3)
+        outward = y0 > (pins["m1"]["vss"][0][2] + pins["m1"]["vss"][-1][4]) / 2
+        wide = (y0, y1 + reach) if outward else (y0 - reach, y1)
+        nodes = []
+        for net, track in ((own("d1"), cascode_node), (twin("d1"), (-cascode_node[1], -cascode_node[0]))):
+            if pin("m1c", net)[1] < wide[1] + 0.3 and pin("m1", net)[3] > wide[0] - 0.3:
+                nodes.append(track)
+        double(riser[1], -riser[1] - 0.5, (y0, y1), wide, gaps4=nodes)
+
+        # Double M2's and M3's buses across the rows. Met3 breaks where a source strap or the centre
+        # ground strap crosses, and met4 bridges the break.
+        tracks = [((-0.5, 0.5), -math.inf, math.inf)]
+        for net, track in ((own("s2"), degeneration), (twin("s2"), (-degeneration[1], -degeneration[0]))):
+            low, high = pin("m2", net), pin("r2", net)
+            tracks.append((track, min(low[1], high[1]), max(low[3], high[3])))
+        for row in ("m2", "m3"):
+            x0, y0, x1, y1 = pin(row, own("in"))
+            gaps = [track for track, low, high in tracks if low < y1 + 0.3 and high > y0 - 0.3]
+            double(riser[1], x1, (y0, y1), (y0, y1), gaps3=gaps)
 
         # Take M1's gate to the C1 spine and to RG, and RG's far end up to vg1
         strap, spine = pin("m1", own("g1")), pin("c1", own("g1"))

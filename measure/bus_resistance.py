@@ -32,7 +32,9 @@ KIT = {
 KIT_TREF = 30.0
 
 # Largest cell of the resistance grid (um)
-STEP = 0.25
+# Half-micron cells read the drawn core's buses within 2 % of quarter-micron ones, in a second
+# rather than half a minute.
+STEP = 0.5
 # Devices whose terminals move behind the bus resistor
 MOVED = re.compile(r"sky130_fd_pr__(nfet|pfet|res)", re.I)
 

@@ -54,8 +54,12 @@ def write_kit(folder, rm3="0.0407"):
     return header
 
 
+# The test buses are 1 um wide, so they are solved on quarter-micron cells
+FINE = 0.25
+
+
 def test_known_resistance_of_a_tapped_bus():
-    value = effective_ohms(BUS, SHEETS)
+    value = effective_ohms(BUS, SHEETS, step=FINE)
     print(f"bus resistance: {value:.4f} Ohm against {BUS_OHMS} Ohm")
     assert value == pytest.approx(BUS_OHMS, rel=0.03)
     # Close to a third of the 3 Ohm end to end, as for a bus tapped uniformly
@@ -68,7 +72,7 @@ def test_lead_and_cuts_add_in_series():
     lead = Net(shapes=(("met3", -10.0, 0.0, 0.0, 1.0), ("met2", -1.0, 0.0, 30.0, 1.0)),
                cuts=(("via2", -0.8, 0.2, -0.6, 0.4), ("via2", -0.8, 0.6, -0.6, 0.8)),
                port=("met3", -10.0, 0.0, -10.0, 1.0), taps=BUS.taps)
-    value = effective_ohms(lead, SHEETS)
+    value = effective_ohms(lead, SHEETS, step=FINE)
     print(f"lead, cuts and bus: {value:.4f} Ohm")
     assert value == pytest.approx(0.465 + 1.0 + 0.07 + BUS_OHMS, rel=0.03)
 

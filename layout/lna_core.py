@@ -306,17 +306,23 @@ def build():
         g1_spine, g1_strap, g1_end = pin("c1", own("g1")), pin("m1", own("g1")), pin(f"rg_{side}", own("g1"))
         over_straps = max(pins["m1"][net][0][4] for net in ("g1p", "g1n")) + WIDE
         band = (pin(f"cvcas_{side}", "vss")[3] + WIDE, top_jog[1])
-        plate = (-half + RING, g1_end[3] + WIDE, g1_spine[0] - WIDE, middle + LEAD)
+        # The plate stops short of the g1 stack too, so that a narrower C1 leaves the stack clear
+        plate = (-half + RING, g1_end[3] + WIDE, min(g1_spine[0], gate1_stack[0]) - WIDE, middle + LEAD)
         neck = g1_end[2] + WIDE
         sheet("met3", "met4", *plate)
         box("met3", neck, band[0], plate[2], plate[1])
         sheet("met3", "met4", neck, over_straps, plate[2], plate[1])
-        sheet("met3", "met4", g1_spine[2] + WIDE, over_straps, riser[1], band[1])
-        sheet("met3", "met4", gate1_stack[1] + WIDE, band[0], riser[1], over_straps)
+        sheet("met3", "met4", min(g1_spine[2] + WIDE, riser[0]), over_straps, riser[1], band[1])
+        # A C1 narrower than the rows brings the g1 run on met4 across the band, the riser and M1's bus,
+        # and the straps then keep off met4 where it runs
+        g1_reach = max(g1_spine[2], gate1_stack[1])
+        g1_crosses = g1_reach > gate1_stack[1]
+        sheet("met3", "met3" if g1_crosses else "met4", gate1_stack[1] + WIDE, band[0], riser[1], over_straps)
 
         # Keep the band's met3 clear of the g1 stack's pad
         notch = (gate1_stack[0] - WIDE, g1_strap[1] - WIDE, gate1_stack[1] + WIDE, g1_strap[3] + WIDE)
-        box("met3", plate[2], band[0], notch[0], band[1])
+        if plate[2] < notch[0]:
+            box("met3", plate[2], band[0], notch[0], band[1])
         box("met3", notch[0], notch[3], notch[2], band[1])
         box("met3", notch[0], band[0], notch[2], notch[1])
         box("met3", notch[2], band[0], riser[0], band[1])
@@ -324,12 +330,15 @@ def build():
         # Stack met4 on the riser between the met4 runs that cross it, clear of the bypass's spine
         crossings = [(pins["m1c"]["vcas"][3][2], pins["m1c"]["vcas"][3][4]),
                      (pin(f"rb2_{side}", own("g2"))[1], pin(f"rb2_{side}", own("g2"))[1] + 0.4)]
+        if g1_crosses:
+            crossings.append((g1_strap[1], g1_strap[3]))
         levels = [max(pins["m3"][net][0][4] for net in ("s3p", "s3n")) + 0.3]
         levels += [y + shift for crossing in sorted(crossings) for y, shift in zip(crossing, (-0.3, 0.3))]
         levels.append(band[0])
         left = max(riser[0], pin(f"cvcas_{side}", "vcas", 1)[2] + 0.3)
         for low, high in zip(levels[::2], levels[1::2]):
-            sheet("met3", "met4", left, low, riser[1], high)
+            if high - low > 1.0:
+                sheet("met3", "met4", left, low, riser[1], high)
 
         def double(x0, x1, bus, wide, gaps3=(), gaps4=()):
             # Lay met3 over the bus and met4 over met3, each broken round the gaps (x spans of other nets)
@@ -357,6 +366,8 @@ def build():
         for net, track in ((own("d1"), cascode_node), (twin("d1"), (-cascode_node[1], -cascode_node[0]))):
             if pin("m1c", net)[1] < wide[1] + 0.3 and pin("m1", net)[3] > wide[0] - 0.3:
                 nodes.append(track)
+        if g1_crosses and g1_strap[1] < wide[1] + 0.3 and g1_strap[3] > wide[0] - 0.3:
+            nodes += [(riser[1] - 1.0, g1_reach), (-g1_reach, 1.0 - riser[1])]
         double(riser[1], -riser[1] - 0.5, (y0, y1), wide, gaps4=nodes)
 
         # Double M2's and M3's buses across the rows. Met3 breaks where a source strap or the centre

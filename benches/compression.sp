@@ -9,14 +9,13 @@ LNA single-tone compression at 500 MHz
 vdd vdd 0 {vdd}
 xdut inp inn outp outn vdd 0 lna_top
 
-* Level staircase: 300 ns at -30 dBm, then 600 ns a level from -17 to -10 dBm with 1 ns ramps
+* Level staircase: 300 ns at -30 dBm, then 600 ns a level from -16 to -10 dBm with 1 ns ramps
 * A level needs about 500 ns for the bias to follow it at ss cold, where the gain read after 400 ns still
 * moved 0.07 dB over the last 100 ns.
 vlevel level 0 pwl(0 {amplitude(-30)} 300n {amplitude(-30)}
-+ 301n {amplitude(-17)} 900n {amplitude(-17)} 901n {amplitude(-15)} 1500n {amplitude(-15)}
-+ 1501n {amplitude(-14)} 2100n {amplitude(-14)} 2101n {amplitude(-13)} 2700n {amplitude(-13)}
-+ 2701n {amplitude(-12)} 3300n {amplitude(-12)} 3301n {amplitude(-11)} 3900n {amplitude(-11)}
-+ 3901n {amplitude(-10)} 4500n {amplitude(-10)})
++ 301n {amplitude(-16)} 900n {amplitude(-16)} 901n {amplitude(-14)} 1500n {amplitude(-14)}
++ 1501n {amplitude(-13)} 2100n {amplitude(-13)} 2101n {amplitude(-12)} 2700n {amplitude(-12)}
++ 2701n {amplitude(-11)} 3300n {amplitude(-11)} 3301n {amplitude(-10)} 3900n {amplitude(-10)})
 
 * One 500 MHz tone, antiphase on the two sides, through 50 Ohm and the fixture's 1 nF a side
 bsp sp 0 v = v(level) * sin(2 * pi * 500e6 * time)
@@ -48,7 +47,7 @@ save @m.xqm3p.msky130_fd_pr__nfet_01v8[vds] @m.xqm3p.msky130_fd_pr__nfet_01v8[vd
 save @m.xqm3n.msky130_fd_pr__nfet_01v8[vds] @m.xqm3n.msky130_fd_pr__nfet_01v8[vdsat]
 
 * Run the staircase at 40 points a period of the tone
-tran 50p 4500n 0 50p
+tran 50p 3900n 0 50p
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
 let m1p = @m.xqm1p.msky130_fd_pr__nfet_01v8[vds] - @m.xqm1p.msky130_fd_pr__nfet_01v8[vdsat]

@@ -12,7 +12,7 @@ from measure.compression import settled_p1db, staircase
 from measure.records import check_time, read_record
 from measure.stack import least_margins
 
-LEVELS_DBM = "-30,-17,-15,-14,-13,-12,-11,-10"
+LEVELS_DBM = "-30,-16,-14,-13,-12,-11,-10"
 
 
 def main():

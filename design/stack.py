@@ -522,8 +522,9 @@ def print_table(points):
         row(device, [point.compression[device] for point in points], BUDGETS[device])
     print("* below the budget")
     print("The trough margins are a linear estimate from the operating point and the ac phasors. They leave out the "
-          "bias shift under large signals, so they read high against the transient probes of the twotone and "
-          "compression benches.")
+          "bias shift and the devices' own curvature under large signals, so they differ from the transient probes "
+          "of the twotone and compression benches: on the extracted core at -25 dBm those read M1 and M1c 5 to "
+          "20 mV lower and the pair 50 to 70 mV higher.")
 
 
 def report():

@@ -207,3 +207,27 @@ than the transistors, so the model's IIP3 there is -2.89 dBm (``signoff run sign
 model bench). The model is pessimistic at that corner and the agreement row, on the gain, is met.
 It is not mended in this revision, and the model's held-out rows are listed in
 ``signoff/pending``.
+
+Stack probes that loaded the pins
+---------------------------------
+The first transient probes of the input stack had their sources, and the pair's and sinks'
+drains, on the pins themselves. The two-tone IIP3 at tt then read -0.67 to -0.55 dBm against
+-0.16 dBm without them, because eight more fingers hung on the input nodes. Every probe terminal
+now copies its node through a voltage-controlled source, and ``tests/test_stack_probes.py``
+checks that the probes draw no current from a stub's pins.
+
+Margins that did not move during the two-tone run
+-------------------------------------------------
+The probes' ``vds`` and ``vdsat`` were saved once, before the first transient, and the deck runs
+``reset`` between its levels. ngspice drops the saves at a reset, and it then gives each
+``@m...[vds]`` as the device's last value, one number for the whole record, so the margins read
+as flat lines near their operating points (M1 66 mV at ``ss_hot_low`` against 21 mV over time).
+The saves are named again after the last reset, and the post step fails on a probe column that
+holds one value over its window.
+
+Compression levels read before the bias settled
+-----------------------------------------------
+The first compression staircase held each level for 400 ns. At ss_cold the gain at -17 dBm still
+moved 0.07 dB over the last 100 ns, and at ff_cold 0.06 to 0.11 dB from -9 dBm up, because the
+pins' common mode and the gate-bias networks follow a strong tone with time constants near
+200 ns. The post step failed on both, as it should. Each level is now held for 600 ns.

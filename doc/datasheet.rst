@@ -66,31 +66,44 @@ referred to a source at 290 K at every corner.
 =================================================== ================ ========== ==========================
 Figure                                              Limit            tt         Worst
 =================================================== ================ ========== ==========================
-Gain at 500 MHz, pins to mixer load                 at least 13 dB   19.7 dB    18.6 dB (ff_cold)
+Gain at 500 MHz, pins to mixer load                 at least 13 dB   19.6 dB    18.5 dB (ff_cold)
 Lower -3 dB edge                                    at most 100 MHz  1.6 MHz    2.0 MHz (ss_hot_low)
-Upper -3 dB edge                                    at least 1 GHz   1558 MHz   1305 MHz (ss_hot)
-S11, 100 MHz to 1 GHz                               at most -9 dB    -11.21 dB  -10.85 dB (ss_hot)
-Noise figure at 500 MHz                             at most 4.5 dB   3.67 dB    4.33 dB (ss_hot_low)
-Noise figure with the drawn gate resistance                          3.73 dB    4.38 dB (ss_hot_low)
-Noise figure, worst from 100 MHz to 1 GHz                            4.26 dB    4.84 dB (ss_hot_low)
-IIP3, tones at 300 and 310 MHz                      at least -8 dBm  -0.16 dBm  -2.86 dBm (ss_hot)
-IM3 slope, per 5 dB step                            2.7 to 3.3       2.92, 2.96 2.75 (ss_cold)
+Upper -3 dB edge                                    at least 1 GHz   1556 MHz   1303 MHz (ss_hot)
+S11, 100 MHz to 1 GHz                               at most -9 dB    -10.89 dB  -10.53 dB (ss_hot)
+Noise figure at 500 MHz                             at most 4.5 dB   3.69 dB    4.35 dB (ss_hot_low)
+Noise figure with the drawn gate and bus resistance                  3.76 dB    4.42 dB (ss_hot_low)
+Noise figure, worst from 100 MHz to 1 GHz                            4.27 dB    4.85 dB (ss_hot_low)
+IIP3, tones at 300 and 310 MHz                      at least -8 dBm  -0.08 dBm  -2.83 dBm (ss_hot)
+IM3 slope, per 5 dB step                            2.7 to 3.3       2.93, 2.97 2.76 (ss_cold)
+Input P1dB at 500 MHz, transistors                                   -13.05 dBm -15.38 dBm (ss_cold)
 Pair loop gain at DC                                at most 0.75     0.19       0.19
-Rollett K, 10 MHz to 10 GHz                         at least 1       17.3       16.5 (ss_hot)
-abs(Delta), 10 MHz to 10 GHz                        at most 1        0.67       0.71 (ss_hot)
-Start-up after 90 % of the supply ramp              at most 2 us     0.56 us    0.80 us (ss_cold)
+Rollett K, 10 MHz to 10 GHz                         at least 1       17.4       16.6 (ss_hot)
+abs(Delta), 10 MHz to 10 GHz                        at most 1        0.69       0.72 (ss_hot)
+Start-up after 90 % of the supply ramp              at most 2 us     0.57 us    0.80 us (ss_cold)
 Power                                               at most 15 mW    11.27 mW
 Gain over 30 mismatch samples                       at least 13 dB              19.3 dB (tt)
-Input resistance over 30 mismatch samples           75 to 135 Ohm               79.8 Ohm (ff_cold)
-Model gain against the transistors at 500 MHz       at most 0.5 dB   0.027 dB   0.027 dB (ss_hot_low)
+Input resistance over 30 mismatch samples           75 to 135 Ohm               79.6 Ohm (ff_cold)
+Model gain against the transistors at 500 MHz       at most 0.5 dB   0.026 dB   0.027 dB (ss_hot_low)
 =================================================== ================ ========== ==========================
 
 The noise figure is specified at 500 MHz. Across the band it rises towards both edges, and the
-project's own limit of 4.5 dB from 100 MHz to 1 GHz is missed at ss_hot (4.56 dB at 100 MHz,
-4.59 dB at 1 GHz) and at ss_hot_low (4.84 and 4.63 dB). At 100 MHz the rise is M1's flicker
+project's own limit of 4.5 dB from 100 MHz to 1 GHz is missed at ss_hot (4.58 dB at 100 MHz,
+4.63 dB at 1 GHz) and at ss_hot_low (4.85 and 4.66 dB). At 100 MHz the rise is M1's flicker
 noise, and at 1 GHz it is the buffer's noise as the core's gain falls. The README's noise table
 gives the figure at 100 MHz, 500 MHz and 1 GHz at every corner. The stretch rows are missed: the
-noise figure at tt is 3.67 dB against 3 dB, and S11 is -10.85 dB against -12 dB.
+noise figure at tt is 3.69 dB against 3 dB, and S11 is -10.53 dB against -12 dB.
+
+Strong signals
+--------------
+
+The IIP3 rows hold from -35 to -25 dBm per tone at every corner, but you should not plan on
+headroom beyond that. At the trough of the -25 dBm two-tone run the pair sits at the edge of
+saturation at ss_cold, ss_hot and ss_hot_low, and M1 and M1c keep 21 and 33 mV at the hot corners
+against the 0.1 V that the design plan asks. A single tone at 500 MHz compresses the gain by 1 dB
+at -13.05 dBm of available power at tt and at -15.38 dBm at ss_cold, where the pair leaves
+saturation first (``compression`` bench, ``signoff run signoff/lna.toml``). The model's own 1 dB
+points, in the table of the long records below, lie within 0.6 dB of these. A blocker near these
+levels needs the gain step, which is not built yet.
 
 Curves
 ------

@@ -144,6 +144,77 @@ the capacitance between the p and n plates of C1 and C2 and the wiring at the pi
 tables at one bias and leaves out their output loading. The buffer is the first place to look for
 the noise figure's margin after extraction.
 
+Input stack under strong signals
+--------------------------------
+
+Five elements share the supply on each side: the sinks' and the pair's degeneration, the pair or
+sink itself, M1, M1c and RL. ``python3 design/analysis.py --stack`` runs the schematics at each
+corner and prints the levels, the drops and each device's margin above saturation. The drops, in
+volts, are:
+
+=================== ======== ======== ======== ======== ==========
+Drop                tt       ss_hot   ss_cold  ff_cold  ss_hot_low
+=================== ======== ======== ======== ======== ==========
+Degeneration        0.200    0.227    0.154    0.169    0.237
+Pair and sinks      0.231    0.246    0.169    0.208    0.243
+M1                  0.395    0.250    0.397    0.553    0.213
+M1c                 0.518    0.466    0.636    0.574    0.471
+RL                  0.456    0.521    0.354    0.385    0.546
+=================== ======== ======== ======== ======== ==========
+
+The pins sit at the replica's current times Rx1, which grows at the hot corners as the
+constant-gm bias raises the current, while M1's drain hangs from ``vcas`` just below the supply.
+At ss_hot and ``ss_hot_low`` the stack is short. The same command gives a linear estimate of each
+margin at the two-tone trough, and the ``twotone`` bench reads the margins over the -25 dBm run
+from probe transistors that copy the extracted core's node voltages (``benches/stack_probes.spice``).
+The ``compression`` bench steps a 500 MHz tone from -30 to -10 dBm, holding each level for 600 ns
+so that the bias follows, and reads the input P1dB. On the extracted core
+(``signoff run signoff/lna.toml``):
+
+============================================ ======== ======== ======== ======== ==========
+Figure                                       tt       ss_hot   ss_cold  ff_cold  ss_hot_low
+============================================ ======== ======== ======== ======== ==========
+M1 above saturation at -25 dBm (mV)          232      59       262      426      21
+M1c above saturation at -25 dBm (mV)         131      33       242      259      101
+Pair above saturation at -25 dBm (mV)        25       0.1      -0.8     45       3.6
+Sinks above saturation at -25 dBm (mV)       85       74       53       90       58
+Input P1dB at 500 MHz (dBm)                  -13.05   -14.27   -15.38   -12.55   -12.66
+============================================ ======== ======== ======== ======== ==========
+
+The pair leaves saturation first, near -17 dBm at every corner but ff_cold, and M1c follows at the
+corners with the most gain. At ss_cold the pair alone sets the 1 dB point. Three attempts to free
+the stack are recorded in ``runs/headroom_attempts.md``. A cascode with its body on its source
+moves the shortfall from M1 to M1c. Lower loads free the top of the stack, but each dB of gain
+they take costs about 0.17 dB of noise figure at ``ss_hot_low``, where the noise rows have less
+than 0.1 dB to spare. The stack is therefore left as it was, and the margin and compression rows
+that it misses are listed in ``signoff/pending``.
+
+Wire resistance
+~~~~~~~~~~~~~~~
+
+The extraction holds capacitance only, so the ``noise_gate`` bench adds the wire resistance of
+the input and output buses with the drawn gate resistance. ``measure/bus_resistance.py`` takes the
+metal and vias of each bus from the layout script, solves them as a resistor network on
+half-micron cells at the corner's sheet and via resistance, and reads the mean drop at the
+device taps, which is a third of the end-to-end value for a bus tapped evenly. The resistance then
+sits between the port and every device terminal on it. The input buses are strapped on met3 and
+met4 from the pin to the rows. Ohms per side, from the bench's log (``signoff run
+signoff/lna.toml``):
+
+============ ======== ======== ======== ======== ==========
+Bus          tt       ss_hot   ss_cold  ff_cold  ss_hot_low
+============ ======== ======== ======== ======== ==========
+``inp``      0.43     0.63     0.41     0.27     0.41
+``inn``      0.48     0.69     0.45     0.30     0.46
+``coutp``    0.64     1.16     0.81     0.30     0.44
+``coutn``    0.32     0.65     0.46     0.12     0.16
+============ ======== ======== ======== ======== ==========
+
+Before the straps the input buses read 2.6 and 2.8 Ohm at ``ss_hot_low``, and the noise figure
+with the gate and bus resistance read 4.47 dB there. With the straps it reads 4.42 dB. The straps
+add about 50 fF of wiring to each pin, which costs 0.3 dB of S11 and 0.02 dB of the noise figure
+without wire resistance.
+
 Layout
 ------
 
@@ -178,13 +249,13 @@ feedback inputs are pinned on met4 beside their arrays (``coutp`` on the bar ove
 above reaches them on met5 and the core carries no exit wires on these nets.
 
 Extraction by ``signoff run signoff/lna_core.toml`` puts these wiring capacitances on the
-feedback gates. You can print them from that run's netlist with ``python3 layout/check_balance.py``.
+feedback gates. The input straps put about 10 fF more on g1p and g1n alike. You can print them from that run's netlist with ``python3 layout/check_balance.py``.
 
 =========== ========== ========== ===========
 Gates       p (fF)     n (fF)     Difference
 =========== ========== ========== ===========
-g1          138.17     137.24     +0.67 %
-g3          121.94     120.68     +1.04 %
+g1          147.41     145.90     +1.03 %
+g3          122.10     120.93     +0.96 %
 =========== ========== ========== ===========
 
 The check fails when the netlist is missing or a gate net is not in it. M2's gates carry about
@@ -201,13 +272,13 @@ The extracted core against the schematic, from ``signoff run signoff/lna.toml`` 
 =========================== =============== =============== =============== =============== ===============
 Figure                      ``tt``          ``ss_hot``      ``ss_cold``     ``ff_cold``     ``ss_hot_low``
 =========================== =============== =============== =============== =============== ===============
-Gain (dB)                   19.68 / 19.95   20.09 / 20.40   19.94 / 20.25   18.56 / 18.78   18.86 / 19.13
-Upper band edge (MHz)       1558 / 1757     1305 / 1468     1391 / 1564     1910 / 2158     1738 / 1936
-S11 (dB)                    -11.21 / -11.61 -10.85 / -11.10 -10.98 / -11.32 -11.50 / -12.19 -11.57 / -12.12
-Input resistance (Ohm)      90.3 / 97.1     100.6 / 108.1   97.7 / 104.4    82.4 / 88.6     90.0 / 96.5
-Noise figure, 500 MHz (dB)  3.67 / 3.56     4.18 / 4.06     3.08 / 2.98     3.16 / 3.07     4.33 / 4.21
-Noise figure, 100 MHz (dB)  4.26 / 4.21     4.56 / 4.49     3.68 / 3.62     4.06 / 4.03     4.84 / 4.81
-Noise figure, 1 GHz (dB)    3.94 / 3.74     4.59 / 4.35     3.34 / 3.15     3.29 / 3.14     4.63 / 4.42
+Gain (dB)                   19.64 / 19.95   20.05 / 20.40   19.91 / 20.25   18.52 / 18.78   18.82 / 19.13
+Upper band edge (MHz)       1556 / 1757     1303 / 1468     1389 / 1564     1907 / 2158     1736 / 1936
+S11 (dB)                    -10.89 / -11.61 -10.53 / -11.10 -10.66 / -11.32 -11.21 / -12.19 -11.24 / -12.12
+Input resistance (Ohm)      89.8 / 97.1     99.8 / 108.1    97.0 / 104.4    82.2 / 88.6     89.6 / 96.5
+Noise figure, 500 MHz (dB)  3.69 / 3.56     4.21 / 4.06     3.10 / 2.98     3.18 / 3.07     4.35 / 4.21
+Noise figure, 100 MHz (dB)  4.27 / 4.21     4.58 / 4.49     3.69 / 3.62     4.08 / 4.03     4.85 / 4.81
+Noise figure, 1 GHz (dB)    3.98 / 3.74     4.63 / 4.35     3.37 / 3.15     3.32 / 3.14     4.66 / 4.42
 =========================== =============== =============== =============== =============== ===============
 
 Each cell gives the extracted core first and the schematic second.

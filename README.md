@@ -41,69 +41,92 @@ referred to a source at 290 K at every corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
-| Gain at 500 MHz, pins to mixer load (dB) | at least 13 | 19.68 | 20.09 | 19.94 | 18.56 | 18.86 |
+| Gain at 500 MHz, pins to mixer load (dB) | at least 13 | 19.64 | 20.05 | 19.91 | 18.52 | 18.82 |
 | Lower -3 dB edge (MHz) | at most 100 | 1.6 | 1.2 | 1.3 | 2.0 | 2.0 |
-| Upper -3 dB edge (MHz) | at least 1000 | 1558 | 1305 | 1391 | 1910 | 1738 |
-| S11, 100 MHz to 1 GHz (dB) | at most -9 | -11.21 | -10.85 | -10.98 | -11.50 | -11.57 |
-| Noise figure at 500 MHz (dB) | at most 4.5 | 3.67 | 4.18 | 3.08 | 3.16 | 4.33 |
-| IIP3, 300 and 310 MHz, worst level (dBm) | at least -8 | -0.16 | -2.86 | -1.44 | 0.86 | -2.12 |
+| Upper -3 dB edge (MHz) | at least 1000 | 1556 | 1303 | 1389 | 1907 | 1736 |
+| S11, 100 MHz to 1 GHz (dB) | at most -9 | -10.89 | -10.53 | -10.66 | -11.21 | -11.24 |
+| Noise figure at 500 MHz (dB) | at most 4.5 | 3.69 | 4.21 | 3.10 | 3.18 | 4.35 |
+| IIP3, 300 and 310 MHz, worst level (dBm) | at least -8 | -0.08 | -2.83 | -1.32 | 0.96 | -2.08 |
 | Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.98 to 0.99 | 0.97 to 0.99 | 0.97 to 0.99 | 0.98 to 0.99 | 0.98 to 0.99 |
-| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.92 to 2.96 | 2.99 to 3.17 | 2.75 to 2.87 | 2.91 | 2.99 to 3.08 |
+| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.93 to 2.97 | 2.99 to 3.17 | 2.76 to 2.88 | 2.92 | 2.99 to 3.08 |
 | Pair loop gain | at most 0.75 | 0.19 | 0.19 | 0.18 | 0.18 | 0.17 |
-| Kick decay, with source and input open (ns) | at most 20 | 0.37 | 0.48 | 0.44 | 0.27 | 0.29 |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.3 | 16.5 | 17.1 | 18.2 | 18.5 |
-| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.67 | 0.71 | 0.70 | 0.64 | 0.68 |
-| Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.56 | 0.73 | 0.80 | 0.46 | 0.51 |
+| Kick decay, with source and input open (ns) | at most 20 | 0.37 | 0.49 | 0.44 | 0.27 | 0.29 |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.4 | 16.6 | 17.2 | 18.4 | 18.6 |
+| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | 0.72 | 0.66 | 0.69 |
+| Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.57 | 0.73 | 0.80 | 0.46 | 0.51 |
 | Power (mW) | at most 15 at tt | 11.27 | | | | |
-| Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.63 | 20.03 | 19.88 | 18.51 | 18.81 |
-| Model gain against the transistors (dB) | at most 0.5 | 0.027 | 0.019 | 0.022 | 0.027 | 0.027 |
+| Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.59 | 19.99 | 19.84 | 18.34 | 18.77 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.026 | 0.018 | 0.021 | 0.026 | 0.027 |
 
-Over 30 mismatch samples the gain is at least 19.34 dB and S11 at most -10.71 dB (tt and ss_hot,
-limits 13 and -9 dB). The stretch rows are missed: the noise figure at tt is 3.67 dB against 3 dB,
-and the worst S11 is -10.85 dB against -12 dB.
+Over 30 mismatch samples the gain is at least 19.30 dB and S11 at most -10.39 dB (tt and ss_hot,
+limits 13 and -9 dB). The stretch rows are missed: the noise figure at tt is 3.69 dB against 3 dB,
+and the worst S11 is -10.53 dB against -12 dB.
 
 The project adds rows of its own from the plan's budgets:
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| Noise figure at 500 MHz with the drawn gate resistance (`noise_gate`) | at most 4.5 dB | 3.73 dB | 4.38 dB | ss_hot_low |
-| Worst noise figure from 100 MHz to 1 GHz (`nf_band`) | at most 4.5 dB | 4.26 dB | 4.84 dB, missed | ss_hot_low |
-| The same with the drawn gate resistance (`nf_gate_band`) | at most 4.5 dB | 4.31 dB | 4.88 dB, missed | ss_hot_low |
-| Differential input resistance at 500 MHz | 75 to 135 Ohm | 90.3 Ohm | 82.4 Ohm | ff_cold |
-| The same over 30 mismatch samples | 75 to 135 Ohm | | 79.8 Ohm | ff_cold |
-| S11 over 30 mismatch samples | at most -9 dB | | -11.30 dB | ff_cold |
-| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -11.21 dB | -10.85 dB | ss_hot |
-| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 98.6 Ohm | 87.7 Ohm | ff_cold |
+| Noise figure at 500 MHz with the drawn gate and bus resistance (`nf_gate_resistance`) | at most 4.5 dB | 3.76 dB | 4.42 dB | ss_hot_low |
+| Worst noise figure from 100 MHz to 1 GHz (`nf_band`) | at most 4.5 dB | 4.27 dB | 4.85 dB, missed | ss_hot_low |
+| The same with the drawn gate and bus resistance (`nf_gate_band`) | at most 4.5 dB | 4.34 dB | 4.91 dB, missed | ss_hot_low |
+| Differential input resistance at 500 MHz | 75 to 135 Ohm | 89.8 Ohm | 82.2 Ohm | ff_cold |
+| The same over 30 mismatch samples | 75 to 135 Ohm | | 79.6 Ohm | ff_cold |
+| S11 over 30 mismatch samples | at most -9 dB | | -11.03 dB | ff_cold |
+| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.89 dB | -10.53 dB | ss_hot |
+| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 98.8 Ohm | 87.9 Ohm | ff_cold |
+| Pair loop gain at 500 MHz, positive for positive feedback (`pair_loop_sign`) | at least 0.05 | 0.169 | 0.162 | ss_cold |
 | Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.58 | 0.41 | ss_cold |
-| M1 above saturation | at least 0.05 V | 0.296 V | 0.070 V | ss_hot_low |
-| M1c above saturation | at least 0.25 V | 0.423 V | 0.339 V | ss_hot_low |
-| Pair and sinks above saturation | at least 0.05 V | 0.124 V | 0.092 V | ss_cold |
+| M1 above saturation, least over the -25 dBm two-tone run (`margin_m1`) | at least 0.1 V | 0.232 V | 0.021 V, missed | ss_hot_low |
+| M1c, the same (`margin_m1c`) | at least 0.1 V | 0.131 V | 0.033 V, missed | ss_hot |
+| The pair, the same (`margin_pair`) | at least 30 mV | 25 mV | -0.8 mV, missed | ss_cold |
+| The sinks, the same (`margin_sinks`) | at least 30 mV | 85 mV | 53 mV | ss_cold |
+| Input P1dB at 500 MHz (`input_p1db`) | at least -12 dBm | -13.05 dBm | -15.38 dBm, missed | ss_cold |
+| M1 above saturation at the operating point | at least 0.05 V | 0.296 V | 0.070 V | ss_hot_low |
+| M1c above saturation at the operating point | at least 0.25 V | 0.423 V | 0.339 V | ss_hot_low |
+| Pair and sinks above saturation at the operating point | at least 0.05 V | 0.124 V | 0.092 V | ss_cold |
 
 The `noise` and `noise_gate` benches run .noise at 500 MHz, at 100 MHz and at 1 GHz, each with
 its own split, and sweep the band at 20 points a decade with both ends for the worst figure. On the
 extracted core the noise figure reads, in dB at 100 MHz, 500 MHz and 1 GHz:
 
-| Corner | Without gate resistance | With gate resistance |
+| Corner | Without wire resistance | With gate and bus resistance |
 |---|---|---|
-| tt | 4.26, 3.67, 3.94 | 4.31, 3.73, 4.00 |
-| ss_hot | 4.56, 4.18, 4.59 | 4.62, 4.26, 4.67 |
-| ss_cold | 3.68, 3.08, 3.34 | 3.73, 3.15, 3.41 |
-| ff_cold | 4.06, 3.16, 3.29 | 4.09, 3.21, 3.34 |
-| ss_hot_low | 4.84, 4.33, 4.63 | 4.88, 4.38, 4.68 |
+| tt | 4.27, 3.69, 3.98 | 4.34, 3.76, 4.05 |
+| ss_hot | 4.58, 4.21, 4.63 | 4.66, 4.30, 4.73 |
+| ss_cold | 3.69, 3.10, 3.37 | 3.76, 3.18, 3.45 |
+| ff_cold | 4.08, 3.18, 3.32 | 4.12, 3.23, 3.38 |
+| ss_hot_low | 4.85, 4.35, 4.66 | 4.91, 4.42, 4.73 |
 
 The specification's row at 500 MHz is met at every corner. The band's rows are missed at
 ss_hot and ss_hot_low, where M1's flicker noise at 100 MHz and the buffer's noise at 1 GHz push
 the figure over 4.5 dB, and `signoff/pending` lists them. The attempts are recorded in
 `runs/noise_attempts.md`.
 
-The kit's MOS models carry no gate resistance and the extraction adds none, so the `noise_gate`
-bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 um fingers
-contacted at both ends) from the corner's poly and contact parameters. `make crossings` runs the
-shortest benches at the crossings of the specification's ranges that the corners leave out, and
-writes `runs/crossings.md`. Every row of the specification is met there. The worst noise figure
-at 500 MHz is 4.27 dB at ff, 85 C and 1.71 V with low resistors (4.32 dB with the gate
-resistance), and the band's rows are missed at ff and 85 C (4.84 dB at 100 MHz with low
+The kit's MOS models carry no gate resistance and the extraction holds no wire resistance, so the
+`noise_gate` bench adds each driven gate's drawn resistance (about 6 Ohm on M1 at tt, with 4 um
+fingers contacted at both ends) from the corner's poly and contact parameters, and the resistance
+of the input and output buses, solved from the drawn metal at the corner's sheet and via
+resistance (0.4 to 0.7 Ohm a side on the input buses, which are strapped on met3 and met4).
+`make crossings` runs the shortest benches at the crossings of the specification's ranges that
+the corners leave out, and writes `runs/crossings.md`. Every row of the specification was met
+there in the last crossings run, which predates the bus resistance and the straps. The worst
+noise figure at 500 MHz was 4.27 dB at ff, 85 C and 1.71 V with low resistors (4.32 dB with the
+gate resistance), and the band's rows were missed at ff and 85 C (4.84 dB at 100 MHz with low
 resistors), as at the slow hot corners.
+
+### Strong signals
+
+The input stack holds the specification's two-tone levels with every IIP3 and slope row met, but
+at the hot corners it is short of the plan's headroom at the -25 dBm trough, and the pair reaches
+the edge of saturation there and at ss_cold. The `twotone` bench reads each device's least
+margin over that run from probe transistors on the core's nodes, and the `compression` bench
+reads the input P1dB from a 500 MHz tone stepped from -30 to -10 dBm with every level settled.
+`python3 design/analysis.py --stack` prints the stack's levels and drops at every corner. Between
+the pin and the core output the stack is about 0.1 V short at ss_hot, and the only reserve is
+the loads' drop and the output swing, which the noise figure at `ss_hot_low` cannot spare: each dB
+of gain taken costs about 0.17 dB there. The three recorded attempts are in
+`runs/headroom_attempts.md`, and the margin and compression rows that they leave missed are in
+`signoff/pending`.
 
 ![Gain and S11](doc/img/response.png)
 
@@ -113,7 +136,7 @@ in the datasheet.
 
 The drawn core is 97.8 by 224.9 um (0.022 mm^2). `signoff run signoff/lna_core.toml` reports
 zero DRC errors in KLayout's and Magic's rules, an LVS match, and the gain row at every corner on
-the extracted core (18.56 dB at ff_cold).
+the extracted core (18.52 dB at ff_cold).
 
 ![Layout of the core](doc/img/lna_core_layout.png)
 
@@ -127,8 +150,8 @@ project's sign-off tool, which is installed on the machine. `.ci/run` installs t
 and checks the rest.
 
 Run the main job, which builds the transistor tables, prints the sizing analysis, draws the core
-and runs every bench of the transistors at the typical corner on the extracted core (the model's
-bench, which takes minutes, runs in `make test`):
+and runs every bench of the transistors at the typical corner on the extracted core (the model and
+compression benches, which take minutes, run in `make test`):
 
     make sim
 
@@ -152,12 +175,12 @@ While designing, `signoff sim signoff/lna.toml BENCH --corner tt` runs one bench
 
 | Path | Contents |
 |---|---|
-| `circuits/` | One subcircuit a block: `lna_core`, `cgm_bias`, `gate_replica`, `sf_buffer`, and `lna_top.spice` with `lna_open` and `lna_top` |
-| `benches/` | The ngspice testbenches of the sign-off, the measurement blocks that they include (`ac_sweep.spice`, `noise_figure.spice`, `loop_probe.spice`) and their post steps; `benches/blocks/` holds the block testbenches |
-| `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model and the sizing analysis |
+| `circuits/` | One subcircuit a block: `lna_core`, `cgm_bias`, `gate_replica`, `sf_buffer`, and `lna_top.spice` with `lna_open`, the pair's drive route `pair_route` and `lna_top` |
+| `benches/` | The ngspice testbenches of the sign-off, the measurement blocks that they include (`ac_sweep.spice`, `noise_figure.spice`, `loop_probe.spice`, `stack_probes.spice`) and their post steps; `benches/blocks/` holds the block testbenches |
+| `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model, the sizing analysis and the input stack at the five corners (`stack.py`) |
 | `layout/` | The core's gdstk script (`lna_core.py`) with its transistor rows (`mos_rows.py`) and MIM arrays and resistor strips (`passives.py`) |
 | `model/` | The Verilog-A model (`lna.va`), its fit (`fit.py`), the block decks that the fit reads, and the long records on the model (`records.py`) |
-| `runs/` | Recorded runs: the noise attempts, the crossings and the long records on the model (`runs/model/`) |
+| `runs/` | Recorded runs: the noise and headroom attempts, the crossings and the long records on the model (`runs/model/`) |
 | `measure/` | Measurement code of the post steps |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |

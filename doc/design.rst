@@ -292,17 +292,21 @@ fail the check that it names.
 =================== ============================== ==================================================
 Fault               Slip                           Caught by
 =================== ============================== ==================================================
-pair_polarity       ``fbp`` tied to ``coutp``,     not caught: row ``s11`` reads -9.22 dB at ff_cold
-                    so the pair feeds back         under it, inside -9 dB, and it stays in
-                    negatively                     ``signoff/pending`` as a listed miss
-pair_polarity_match the same patch                 row ``input_resistance`` (49.0 Ohm at ff_cold)
+pair_polarity       ``pair_route`` drives ``fbp``  not caught: row ``s11`` reads -9.28 dB at ff_cold
+                    from ``coutp``, so the pair    under it, inside -9 dB, and it stays in
+                    feeds back negatively          ``signoff/pending`` as a listed miss
+pair_polarity_match the same patch                 row ``input_resistance`` (49.2 Ohm at ff_cold)
+pair_polarity_sign  the same patch                 row ``pair_loop_sign``: the loop gain at 500 MHz
+                                                   is -0.16 to -0.17 at every corner
 c1_tenth            C1 sized a tenth (3.5 um units row ``model_input_resistance``: the fitted model's
-                    in the netlist and the layout) input resistance is 148.6 to 176.2 Ohm
+                    in the netlist and the layout) input resistance is 150.3 to 177.9 Ohm
 c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.toml``
                     side
 =================== ============================== ==================================================
 
-The figures are from the fault runs of ``signoff run signoff/lna.toml`` in this revision. With
+The figures are from the fault runs of ``signoff run signoff/lna.toml --only faults`` in this
+revision. The loop and kick benches close the pair's loop through ``pair_route`` as ``lna_top``
+does, so the slip reaches the loop bench too. With
 the heavier degeneration the pair's share of the input conductance is a little smaller, so turning its
 feedback over no longer takes S11 past the specification's limit (it read -8.91 dB in the
 first drawn core). The input-resistance row still sees the slip.

@@ -31,8 +31,16 @@ build/gds/lna_core.gds: layout/lna_core.py layout/mos_rows.py layout/passives.py
 	$(PYTHON) layout/lna_core.py --out $@
 
 # Run the benches at the typical corner on the extracted core and print their figures and rows
+# signoff sim exits 1 when any row is missed, open or not, so that status passes here with a note and
+# make test judges the rows against signoff/pending; a row that gave no value, or any other status, stops.
 sim: analysis gds
-	$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim
+	@mkdir -p build
+	@$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim \
+		| tee build/sim.log; \
+	status=$${PIPESTATUS[0]}; \
+	if [ $$status -eq 1 ] && ! grep -q "not measured" build/sim.log; then \
+		echo "make sim: the rows missed above are judged by make test against signoff/pending"; \
+	elif [ $$status -ne 0 ]; then exit $$status; fi
 
 # Run every block testbench at the five corners, by hand and outside the sign-off
 blocks:

@@ -155,6 +155,9 @@ compression benches, which take minutes, run in `make test`):
 
     make sim
 
+A row missed at tt, such as the pair's margin, is printed and passes `make sim` with a note,
+because `make test` judges every row against `signoff/pending`. A row that gives no value stops it.
+
 Pass the tests, which build everything from source (the layout too, with `make gds`), run the unit
 tests and then `signoff run` on every configuration in `signoff/` (`lna.toml` and `lna_core.toml`):
 

@@ -231,3 +231,11 @@ The first compression staircase held each level for 400 ns. At ss_cold the gain 
 moved 0.07 dB over the last 100 ns, and at ff_cold 0.06 to 0.11 dB from -9 dBm up, because the
 pins' common mode and the gate-bias networks follow a strong tone with time constants near
 200 ns. The post step failed on both, as it should. Each level is now held for 600 ns.
+
+``make sim`` stopped on rows missed at tt
+-----------------------------------------
+With the margin and compression rows in place, the pair's margin (25 mV against 30 mV) is missed
+at tt, and ``signoff sim`` exits 1 whenever a row is missed, so the README's main job stopped on
+its clean clone although every bench had run. ``make sim`` now passes that status with a note and
+leaves the judgement to ``make test``, whose sign-off holds the row against ``signoff/pending``. A
+row with no value, or any other status, still stops it.

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 # The benches of the main job; the model and compression benches take minutes and run with the sign-off
-BENCHES = ac noise noise_gate loop kick sparams twotone whole
+BENCHES = ac noise noise_gate loop kick sparams twotone whole supply model_ac
 # Cores for the main job's simulations
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -64,7 +64,7 @@ model-records: gds
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
 	$(PYTHON) model/records.py model
 
-# Check one spot of each record against the extracted transistors at tt
+# Check one spot of each record against the extracted transistors at every corner
 model-spots: gds
 	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
 	$(PYTHON) model/records.py spots

@@ -128,3 +128,26 @@ def settled_p1db(steps):
                 f"of its hold, more than {SETTLED_DB} dB"
             )
     return find_p1db([(step.pin_dbm, step.source_gain_db) for step in steps])
+
+
+# The fixture's two 1 nF capacitors in series, in the source of every single-tone bench
+FIXTURE_FARAD = 0.5e-9
+
+
+def input_reflection(time, source, pins, frequency, start, stop, fixture_farad=FIXTURE_FARAD, source_ohm=SOURCE_OHM):
+    """Pin amplitude over the source's open-circuit amplitude, and S11 in dB of the pins' impedance at the tone.
+
+    source is the differential open-circuit voltage and pins the differential pin voltage; the source drives
+    the pins through source_ohm and the fixture's capacitance.
+    """
+    emf = fit_sine(time, source, frequency, start, stop)
+    pin = fit_sine(time, pins, frequency, start, stop)
+    if emf[0] < LEAST_AMPLITUDE or pin[0] < LEAST_AMPLITUDE:
+        raise MeasureError(f"the source or the pins hold no {frequency / 1e6:g} MHz tone")
+    ratio = pin[0] / emf[0] * np.exp(1j * (pin[1] - emf[1]))
+    if abs(1 - ratio) < 1e-9:
+        raise MeasureError("the pins carry the whole source voltage, so their impedance is open")
+    source_impedance = source_ohm + 1 / (2j * math.pi * frequency * fixture_farad)
+    impedance = source_impedance * ratio / (1 - ratio)
+    reflection = (impedance - source_ohm) / (impedance + source_ohm)
+    return abs(ratio), 20 * math.log10(abs(reflection))

@@ -40,19 +40,22 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 
-* Sweep all three copies at once, then take the spot frequency exactly
+* Sweep all three copies at once, then take the spot frequency exactly; the loaded copy's source
+* has 1 V differential open-circuit, so its output is the gain from the source
 ac dec 40 1meg 10g
 let zin = (v(inpl) - v(innl)) / (-i(vspl))
 let loaded = (v(outpl) - v(outnl)) / (v(inpl) - v(innl))
 let open = (v(outpo) - v(outno)) / (v(inpo) - v(inno))
 let zout = v(outpd) - v(outnd)
-wrdata block_ac.txt zin loaded open zout
+let through = v(outpl) - v(outnl)
+wrdata block_ac.txt zin loaded open zout through
 ac lin 1 500e6 500e6
 let zin = (v(inpl) - v(innl)) / (-i(vspl))
 let loaded = (v(outpl) - v(outnl)) / (v(inpl) - v(innl))
 let open = (v(outpo) - v(outno)) / (v(inpo) - v(inno))
 let zout = v(outpd) - v(outnd)
-wrdata block_spot.txt zin loaded open zout
+let through = v(outpl) - v(outnl)
+wrdata block_spot.txt zin loaded open zout through
 .endc
 
 .end

@@ -26,19 +26,33 @@ rload outp outn 20k
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save inp inn outp outn
 
-* Keep the last 100 ns of 1 us, because the bias takes about 800 ns to follow a strong tone
-tran 20p 1u 900n 20p
+* Keep each run whole: the bias takes about 800 ns to follow a strong tone, and the fit reads
+* how fast it follows from the start of the -10 dBm run; -14 dBm is held out of the fit
+save sp sn inp inn outp outn
+tran 20p 1u 0 20p
+let vsource = v(sp) - v(sn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata block_compression_m10.txt vin vout
+wrdata block_compression_m10.txt vsource vin vout
+
 alterparam ptone=-4
 reset
-tran 20p 1u 900n 20p
+save sp sn inp inn outp outn
+tran 20p 1u 0 20p
+let vsource = v(sp) - v(sn)
 let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata block_compression_m4.txt vin vout
+wrdata block_compression_m4.txt vsource vin vout
+
+alterparam ptone=-14
+reset
+save sp sn inp inn outp outn
+tran 20p 1u 0 20p
+let vsource = v(sp) - v(sn)
+let vin = v(inp) - v(inn)
+let vout = v(outp) - v(outn)
+wrdata block_compression_m14.txt vsource vin vout
 .endc
 
 .end

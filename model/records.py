@@ -8,6 +8,7 @@ import re
 import shlex
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -22,7 +23,7 @@ from measure.compression import find_p1db, source_gain_db  # noqa: E402
 from measure.records import MeasureError, check_time, parse_number, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
-from model.fit import COMPRESSION_HZ, SOURCE_OHM, TWO_TONE_WINDOW  # noqa: E402
+from model.fit import COMPRESSION_HZ, FITTED_POINTS, SOURCE_OHM, TWO_TONE_WINDOW  # noqa: E402
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low")
 CARDS_COMMAND = "signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff"
@@ -310,7 +311,7 @@ def command_line():
 
 
 def comments(title, corner, *notes):
-    return [title, f"command: {command_line()}", f"card: {corner.card}",
+    return [title, *FITTED_POINTS, f"command: {command_line()}", f"card: {corner.card}",
             f"card file: {relative(corner.folder / 'model_card.spice')}", *notes]
 
 
@@ -446,8 +447,9 @@ def check_card(path, card, corner):
                            "run 'python3 model/records.py model' again first")
 
 
-def spots(arguments):
-    corner = load_corner(arguments.bench, "tt")
+def corner_spots(arguments, name):
+    """One spot of each record at one corner, model against transistors."""
+    corner = load_corner(arguments.bench, name)
     out = Path(arguments.out)
     work = Path(arguments.work) / "transistors" / corner.name
     bench_command = CARDS_COMMAND if Path(arguments.bench).resolve() == BENCH else "signoff sim signoff/lna.toml model"
@@ -455,7 +457,7 @@ def spots(arguments):
     table = []
 
     # Compare the sweep with the block records
-    sweep_path = out / "sweep_tt.csv"
+    sweep_path = out / f"sweep_{name}.csv"
     card, sweep = model_sweep(sweep_path)
     check_card(sweep_path, card, corner)
     progress(f"records: reading block records in {relative(corner.folder)}")
@@ -469,7 +471,7 @@ def spots(arguments):
                               at_frequency(frequency, values, spot), command=f"`{bench_command}` ({source})"))
 
     # Run one tone pair on the transistors
-    iip3_path = out / "iip3_tt.csv"
+    iip3_path = out / f"iip3_{name}.csv"
     card, row = model_row(iip3_path, PAIR_FIELDS, "f1_mhz", f"{SPOT_PAIR_HZ / 1e6:g}")
     check_card(iip3_path, card, corner)
     folder = work / f"pair_{SPOT_PAIR_HZ / 1e6:g}"
@@ -485,13 +487,13 @@ def spots(arguments):
     table.append(spot)
 
     # Step the transistors' level at 500 MHz
-    p1db_path = out / "p1db_tt.csv"
+    p1db_path = out / f"p1db_{name}.csv"
     card, row = model_row(p1db_path, LEVEL_FIELDS, "point", "p1db")
     check_card(p1db_path, card, corner)
     levels = [float(level) for level in arguments.levels_dbm.split(",")]
     rows, p1db = compression_rows(corner, work, False, levels, arguments.timeout)
-    write_csv(out / "spots_p1db_tt.csv",
-              comments("LNA transistors: 1 dB compression at 500 MHz at tt, for the spot check", corner,
+    write_csv(out / f"spots_p1db_{name}.csv",
+              comments(f"LNA transistors: 1 dB compression at 500 MHz at {name}, for the spot check", corner,
                        "the card is the model's, for reference; these levels ran on the transistors"),
               LEVEL_FIELDS, rows)
     spot = Spot("P1dB", f"{COMPRESSION_HZ / 1e6:g} MHz", "dBm", number(row, "pin_dbm", p1db_path),
@@ -501,40 +503,54 @@ def spots(arguments):
     else:
         spot.transistors = p1db
     table.append(spot)
-
-    write_spots(out / "spots.md", table, corner, sweep_path)
     for spot in table:
         if not spot.failure:
-            figure(f"{spot.record.lower().replace(' ', '_')}_{spot.point.split()[0]}_difference_db",
+            figure(f"{name}.{spot.record.lower().replace(' ', '_')}_{spot.point.split()[0]}_difference_db",
                    spot.model - spot.transistors)
-    return sum(1 for spot in table if spot.failure) + len(failed(rows[:-1]))
+    return corner, table, sum(1 for spot in table if spot.failure) + len(failed(rows[:-1]))
 
 
-def write_spots(path, table, corner, sweep_path):
-    model_command = next(line.partition(":")[2].strip() for line in Path(sweep_path).read_text().splitlines()
+def spots(arguments):
+    names = [name for name in arguments.corners.split(",") if name]
+    with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
+        results = list(pool.map(lambda name: corner_spots(arguments, name), names))
+    write_spots(Path(arguments.out) / "spots.md", results)
+    return sum(result[2] for result in results)
+
+
+def write_spots(path, results):
+    model_command = next(line.partition(":")[2].strip()
+                         for line in (Path(path).parent / f"sweep_{results[0][0].name}.csv").read_text().splitlines()
                          if line.startswith("# command:"))
     lines = [
         "# Model spot checks",
         "",
-        "Each record of the Verilog-A model is checked once against the transistors at tt, with the core "
-        "extracted from its layout. The model values are read from `sweep_tt.csv`, `iip3_tt.csv` and "
-        f"`p1db_tt.csv`, which `{model_command}` wrote. The transistor values for gain, S11 and noise figure are "
-        f"read from the block records in `{relative(corner.folder)}`, and those for IIP3 and P1dB come from new "
-        "transients through the same decks. A difference is the model minus the transistors. Values at 2 GHz "
-        "are interpolated in log frequency between the nearest points of each record.",
+        "Each record of the Verilog-A model is checked once against the transistors at each corner, with the core "
+        "extracted from its layout. The model values are read from `sweep_CORNER.csv`, `iip3_CORNER.csv` and "
+        f"`p1db_CORNER.csv`, which `{model_command}` wrote. The transistor values for gain, S11 and noise figure "
+        f"are read from the block records in `{relative(results[0][0].folder.parent)}/CORNER`, and those for IIP3 "
+        "and P1dB come from new transients through the same decks. A difference is the model minus the "
+        "transistors. Values at 2 GHz are interpolated in log frequency between the nearest points of each record.",
         "",
-        f"The card is `{corner.card}`.",
+        *(f"- {line}" for line in FITTED_POINTS),
         "",
-        "| Record | Point | Model | Transistors | Difference | Command |",
-        "|---|---|---|---|---|---|",
     ]
-    lines += ["| " + " | ".join(spot.cells()) + " |" for spot in table]
+    for corner, table, _ in results:
+        lines += [
+            f"## {corner.name}",
+            "",
+            f"The card is `{corner.card}`.",
+            "",
+            "| Record | Point | Model | Transistors | Difference | Command |",
+            "|---|---|---|---|---|---|",
+        ]
+        lines += ["| " + " | ".join(spot.cells()) + " |" for spot in table]
+        lines.append("")
     lines += [
-        "",
         "Gain is from the pins to the mixer load, S11 is against 100 Ohm differential and the noise figure is "
         f"against 290 K. IIP3 uses {TONE_DBM:g} dBm available power per tone. P1dB is the available power at "
         "which the load voltage over half the source's open-circuit voltage has fallen 1 dB, and the "
-        "transistors' levels are in `spots_p1db_tt.csv`.",
+        "transistors' levels are in `spots_p1db_CORNER.csv`.",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
     progress(f"records: wrote {relative(path)}")
@@ -551,7 +567,9 @@ def main():
     actions = parser.add_subparsers(dest="action", required=True)
     model = actions.add_parser("model", parents=[common], help="every record on the model at every corner")
     model.add_argument("--corners", default=",".join(CORNERS))
-    check = actions.add_parser("spots", parents=[common], help="one spot of each record on the transistors at tt")
+    check = actions.add_parser("spots", parents=[common], help="one spot of each record on the transistors at each corner")
+    check.add_argument("--corners", default=",".join(CORNERS))
+    check.add_argument("--jobs", type=int, default=len(CORNERS), help="corners run at once, one ngspice each")
     check.add_argument("--levels-dbm", default=",".join(f"{level:g}" for level in TRANSISTOR_LEVELS_DBM),
                        help="available powers of the transistors' compression levels")
     arguments = parser.parse_args()

@@ -17,6 +17,7 @@ from measure.compression import (  # noqa: E402
     emf_amplitude,
     find_p1db,
     hold_ends,
+    input_reflection,
     settled_p1db,
     source_gain_db,
     staircase,
@@ -305,3 +306,42 @@ def test_bench_schedule_matches_the_post_step():
     for level, end in zip(levels, ends):
         assert max(held[level]) == pytest.approx(end, abs=1e-12), level
     assert float(re.search(r"(?m)^tran \S+ (\d+)n", deck)[1]) * 1e-9 == pytest.approx(ends[-1], abs=1e-12)
+
+
+def reflection_record(impedance, frequency=FREQUENCY, amplitude=0.3):
+    """Source and pin waveforms of a linear input impedance behind 100 Ohm and the fixture's 0.5 nF."""
+    time = np.arange(0, 40e-9, 10e-12)
+    source_impedance = 100 + 1 / (2j * math.pi * frequency * 0.5e-9)
+    ratio = impedance / (impedance + source_impedance)
+    source = amplitude * np.sin(2 * math.pi * frequency * time)
+    pins = amplitude * abs(ratio) * np.sin(2 * math.pi * frequency * time + np.angle(ratio))
+    return time, source, pins
+
+
+@pytest.mark.parametrize("impedance", [complex(50, 0), complex(200, 0), complex(89.8, -28.4), complex(150, 21)])
+def test_reflection_of_a_known_impedance(impedance):
+    time, source, pins = reflection_record(impedance)
+    ratio, s11_db = input_reflection(time, source, pins, FREQUENCY, 0, 40e-9)
+    expected = 20 * math.log10(abs((impedance - 100) / (impedance + 100)))
+    assert s11_db == pytest.approx(expected, abs=1e-3)
+    source_impedance = 100 + 1 / (2j * math.pi * FREQUENCY * 0.5e-9)
+    assert ratio == pytest.approx(abs(impedance / (impedance + source_impedance)), rel=1e-4)
+
+
+def test_reflection_reads_the_pins_against_the_source_not_the_reverse():
+    # 50 and 200 Ohm reflect alike (-9.54 dB); 300 Ohm does not, and swapping the two records must show it
+    time, source, pins = reflection_record(complex(300, 0))
+    _, s11_db = input_reflection(time, source, pins, FREQUENCY, 0, 40e-9)
+    assert s11_db == pytest.approx(20 * math.log10(200 / 400), abs=1e-3)
+    with pytest.raises(MeasureError):
+        input_reflection(time, pins, pins, FREQUENCY, 0, 40e-9)
+    swapped = input_reflection(time, pins, source, FREQUENCY, 0, 40e-9)
+    assert swapped[0] > 1 and abs(swapped[1] - s11_db) > 1
+
+
+def test_reflection_without_a_tone_fails():
+    time, source, pins = reflection_record(complex(100, 0))
+    with pytest.raises(MeasureError, match="no 500 MHz tone"):
+        input_reflection(time, source, np.zeros_like(pins), FREQUENCY, 0, 40e-9)
+    with pytest.raises(MeasureError, match="no 500 MHz tone"):
+        input_reflection(time, np.zeros_like(source), pins, FREQUENCY, 0, 40e-9)

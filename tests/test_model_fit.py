@@ -1,6 +1,7 @@
 """Fit of the LNA model"""
 
 import math
+import shutil
 import subprocess
 import sys
 from dataclasses import replace
@@ -17,46 +18,63 @@ from measure.records import MeasureError, write_record  # noqa: E402
 from model import fit  # noqa: E402
 from test_bench_measures import FIXTURE  # noqa: E402
 
-KNOWN = fit.Parameters(rin=90.0, cin=1.1e-12, gain=11.0, f_low=3.5e6, f_high=1.4e9, f_high2=5e9, g3=-8.0, vout_max=1.1,
-                       sharpness=3.0, vn=0.7e-9, f_noise=45e6, noise_slope=1.7, vno=1.5e-9, rout=135.0, lout=12e-9,
-                       rout_high=45.0)
+KNOWN = fit.Parameters(rin=90.0, cin=0.45e-12, c_high=0.6e-12, r_high=110.0, l_low=20e-6, r_low=650.0,
+                       tau_env=150e-9, vin_env=0.15, vgain_env=0.12, gain_floor=0.4, gain=11.0, f_low=3.5e6,
+                       f_high=1.4e9, f_high2=5e9, g3=-6.0, vn=0.7e-9, f_noise=45e6, noise_slope=1.7, vno=1.5e-9,
+                       rout=135.0, lout=12e-9, rout_high=45.0)
 SWEEP = np.logspace(6, 10, 161)
+STEP = 20e-12
 
 
-def two_tone_record(parameters, path, limits=False):
-    """A two-tone output of the model's bare cubic, or of its two limits, at the fit's level and tones."""
-    time = np.arange(0, 300e-9 + 1e-13, 20e-12)
-    emf = 2 * math.sqrt(200 * 1e-3 * 10 ** (fit.TWO_TONE_DBM / 10))
-    pin = emf * abs(complex(fit.source_division(parameters, fit.TONES_HZ[0])))
-    vin = pin * sum(np.cos(2 * math.pi * tone * time) for tone in fit.TONES_HZ)
-    if limits:
-        gain = abs(complex(fit.open_gain(parameters, fit.TONES_HZ[0])))
-        vout = fit.limit_output(parameters, gain * fit.compress_input(parameters, vin))
+def two_tone_record(parameters, path, tones=fit.TONES_HZ, envelope=True):
+    """A two-tone output of the model's equations, balanced over the beat, or of its bare cubic."""
+    spacing = tones[1] - tones[0]
+    points = round(1 / spacing / STEP)
+    period = np.arange(points) * STEP
+    angle = 2 * math.pi * spacing * period
+    lower = round(tones[0] / spacing)
+    emf = fit.emf_amplitude(fit.TWO_TONE_DBM) * (np.cos(lower * angle) + np.cos((lower + 1) * angle))
+    if envelope:
+        pins = fit.balance_pins(parameters, emf, spacing)
+        gain = abs(complex(fit.open_gain(parameters, tones[0]))) * fit.gain_scale(
+            parameters, fit.envelope(parameters, pins, spacing))
+        vout = gain * fit.compress_input(parameters, pins)
     else:
+        vin = emf * abs(complex(fit.source_division(parameters, tones[0])))
         vout = parameters.gain * (vin + parameters.g3 * vin**3)
-    write_record(path, "time", time, {"vout": vout})
+    time = np.arange(3 * points + 1) * STEP
+    write_record(path, "time", time, {"vout": np.resize(vout, len(time))})
+
+
+def compression_record(parameters, pin_dbm, path, stop=1e-6):
+    """Source, pins and load of one tone switched on at zero, the envelope following as a first-order lag."""
+    moments, ratios, gains = fit.model_start(parameters, pin_dbm, stop, step=0.1e-9)
+    time = np.arange(0, stop + STEP / 2, STEP)
+    ratios = np.interp(time, moments, np.real(ratios)) + 1j * np.interp(time, moments, np.imag(ratios))
+    emf = fit.emf_amplitude(pin_dbm)
+    phase = 2 * math.pi * fit.COMPRESSION_HZ * time
+    pins = emf * np.abs(ratios)
+    write_record(path, "time", time, {
+        "vsource": emf * np.cos(phase), "vin": pins * np.cos(phase + np.angle(ratios)),
+        "vout": np.interp(time, moments, gains) * pins * np.cos(phase + 0.3)})
 
 
 def write_blocks(parameters, folder):
     """Block records that the model itself would give."""
     spot = np.array([fit.SPOT_HZ])
+    through = fit.source_division(parameters, SWEEP) * fit.loaded_gain(parameters, SWEEP)
     write_record(folder / "block_spot.txt", "frequency", spot, {
         "zin": fit.input_impedance(parameters, spot), "loaded": fit.loaded_gain(parameters, spot),
         "open": fit.open_gain(parameters, spot), "zout": fit.output_impedance(parameters, spot)})
     write_record(folder / "block_ac.txt", "frequency", SWEEP, {
-        "open": fit.open_gain(parameters, SWEEP), "zout": fit.output_impedance(parameters, SWEEP)})
+        "zin": fit.input_impedance(parameters, SWEEP), "open": fit.open_gain(parameters, SWEEP),
+        "zout": fit.output_impedance(parameters, SWEEP), "through": through})
     noise = np.logspace(7, math.log10(3e9), 51)
     write_record(folder / "block_noise.txt", "frequency", noise, {"nf_db": fit.noise_figure_db(parameters, noise)})
-    two_tone_record(parameters, folder / "block_twotone.txt", limits=True)
+    two_tone_record(parameters, folder / "block_twotone.txt")
+    # Hold each tone for 2 us, so that the envelope has settled to a part in 10^5 at the end
     for pin_dbm in fit.COMPRESSION_DBM:
-        compression_record(parameters, pin_dbm, folder / fit.compression_file(pin_dbm))
-
-
-def compression_record(parameters, pin_dbm, path):
-    """A load waveform of one tone whose amplitude the model's limits give."""
-    time = np.arange(0, 1e-6 + 1e-13, 20e-12)
-    amplitude = fit.output_amplitude(parameters, pin_dbm)
-    write_record(path, "time", time, {"vout": amplitude * np.cos(2 * math.pi * fit.COMPRESSION_HZ * time + 0.3)})
+        compression_record(parameters, pin_dbm, folder / fit.compression_file(pin_dbm), stop=2e-6)
 
 
 def test_response_of_known_edges_is_fitted_back():
@@ -83,12 +101,30 @@ def test_response_without_an_edge_fails():
         fit.fit_response(SWEEP, flat)
 
 
-def test_input_of_known_resistance_and_capacitance():
-    rin, cin = fit.fit_input(complex(fit.input_impedance(KNOWN, fit.SPOT_HZ)))
-    assert rin == pytest.approx(90.0, rel=1e-9)
-    assert cin == pytest.approx(1.1e-12, rel=1e-9)
+def test_input_network_is_fitted_back():
+    values = fit.fit_input(SWEEP, fit.input_impedance(KNOWN, SWEEP))
+    expected = (KNOWN.rin, KNOWN.cin, KNOWN.c_high, KNOWN.r_high, KNOWN.l_low, KNOWN.r_low)
+    assert values == pytest.approx(expected, rel=1e-3)
     with pytest.raises(MeasureError, match="not positive"):
-        fit.fit_input(complex(-50, -20))
+        fit.fit_input(SWEEP, -fit.input_impedance(KNOWN, SWEEP))
+
+
+def test_input_fit_leaves_the_held_out_points_alone():
+    held = fit.held_out(SWEEP)
+    assert held[np.argmin(np.abs(SWEEP - 100e6))] and held[np.argmin(np.abs(SWEEP - 1e9))]
+    assert not held[np.argmin(np.abs(SWEEP - 500e6))] and not held[np.argmin(np.abs(SWEEP - 60e6))]
+    # Spoil the impedance at the held-out points only: the fit must not move
+    spoiled = np.where(held, 3.0, 1.0) * fit.input_impedance(KNOWN, SWEEP)
+    assert fit.fit_input(SWEEP, spoiled) == pytest.approx(fit.fit_input(SWEEP, fit.input_impedance(KNOWN, SWEEP)),
+                                                          rel=1e-6)
+
+
+def test_parallel_input_of_known_resistance_and_capacitance():
+    rin, cin = fit.parallel_input(complex(fit.input_impedance(replace(KNOWN, c_high=0.0, r_low=1e15), fit.SPOT_HZ)))
+    assert rin == pytest.approx(90.0, rel=1e-6)
+    assert cin == pytest.approx(0.45e-12, rel=1e-6)
+    with pytest.raises(MeasureError, match="not positive"):
+        fit.parallel_input(complex(-50, -20))
 
 
 def test_output_of_known_network_is_fitted_back():
@@ -119,33 +155,78 @@ def test_noise_figure_against_290_kelvin():
     assert expected == pytest.approx(10 * math.log10(1 + 0.25e-18 / (1.6e-18 * 0.25)), abs=0.01)
 
 
-def test_output_limit_of_known_levels_is_fitted_back():
-    levels = [(pin, fit.output_amplitude(KNOWN, pin)) for pin in fit.COMPRESSION_DBM]
-    vout_max, sharpness = fit.fit_limit(KNOWN, levels)
-    assert vout_max == pytest.approx(1.1, rel=2e-3)
-    assert sharpness == pytest.approx(3.0, abs=0.03)
+def test_pins_of_a_matched_linear_input_are_half_the_source():
+    matched = fit.Parameters(rin=100, gain=10, rout=100)
+    assert fit.pin_amplitude(matched, -10) == pytest.approx(fit.emf_amplitude(-10) / 2, rel=1e-3)
+
+
+def test_pins_rise_as_the_input_conductance_falls():
+    # A settled tone sees the conductance at its mean square A^2 / 2, so the pins solve a fixed point
+    input_only = fit.Parameters(rin=100, vin_env=0.1, tau_env=100e-9, gain=10, rout=100)
+    pins = fit.pin_amplitude(input_only, -4)
+    conductance = 0.01 / (1 + pins**2 / 2 / 0.1**2)
+    expected = fit.emf_amplitude(-4) / abs(1 + complex(1 / fit.source_admittance(fit.COMPRESSION_HZ)) * conductance)
+    assert pins == pytest.approx(expected, rel=2e-3)
+    assert pins > 1.3 * fit.emf_amplitude(-4) / 2
+
+
+def test_input_envelope_of_known_levels_is_fitted_back():
+    levels = [(pin, fit.pin_amplitude(KNOWN, pin)) for pin in fit.COMPRESSION_DBM]
+    assert fit.fit_input_envelope(KNOWN, levels) == pytest.approx(KNOWN.vin_env, rel=1e-3)
+    assert fit.fit_input_envelope(KNOWN, levels[::-1]) == pytest.approx(KNOWN.vin_env, rel=1e-3)
+    with pytest.raises(MeasureError, match="no more than the linear input"):
+        fit.fit_input_envelope(KNOWN, [(-4, 0.01)])
+
+
+def test_gain_envelope_of_known_levels_is_fitted_back():
+    levels = [(pin, fit.pin_amplitude(KNOWN, pin), fit.output_amplitude(KNOWN, pin)) for pin in fit.COMPRESSION_DBM]
+    vgain_env, floor = fit.fit_gain_envelope(KNOWN, levels)
+    assert vgain_env == pytest.approx(KNOWN.vgain_env, rel=0.01)
+    assert floor == pytest.approx(KNOWN.gain_floor, abs=0.005)
     # The levels may come in either order
-    assert fit.fit_limit(KNOWN, levels[::-1]) == (vout_max, sharpness)
+    assert fit.fit_gain_envelope(KNOWN, levels[::-1]) == (vgain_env, floor)
     with pytest.raises(MeasureError, match="no less than"):
-        fit.fit_limit(KNOWN, [(-10, 1.0), (-4, 100.0)])
+        fit.fit_gain_envelope(KNOWN, [(-10, 0.1, 1.0), (-4, 0.3, 100.0)])
 
 
-def test_p1db_of_a_hard_limit():
-    # A near-ideal clipper: its describing function (2/pi)(asin r + r sqrt(1 - r^2)), r = limit over amplitude,
-    # is 1 dB down at r = 0.7939, where the load's fundamental is 1.123 times the limit
-    hard = replace(KNOWN, g3=0.0, sharpness=40.0, rout=1e-3, lout=0.0)
-    p1db = fit.p1db_dbm(hard)
-    small = fit.output_amplitude(hard, -60) / fit.emf_amplitude(-60)
-    assert fit.output_amplitude(hard, p1db) / fit.emf_amplitude(p1db) == pytest.approx(small * 10 ** (-1 / 20), rel=1e-4)
-    ratio = 0.7939
-    describing = 2 / math.pi * (math.asin(ratio) + ratio * math.sqrt(1 - ratio**2))
-    assert describing == pytest.approx(10 ** (-1 / 20), abs=1e-3)
-    assert fit.output_amplitude(hard, p1db) == pytest.approx(1.1 * describing / ratio, rel=0.01)
-    assert fit.p1db_dbm(replace(hard, vout_max=1e6)) == math.inf
+def test_envelope_time_of_a_known_lag(tmp_path):
+    compression_record(KNOWN, -10, tmp_path / "lag.txt")
+    from measure.records import read_record
+
+    record = read_record(tmp_path / "lag.txt", required=("vin", "vout"))
+    # The pins rise with the envelope too, so the gain in dB is close to, not exactly, one exponential
+    settling = fit.record_settling(record)
+    assert settling == pytest.approx(KNOWN.tau_env, rel=0.25)
+    assert fit.fit_envelope_time(record, replace(KNOWN, tau_env=1e-9)) == pytest.approx(KNOWN.tau_env, rel=0.01)
+    slow = replace(KNOWN, tau_env=2 * KNOWN.tau_env)
+    compression_record(slow, -10, tmp_path / "slow.txt", stop=2e-6)
+    slow_record = read_record(tmp_path / "slow.txt", required=("vin", "vout"))
+    assert fit.record_settling(slow_record) == pytest.approx(2 * settling, rel=0.1)
+    # A gain that does not fall, or a record too short to follow, must fail
+    compression_record(replace(KNOWN, vgain_env=1e6, vin_env=1e6), -10, tmp_path / "flat.txt")
+    with pytest.raises(MeasureError, match="does not fall"):
+        fit.record_settling(read_record(tmp_path / "flat.txt", required=("vin", "vout")))
+    compression_record(KNOWN, -10, tmp_path / "short.txt", stop=100e-9)
+    with pytest.raises(MeasureError, match="too few"):
+        fit.record_settling(read_record(tmp_path / "short.txt", required=("vin", "vout")))
+
+
+def test_p1db_of_the_gain_envelope_alone():
+    # With a linear input and no cubic, the load over the source falls as 1 / (1 + A^2 / (2 V^2)) of the pins' A,
+    # 1 dB down where A^2 / (2 V^2) = 10^(1/20) - 1
+    envelope_only = replace(KNOWN, g3=0.0, gain_floor=0.0, vin_env=1e6)
+    division = abs(complex(fit.source_division(envelope_only, fit.COMPRESSION_HZ)))
+    pins = KNOWN.vgain_env * math.sqrt(2 * (10 ** (1 / 20) - 1))
+    expected = 10 * math.log10((pins / division) ** 2 / (8 * 100) / 1e-3)
+    assert fit.p1db_dbm(envelope_only) == pytest.approx(expected, abs=0.01)
+    assert fit.pins_p1db_dbm(envelope_only) == pytest.approx(expected, abs=0.01)
+    # A rising input raises the 1 dB point from the source above the one from the pins
+    assert fit.p1db_dbm(KNOWN) > fit.pins_p1db_dbm(KNOWN) + 0.5
+    assert fit.p1db_dbm(replace(envelope_only, vgain_env=1e6)) == math.inf
 
 
 def test_g3_of_a_known_cubic_from_its_two_tone_record(tmp_path):
-    two_tone_record(KNOWN, tmp_path / "tones.txt")
+    two_tone_record(KNOWN, tmp_path / "tones.txt", envelope=False)
     from measure.records import check_time, read_record
     from measure.spectrum import measure_level
 
@@ -155,25 +236,50 @@ def test_g3_of_a_known_cubic_from_its_two_tone_record(tmp_path):
     assert fit.iip3_dbm(KNOWN) == pytest.approx(level.iip3_dbm, abs=0.05)
 
 
-def test_folder_of_model_records_gives_its_parameters_back(tmp_path):
-    write_blocks(KNOWN, tmp_path)
-    result = fit.fit_folder(tmp_path)
+@pytest.fixture(scope="module")
+def blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("blocks")
+    print(f"model: writing the known model's block records in {folder}")
+    write_blocks(KNOWN, folder)
+    return folder
+
+
+def copy_blocks(blocks, folder):
+    for path in blocks.iterdir():
+        shutil.copy(path, folder / path.name)
+
+
+def test_two_tone_of_the_model_reads_as_the_benches_read_it(tmp_path):
+    # The envelope makes the two IM3 products differ, so the fit must take the weaker fundamental and the
+    # stronger product, as measure_level does
+    two_tone_record(KNOWN, tmp_path / "tones.txt")
+    from measure.records import check_time, read_record
+    from measure.spectrum import measure_level
+
+    record = read_record(tmp_path / "tones.txt")
+    level = measure_level(check_time(record), record.real("vout"), fit.TWO_TONE_DBM, fit.TONES_HZ, fit.TWO_TONE_WINDOW)
+    assert fit.two_tone_iip3(KNOWN) == pytest.approx(level.iip3_dbm, abs=0.01)
+
+
+def test_folder_of_model_records_gives_its_parameters_back(blocks):
+    result = fit.fit_folder(blocks)
     for name, value in vars(KNOWN).items():
         assert getattr(result.parameters, name) == pytest.approx(value, rel=0.02), name
     assert result.gain_db == pytest.approx(20 * math.log10(abs(complex(fit.loaded_gain(KNOWN, fit.SPOT_HZ)))))
 
 
 @pytest.mark.parametrize("name", ["block_spot.txt", "block_ac.txt", "block_noise.txt", "block_twotone.txt",
+
                                   "block_compression_m10.txt", "block_compression_m4.txt"])
-def test_missing_record_fails(tmp_path, name):
-    write_blocks(KNOWN, tmp_path)
+def test_missing_record_fails(blocks, tmp_path, name):
+    copy_blocks(blocks, tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(MeasureError, match="missing file"):
         fit.fit_folder(tmp_path)
 
 
-def test_garbled_record_fails(tmp_path):
-    write_blocks(KNOWN, tmp_path)
+def test_garbled_record_fails(blocks, tmp_path):
+    copy_blocks(blocks, tmp_path)
     path = tmp_path / "block_ac.txt"
     lines = path.read_text().splitlines()
     lines[5] = lines[5].replace("e", "x", 1)
@@ -241,8 +347,8 @@ print nf[0] nf[1]
     assert nf[0] - nf[1] > 3
 
 
-def test_verilog_a_model_limits_as_the_fit_equations(tmp_path):
-    # Drive the compiled model with one strong tone and compare the load amplitude with the describing function
+def test_verilog_a_model_compresses_as_the_fit_equations(tmp_path):
+    # Drive the compiled model with one strong tone and compare the settled pins and load with the fit's balance
     print("model: compiling model/lna.va")
     subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(tmp_path / "lna.osdi")], check=True,
                    capture_output=True)
@@ -264,9 +370,10 @@ rload outp outn 20k
 .control
 set wr_singlescale
 set wr_vecnames
-tran 10p 600n 400n 10p
+tran 10p 1.3u 1.2u 10p
+let vin = v(inp) - v(inn)
 let vout = v(outp) - v(outn)
-wrdata tone.txt vout
+wrdata tone.txt vin vout
 .endc
 .end
 """)
@@ -274,18 +381,24 @@ wrdata tone.txt vout
     assert done.returncode == 0, done.stdout + done.stderr
     from measure.records import read_record
 
-    measured = fit.tone_amplitude(read_record(tmp_path / "tone.txt", required=("vout",)))
+    record = read_record(tmp_path / "tone.txt", required=("vin", "vout"))
+    assert fit.tone_amplitude(record, name="vin") == pytest.approx(fit.pin_amplitude(KNOWN, pin_dbm), rel=0.005)
+    measured = fit.tone_amplitude(record)
     assert measured == pytest.approx(fit.output_amplitude(KNOWN, pin_dbm), rel=0.01)
-    assert measured < 0.8 * fit.output_amplitude(replace(KNOWN, vout_max=1e6), pin_dbm)
+    assert measured < 0.8 * fit.output_amplitude(replace(KNOWN, vgain_env=1e6), pin_dbm)
 
 
 def test_two_tone_of_the_model_against_the_cubic_formula():
-    # With no output limit and a weak tanh, the model's own two-tone IIP3 is the cubic's
-    weak = replace(KNOWN, g3=-0.5, vout_max=1e6)
+    # With no envelope and a weak tanh, the model's own two-tone IIP3 is the cubic's, at either pair of tones
+    weak = replace(KNOWN, g3=-0.5, vgain_env=1e6, vin_env=1e6)
     assert fit.two_tone_iip3(weak) == pytest.approx(fit.iip3_dbm(weak), abs=0.02)
-    # The limit adds IM3, and the refitted cubic gives the target back
+    assert fit.two_tone_iip3(weak, tones=fit.HELD_OUT_TONES_HZ) == pytest.approx(
+        fit.iip3_dbm(weak, fit.HELD_OUT_TONES_HZ[0]), abs=0.02)
+    # The envelope's beat adds IM3, and the refitted cubic gives the target back
     target = fit.iip3_dbm(KNOWN)
-    assert fit.two_tone_iip3(KNOWN) < target
+    assert fit.two_tone_iip3(KNOWN) < target - 0.1
     g3 = fit.refit_g3(KNOWN, target)
-    assert -8.0 < g3 < 0
+    assert KNOWN.g3 < g3 < 0
     assert fit.two_tone_iip3(replace(KNOWN, g3=g3)) == pytest.approx(target, abs=0.01)
+    with pytest.raises(MeasureError, match="whole multiples"):
+        fit.two_tone_iip3(KNOWN, tones=(300e6, 307e6))

@@ -79,3 +79,35 @@ def stability(frequency, sdd):
     k, delta = rollett(sdd)
     worst = int(np.argmin(k))
     return Stability(float(k[worst]), float(frequency[worst]), float(delta.max()))
+
+
+# Differential reference impedance of the mixed-mode S-parameters, two 50 Ohm ports in series
+DIFFERENTIAL_OHM = 100
+
+
+def pad_capacitance_budget(frequency, sdd11, limit_db, band, largest=10e-12):
+    """Largest capacitance from each input pin to ground at which the differential S11 stays at or under
+    limit_db across band; zero where the bare input already misses it."""
+    frequency = np.asarray(frequency, dtype=float)
+    inside = (frequency >= band[0] * (1 - 1e-9)) & (frequency <= band[1] * (1 + 1e-9))
+    if np.count_nonzero(inside) < 2:
+        raise MeasureError(f"fewer than two points from {band[0] / 1e6:g} to {band[1] / 1e6:g} MHz")
+    reflection = np.asarray(sdd11)[inside]
+    admittance = (1 - reflection) / (1 + reflection) / DIFFERENTIAL_OHM
+    omega = 2 * np.pi * frequency[inside]
+
+    def worst_db(capacitance):
+        # Each pin's capacitance to ground is half of it across the differential port
+        loaded = admittance + 1j * omega * capacitance / 2
+        reflection = np.abs((1 - DIFFERENTIAL_OHM * loaded) / (1 + DIFFERENTIAL_OHM * loaded))
+        return float(np.max(20 * np.log10(np.maximum(reflection, 1e-300))))
+
+    if worst_db(0.0) > limit_db:
+        return 0.0
+    if worst_db(largest) <= limit_db:
+        raise MeasureError(f"S11 stays under {limit_db:g} dB even with {largest * 1e12:g} pF a pin")
+    low, high = 0.0, largest
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if worst_db(middle) <= limit_db else (low, middle)
+    return low

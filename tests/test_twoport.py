@@ -10,7 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.records import MeasureError, write_record  # noqa: E402
-from measure.twoport import UNBOUNDED_K, check_forward, differential, read_sparameters, rollett, stability  # noqa: E402
+from measure.twoport import (  # noqa: E402
+    UNBOUNDED_K,
+    check_forward,
+    differential,
+    pad_capacitance_budget,
+    read_sparameters,
+    rollett,
+    stability,
+)
 from poststep import run_post_step  # noqa: E402
 
 SCRIPT = ROOT / "benches" / "sparams_post.py"
@@ -187,3 +195,41 @@ def test_script_fails_on_missing_file(tmp_path):
     result = run_script(tmp_path)
     assert result.returncode != 0
     assert "sparams.txt: missing file" in result.stderr
+
+
+def reflection_of(admittance):
+    return (1 - 100 * admittance) / (1 + 100 * admittance)
+
+
+def test_pad_budget_of_a_matched_resistor():
+    # 100 Ohm plus C/2 across the port: |S11|^2 = b^2 / (4 + b^2) with b = 100 w C / 2, worst at 1 GHz
+    frequency = np.logspace(7, 10, 61)
+    budget = pad_capacitance_budget(frequency, reflection_of(np.full(len(frequency), 0.01 + 0j)), -9, (100e6, 1e9))
+    ratio = 10 ** (-9 / 20)
+    expected = 2 * (2 * ratio / np.sqrt(1 - ratio**2)) / (100 * 2 * np.pi * 1e9)
+    assert budget == pytest.approx(expected, rel=1e-6)
+    assert budget == pytest.approx(2.416e-12, rel=1e-3)
+    # A looser limit gives more room, and the order of the points does not matter
+    assert pad_capacitance_budget(frequency, reflection_of(np.full(len(frequency), 0.01 + 0j)), -6,
+                                  (100e6, 1e9)) > 1.5 * budget
+    assert pad_capacitance_budget(frequency[::-1], reflection_of(np.full(len(frequency), 0.01 + 0j)), -9,
+                                  (100e6, 1e9)) == pytest.approx(budget, rel=1e-9)
+
+
+def test_pad_budget_of_capacitive_and_inductive_inputs():
+    # The input's own capacitance comes off the budget, and an inductance, which a pad's capacitance cancels,
+    # adds to it
+    frequency = np.logspace(7, 10, 61)
+    omega = 2 * np.pi * frequency
+    capacitive = pad_capacitance_budget(frequency, reflection_of(0.01 + 1j * omega * 0.3e-12), -9, (100e6, 1e9))
+    assert capacitive == pytest.approx(2.416e-12 - 0.6e-12, rel=1e-3)
+    inductive = pad_capacitance_budget(frequency, reflection_of(0.01 + 1 / (1j * omega * 500e-9)), -9, (100e6, 1e9))
+    assert inductive > 2.416e-12 > capacitive
+
+
+def test_pad_budget_of_an_input_already_missed_is_zero():
+    frequency = np.logspace(7, 10, 61)
+    assert pad_capacitance_budget(frequency, reflection_of(np.full(len(frequency), 0.03 + 0j)), -9,
+                                  (100e6, 1e9)) == 0.0
+    with pytest.raises(MeasureError, match="fewer than two points"):
+        pad_capacitance_budget(frequency, reflection_of(np.full(len(frequency), 0.01 + 0j)), -9, (2e10, 3e10))

@@ -239,3 +239,29 @@ at tt, and ``signoff sim`` exits 1 whenever a row is missed, so the README's mai
 its clean clone although every bench had run. ``make sim`` now passes that status with a note and
 leaves the judgement to ``make test``, whose sign-off holds the row against ``signoff/pending``. A
 row with no value, or any other status, still stops it.
+
+The model's envelope settled in 10 ns at the hot corners
+---------------------------------------------------------
+The first fit of the model's envelope time matched the model's own gain law to the start of the
+transistors' -10 dBm record. At ss_hot and ``ss_hot_low`` it returned 9.8 and 7.3 ns, and the
+held-out IIP3 at 900 MHz missed by 2.3 and 1.8 dB, because an envelope that fast follows the
+10 MHz beat of a two-tone test and adds IM3 of its own. The transistors take most of their
+compression at -10 dBm within the first 10 ns and follow only the last 0.3 to 0.4 dB with the
+bias, over about 200 ns, while the model's law puts all of it on the envelope. The fit now reads
+the transistors' settling as one exponential of free size, and sets ``tau_env`` so that the
+model's own settling, read the same way, matches it (95 to 380 ns over the corners).
+
+The model's two-tone IIP3 read one product where the benches read the worse
+---------------------------------------------------------------------------
+With the envelope in the model, the two IM3 products of a tone pair differ, and the fit's IIP3,
+taken from the lower product, came out 0.21 dB above what ``measure_level`` reads from the same
+waveform with the weaker fundamental and the stronger product. The fit now reads the products as
+the benches do, and its unit test checks the two readings against each other on one waveform.
+
+The cubic's refit stuck at zero
+-------------------------------
+``refit_g3`` searched between four times the previous pass's ``g3`` and zero. A pass that ended
+at ``g3`` = 0 left the next one nothing to search, so the model kept more IIP3 than the
+transistors (1.49 against -1.06 dBm at ss_cold). The search now starts from four times the
+cubic-alone estimate whenever that is larger.
+

@@ -30,17 +30,20 @@ gds: build/gds/lna_core.gds
 build/gds/lna_core.gds: layout/lna_core.py layout/mos_rows.py layout/passives.py
 	$(PYTHON) layout/lna_core.py --out $@
 
-# Run the benches at the typical corner on the extracted core and print their figures and rows
 # signoff sim exits 1 when any row is missed, open or not, so that status passes here with a note and
 # make test judges the rows against signoff/pending; a row that gave no value, or any other status, stops.
-sim: analysis gds
+define sim_missed_ok
 	@mkdir -p build
-	@$(SIGNOFF) sim signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim \
-		| tee build/sim.log; \
+	@$(SIGNOFF) sim $(1) | tee build/$(2).log; \
 	status=$${PIPESTATUS[0]}; \
-	if [ $$status -eq 1 ] && ! grep -q "not measured" build/sim.log; then \
-		echo "make sim: the rows missed above are judged by make test against signoff/pending"; \
+	if [ $$status -eq 1 ] && ! grep -q "not measured" build/$(2).log; then \
+		echo "make $(2): the rows missed above are judged by make test against signoff/pending"; \
 	elif [ $$status -ne 0 ]; then exit $$status; fi
+endef
+
+# Run the benches at the typical corner on the extracted core and print their figures and rows
+sim: analysis gds
+	$(call sim_missed_ok,signoff/lna.toml $(BENCHES) --corner tt --samples 0 -j $(JOBS) --out build/signoff/sim,sim)
 
 # Run every block testbench at the five corners, by hand and outside the sign-off
 blocks:
@@ -52,21 +55,21 @@ crossings: gds
 
 # Draw the datasheet's curves from fresh runs, and the layout picture
 plots: gds
-	$(SIGNOFF) sim signoff/lna.toml ac --samples 0
-	$(SIGNOFF) sim signoff/lna.toml twotone --samples 0
-	$(SIGNOFF) sim signoff/lna.toml whole --samples 0
-	$(SIGNOFF) sim signoff/lna.toml model --samples 0
+	$(call sim_missed_ok,signoff/lna.toml ac --samples 0,plots-ac)
+	$(call sim_missed_ok,signoff/lna.toml twotone --samples 0,plots-twotone)
+	$(call sim_missed_ok,signoff/lna.toml whole --samples 0,plots-whole)
+	$(call sim_missed_ok,signoff/lna.toml model --samples 0,plots-model)
 	$(PYTHON) doc/plots.py
 	$(PYTHON) doc/plot_layout.py
 
 # Run the model's long records at every corner from fresh cards
 model-records: gds
-	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
+	$(call sim_missed_ok,signoff/lna.toml model --samples 0 --out build/records_work/signoff,model-records)
 	$(PYTHON) model/records.py model
 
 # Check one spot of each record against the extracted transistors at every corner
 model-spots: gds
-	$(SIGNOFF) sim signoff/lna.toml model --samples 0 --out build/records_work/signoff
+	$(call sim_missed_ok,signoff/lna.toml model --samples 0 --out build/records_work/signoff,model-spots)
 	$(PYTHON) model/records.py spots
 
 pytest:

@@ -299,7 +299,12 @@ pair_polarity_match the same patch                 row ``input_resistance`` (49.
 pair_polarity_sign  the same patch                 row ``pair_loop_sign``: the loop gain at 500 MHz
                                                    is -0.16 to -0.17 at every corner
 c1_tenth            C1 sized a tenth (3.5 um units row ``model_input_resistance``: the fitted model's
-                    in the netlist and the layout) input resistance is 150.3 to 177.9 Ohm
+                    in the netlist and the layout) parallel input resistance at 500 MHz is 150.0
+                                                   to 176.9 Ohm
+model_cin_half      ``model/lna.va`` gives each    row ``model_s11_1ghz``: the model's S11 at 1 GHz,
+                    pin ``cin`` in place of        held out of the fit, is 1.88 to 2.51 dB off the
+                    2 ``cin``, the half-circuit    transistors'; the fitted gain and the parallel
+                    factor lost                    resistance at 500 MHz do not move
 c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.toml``
                     side
 =================== ============================== ==================================================

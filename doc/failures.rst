@@ -162,6 +162,9 @@ because the followers run out of swing. The model was given an output limit (``v
 a fitted sharpness, fitted at each corner from single-tone runs at -10 and -4 dBm in the model
 bench. The limit adds no cubic term but some IM3 at -30 dBm (0.87 dB of IIP3 at ss_cold), so the
 cubic term is refitted with the limit in place until the model gives the transistors' IIP3.
+The output limit was later replaced by a gain that falls with the pins' mean square, fitted to
+the gain from the pins, when the model's input was made to follow the transistors' pins at strong
+levels.
 
 Input resistance 76.8 Ohm at ff_cold with heavier degeneration
 --------------------------------------------------------------

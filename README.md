@@ -24,11 +24,13 @@ is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads.
 The core (`lna_core`) is drawn: a gdstk script places its rows and arrays in common-centroid
 form, and every row of the sign-off runs on its extracted netlist. The constant-gm bias, the
 gate-bias replica and the buffer are simulated as schematics with estimated wire loads. A
-Verilog-A model (`model/lna.va`) is fitted at every corner to the extracted transistors. What is
-not met is listed in `signoff/pending`.
+Verilog-A model (`model/lna.va`) is fitted at every corner to the extracted transistors and
+checked against them at points that its fit leaves out. What is not met is listed in
+`signoff/pending`.
 
-The datasheet, `doc/datasheet.rst`, tells you how to connect the LNA and use its model, and holds
-its curves.
+The datasheet, `doc/datasheet.rst`, tells you how to integrate the LNA (DC levels, supply
+rejection, decoupling, ESD, pins and the large-signal match) and use its model, and holds its
+curves.
 
 ## Results
 
@@ -56,7 +58,7 @@ referred to a source at 290 K at every corner.
 | Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.57 | 0.73 | 0.80 | 0.46 | 0.51 |
 | Power (mW) | at most 15 at tt | 11.27 | | | | |
 | Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.59 | 19.99 | 19.84 | 18.34 | 18.77 |
-| Model gain against the transistors (dB) | at most 0.5 | 0.026 | 0.018 | 0.021 | 0.026 | 0.027 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.025 | 0.017 | 0.020 | 0.026 | 0.026 |
 
 Over 30 mismatch samples the gain is at least 19.30 dB and S11 at most -10.39 dB (tt and ss_hot,
 limits 13 and -9 dB). The stretch rows are missed: the noise figure at tt is 3.69 dB against 3 dB,
@@ -73,7 +75,16 @@ The project adds rows of its own from the plan's budgets:
 | The same over 30 mismatch samples | 75 to 135 Ohm | | 79.6 Ohm | ff_cold |
 | S11 over 30 mismatch samples | at most -9 dB | | -11.03 dB | ff_cold |
 | S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.89 dB | -10.53 dB | ss_hot |
-| Parallel input resistance of the fitted model at 500 MHz | 75 to 135 Ohm | 98.8 Ohm | 87.9 Ohm | ff_cold |
+| Parallel input resistance of the fitted model at 500 MHz, from its own AC run | 75 to 135 Ohm | 98.4 Ohm | 87.7 Ohm | ff_cold |
+| Largest gain from vdd to the differential output, 1 MHz to 1 GHz (`supply_rejection`) | at most -40 dB | -63.0 dB | -62.4 dB | ss_hot |
+| The same over 30 mismatch samples (`supply_rejection_mismatch`) | at most -40 dB | | -48.1 dB | tt |
+| Model against transistors: gain from the source at 100 MHz, held out | at most 0.5 dB | 0.018 dB | 0.022 dB | ss_hot |
+| The same at 1 GHz | at most 0.5 dB | 0.001 dB | 0.058 dB | ss_hot |
+| Model against transistors: S11 at 100 MHz, held out | at most 1 dB | 0.28 dB | 0.30 dB | ss_cold |
+| The same at 1 GHz | at most 1 dB | 0.22 dB | 0.23 dB | ss_cold |
+| Model against transistors: IIP3 at 900 and 910 MHz, held out (`model_iip3_900mhz`) | at most 0.5 dB | 0.46 dB | 1.03 dB, missed | ss_cold |
+| Model against transistors: gain from the source at -14 dBm, 500 MHz, held out | at most 0.5 dB | 0.11 dB | 0.30 dB | ss_hot |
+| Model against transistors: pins at -4 dBm, 500 MHz | at most 0.5 dB | 0.04 dB | 0.18 dB | ff_cold |
 | Pair loop gain at 500 MHz, positive for positive feedback (`pair_loop_sign`) | at least 0.05 | 0.169 | 0.162 | ss_cold |
 | Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.58 | 0.41 | ss_cold |
 | M1 above saturation, least over the -25 dBm two-tone run (`margin_m1`) | at least 0.1 V | 0.232 V | 0.021 V, missed | ss_hot_low |
@@ -128,6 +139,18 @@ of gain taken costs about 0.17 dB there. The three recorded attempts are in
 `runs/headroom_attempts.md`, and the margin and compression rows that they leave missed are in
 `signoff/pending`.
 
+### The model
+
+The model's fit leaves out the points at 100 MHz and 1 GHz, the tones at 900 and 910 MHz and a
+tone at -14 dBm, and the `model` and `model_ac` benches hold the model to the transistors there.
+Its input follows the transistors' admittance across the band, and its input conductance and gain
+fall with the pins' mean square as the bias follows a strong tone, so its pins at -4 dBm carry the
+transistors' 0.73 to 0.82 of the source's open-circuit voltage. The held-out IIP3 at 900 MHz
+misses by 1.03 dB at ss_cold and 0.82 dB at ss_hot, because the transistors' IIP3 does not move
+monotonically with frequency; the three attempts are in `runs/model_attempts.md`. A second model
+fault, `model_cin_half`, drops the half-circuit factor on the input capacitance, and only the
+held-out S11 at 1 GHz catches it.
+
 ![Gain and S11](doc/img/response.png)
 
 S11 was first read at 955 MHz in place of 1 GHz, because ngspice's `meas` left out the sweep's
@@ -168,7 +191,8 @@ crossings` runs the shortest benches at the crossings, and `make plots` redraws 
 layout picture. `make model-records` runs the long records on the Verilog-A model at every corner
 (gain, S11 and noise figure from 10 MHz to 3 GHz, IIP3 across the band and the 1 dB compression
 point) and writes them to `runs/model/`, and `make model-spots` checks one spot of each against
-the extracted transistors at tt (`runs/model/spots.md`).
+the extracted transistors at every corner (`runs/model/spots.md`). `python3 doc/pin_table.py`
+writes the datasheet's pin table, `doc/pins.rst`, from the drawn core.
 
 `signoff` prints a verdict on its last line. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means
 that everything that failed is on the pending list, and SIGNOFF FAIL or ERROR stops the build.
@@ -183,8 +207,8 @@ While designing, `signoff sim signoff/lna.toml BENCH --corner tt` runs one bench
 | `design/` | gm/ID and fT tables (`gmid.py`), gamma and alpha fits (`noise_fit.py`), the half-circuit model, the sizing analysis and the input stack at the five corners (`stack.py`) |
 | `layout/` | The core's gdstk script (`lna_core.py`) with its transistor rows (`mos_rows.py`) and MIM arrays and resistor strips (`passives.py`) |
 | `model/` | The Verilog-A model (`lna.va`), its fit (`fit.py`), the block decks that the fit reads, and the long records on the model (`records.py`) |
-| `runs/` | Recorded runs: the noise and headroom attempts, the crossings and the long records on the model (`runs/model/`) |
+| `runs/` | Recorded runs: the noise, headroom and model attempts, the crossings and the long records on the model (`runs/model/`) |
 | `measure/` | Measurement code of the post steps |
 | `signoff/` | The locked limits, the project's configuration and the pending list |
 | `tests/` | Unit tests, test inputs (`tests/cases/`) and planted faults (`tests/faults/`) |
-| `doc/` | Datasheet, design note, block notes, design review, design failures and plots |
+| `doc/` | Datasheet, design note, block notes, design review, design failures, plots and the pin table's generator |

@@ -375,7 +375,9 @@ fit, because the 300 ns two-tone record ends before an envelope of 100 to 380 ns
 The model's 1 dB compression point at 500 MHz, from the source, is -13.62, -15.67, -16.74,
 -13.38 and -13.72 dBm at the five corners, against -13.05, -14.27, -15.38, -12.55 and -12.66 dBm on
 the transistors' ``compression`` bench, so the model compresses up to 1.4 dB early there. Measured
-from the pins it is -15.93, -17.44, -18.70, -15.81 and -15.49 dBm. At -10 dBm the transistors take
+from the pins it is -15.93, -17.44, -18.70, -15.81 and -15.49 dBm, against -15.32, -15.93,
+-17.66, -15.27 and -14.52 dBm on the transistors' levels of ``make model-spots``
+(``runs/model/spots_p1db_CORNER.csv``). At -10 dBm the transistors take
 most of their compression within 10 ns and follow the last 0.3 to 0.4 dB with the bias, while the
 model puts all of it on the envelope, so a blocker that switches on reaches its full compression
 in the model only after a few ``tau_env``.

@@ -89,7 +89,7 @@ def small_signal_figures(folder, model_folder):
     figure("rin_500mhz_ohm", parallel_input(at_spot(spot.scale, spot.complex("zin")))[0])
 
 
-def level(folder, pin_dbm):
+def tone_level(folder, pin_dbm):
     """Pin ratio, S11 and load amplitude of one single-tone record, over whole periods at its end."""
     record = read_record(folder / compression_file(pin_dbm), required=("vsource", "vin", "vout"))
     time = check_time(record)
@@ -102,7 +102,8 @@ def large_signal_figures(folder, model_folder):
     """Pins and load at each single-tone level, and IIP3 at the held-out tones."""
     for pin_dbm in (HELD_OUT_DBM,) + tuple(COMPRESSION_DBM):
         name = f"m{abs(pin_dbm):g}" if pin_dbm < 0 else f"p{pin_dbm:g}"
-        (ratio, s11, load), (model_ratio, model_s11, model_load) = level(folder, pin_dbm), level(model_folder, pin_dbm)
+        ratio, s11, load = tone_level(folder, pin_dbm)
+        model_ratio, model_s11, model_load = tone_level(model_folder, pin_dbm)
         figure(f"pin_ratio_{name}", ratio)
         figure(f"model_pin_ratio_{name}", model_ratio)
         figure(f"s11_{name}_db", s11)

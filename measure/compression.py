@@ -8,6 +8,8 @@ from measure.records import MeasureError
 from measure.sine import LEAST_AMPLITUDE, fit_sine
 
 SOURCE_OHM = 100
+# The fixture's two 1 nF capacitors in series, in the source of every bench
+FIXTURE_FARAD = 0.5e-9
 
 # Log-interpolate the compression only from a level that has clearly started to compress
 LEAST_LOG_DROP_DB = 0.1
@@ -128,10 +130,6 @@ def settled_p1db(steps):
                 f"of its hold, more than {SETTLED_DB} dB"
             )
     return find_p1db([(step.pin_dbm, step.source_gain_db) for step in steps])
-
-
-# The fixture's two 1 nF capacitors in series, in the source of every single-tone bench
-FIXTURE_FARAD = 0.5e-9
 
 
 def input_reflection(time, source, pins, frequency, start, stop, fixture_farad=FIXTURE_FARAD, source_ohm=SOURCE_OHM):

@@ -14,15 +14,13 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import figure, progress, run_post  # noqa: E402
-from measure.compression import emf_amplitude  # noqa: E402
+from measure.compression import FIXTURE_FARAD, SOURCE_OHM, emf_amplitude  # noqa: E402
 from measure.noise import REFERENCE_KELVIN  # noqa: E402
 from measure.records import MeasureError, check_time, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-SOURCE_OHM = 100
-FIXTURE_FARAD = 0.5e-9  # the fixture's two 1 nF capacitors in series
 LOAD_OHM = 20e3
 LOAD_FARAD = 250e-15  # the mixer's 500 fF a side, seen differentially
 SPOT_HZ = 500e6
@@ -50,7 +48,7 @@ ENVELOPE_START = 20e-9
 # Least fall of the gain that counts as settling, in dB
 SETTLING_DB = 0.01
 PERIOD_POINTS = 2000
-LIMIT_PASSES = 3
+FIT_PASSES = 3
 # Harmonic balance of the pins: damping of each update, and the largest change of a converged solution
 BALANCE_DAMPING = 0.7
 BALANCE_TOLERANCE = 1e-10
@@ -698,7 +696,7 @@ def fit_folder(folder):
     # moves the others
     iip3 = measure_level(check_time(tones), tones.real("vout"), TWO_TONE_DBM, TONES_HZ, TWO_TONE_WINDOW).iip3_dbm
     parameters.g3 = fit_g3(parameters, iip3)
-    for _ in range(LIMIT_PASSES):
+    for _ in range(FIT_PASSES):
         parameters.vgain_env, parameters.gain_floor = fit_gain_envelope(parameters, levels)
         parameters.tau_env = fit_envelope_time(start, parameters)
         parameters.g3 = refit_g3(parameters, iip3)

@@ -1,6 +1,6 @@
 * Multiple-feedback common-gate core
 
-.subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
+.subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn low_gain vdd vss
 
 * Common-gate devices: 28 fingers of 4 um a side, 1.16 mA at tt
 * The fingers are 4 um wide so that the drawn gate resistance stays near 6 Ohm; each finger is its own
@@ -72,20 +72,21 @@ xrlp1 vdd coutp vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln0 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 xrln1 vdd coutn vss sky130_fd_pr__res_high_po w=5.73 l=12.28
 
-* Negative feedback: six 11 um MIM units, 1.5 pF against about 0.2 pF at M1's gate, A_NEG near 0.86
-xc1p0 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p1 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p2 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p3 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p4 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1p5 g1p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n0 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n1 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=11 l=11
-* Gate bias: two 40 kOhm strips in series with 1.5 pF, high-pass corner near 1.3 MHz
+* Negative feedback: six 12 um MIM units, 1.8 pF against about 0.3 pF at M1's gate with the off gate switch, A_NEG near 0.85;
+* the units were 11 um before the switch loaded the gates
+xc1p0 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1p1 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1p2 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1p3 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1p4 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1p5 g1p inn sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n0 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n1 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n2 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n3 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n4 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+xc1n5 g1n inp sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* Gate bias: two 40 kOhm strips in series with 1.8 pF, high-pass corner near 1.1 MHz
 * The strips are long because their noise at M1's gate falls as their resistance rises, and at 100 MHz it was a
 * fifth of the noise factor with 20 kOhm.
 xrgp0 vg1 rgp vss sky130_fd_pr__res_high_po w=0.35 l=39.2
@@ -190,5 +191,35 @@ xcvcas4 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcvcas5 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcvcas6 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 xcvcas7 vcas vss sky130_fd_pr__cap_mim_m3_1 w=11 l=11
+
+* Gain step: low_gain high takes the core to low gain. Every switch is differential, so that no DC level moves
+* between the modes and the fixture's and gates' coupling capacitors need not recharge.
+* Mode drive: two inverters, lgb low and lgi high in low gain; the pin loads one small gate
+xinv1n lgb low_gain vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.31 as=0.31 pd=2.62 ps=2.62 $ first stage, min length for a fast edge
+xinv1p lgb low_gain vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.62 as=0.62 pd=4.62 ps=4.62 $ twice the N width for even edges
+xinv2n lgi lgb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.62 as=0.62 pd=4.62 ps=4.62 $ second stage drives the N switches
+xinv2p lgi lgb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.24 as=1.24 pd=8.62 ps=8.62
+* M1's gates shorted across: the cross-coupled drive through C1 cancels, M1's gate-source swing falls from
+* 1.86 to about 1.1 times the pin's and its clipping level rises by that much. The gates sit near 1.3 V, where
+* an N switch does not turn on, so the switch is P: 100 um give about 65 Ohm at tt against 2 x 88 Ohm of C1 at 1 GHz.
+* Its junctions load g1 in high gain: 160 um gave 0.3 to 0.5 dB more of low gain's S11 but cost high gain's noise figure.
+xsg1 g1p lgb g1n vdd sky130_fd_pr__pfet_01v8 w=100 l=0.15 nf=10 ad=19.4 as=19.4 pd=123.88 ps=123.88
+* The pair's gate drive shorted across: no positive feedback in low gain, while the pair keeps its bias current,
+* so that M1's current and the pins' level stay as in high gain; 140 Ohm against 1.4 kOhm of C3 at 1 GHz
+xsg2 g2p lgi g2n vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=1 ad=2.48 as=2.48 pd=16.62 ps=16.62
+* Shunt at the pins: 2 x 100 Ohm through a 40 um N switch of about 30 Ohm, so that the input stays matched
+* at a lower resistance and the pins swing less; off in high gain, where only its strips' and the switch's
+* capacitance stays on the pins. Two 200 Ohm strips a side, because a single 100 Ohm strip is shorter than the kit
+* allows. A higher shunt resistance costs S11 at 1 GHz, a lower one the noise figure.
+xrshp0 inp shp vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xrshp1 inp shp vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xrshn0 inn shn vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xrshn1 inn shn vss sky130_fd_pr__res_high_po w=5.73 l=2.25
+xssh shp lgi shn vss sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=9.5 as=9.5 pd=61.9 ps=61.9
+* Output shunt across the loads: 2 x 180 Ohm through a 48 um P switch of about 135 Ohm, for the rest of the 10 to 14 dB step;
+* the outputs sit near 1.3 V, where an N switch does not turn on
+xroutp coutp ocp vss sky130_fd_pr__res_high_po w=5.73 l=1.89 $ 180 Ohm, a step of at least 10 dB at every corner
+xroutn coutn ocn vss sky130_fd_pr__res_high_po w=5.73 l=1.89
+xsout ocp lgb ocn vdd sky130_fd_pr__pfet_01v8 w=48 l=0.15 nf=4 ad=11.4 as=11.4 pd=73.9 ps=73.9
 
 .ends lna_core

@@ -1,7 +1,7 @@
 * LNA top level
 
-.subckt lna_open inp inn outp outn coutp coutn fbp fbn vdd vss
-xcore inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss lna_core
+.subckt lna_open inp inn outp outn coutp coutn fbp fbn low_gain vdd vss
+xcore inp inn coutp coutn fbp fbn vg1 vcas vbn low_gain vdd vss lna_core
 xbias vbn vbp vdd vss cgm_bias
 xreplica vg1 vcas vbn vbp vdd vss gate_replica
 xbuffer coutp coutn outp outn vbn vbp vdd vss sf_buffer
@@ -26,7 +26,7 @@ cwire_fbp fbp vss 10f
 cwire_fbn fbn vss 10f
 .ends pair_route
 
-.subckt lna_top inp inn outp outn vdd vss
-xopen inp inn outp outn coutp coutn fbp fbn vdd vss lna_open
+.subckt lna_top inp inn outp outn low_gain vdd vss
+xopen inp inn outp outn coutp coutn fbp fbn low_gain vdd vss lna_open
 xroute coutp coutn fbp fbn vss pair_route
 .ends lna_top

@@ -4,6 +4,7 @@ from pathlib import Path
 
 import gdstk
 import matplotlib
+from PIL import Image
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -13,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 
 # Drawn layers, bottom first: GDS layer and datatype, colour, opacity
 LAYERS = [
+    ("nwell", (64, 20), "#90a4ae", 0.3),
     ("tap", (65, 44), "#2e7d32", 0.5),
     ("diff", (65, 20), "#66bb6a", 0.5),
     ("poly", (66, 20), "#d32f2f", 0.6),
@@ -62,6 +64,10 @@ def main():
     figure.tight_layout()
     Path(args.out).parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(args.out)
+
+    # Store the picture with a 64-colour palette, which keeps it near a third of its size
+    picture = Image.open(args.out).convert("RGB")
+    picture.quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(args.out, optimize=True)
     print("wrote", args.out, f"({Path(args.out).stat().st_size // 1024} kB)")
 
 

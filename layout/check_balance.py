@@ -1,10 +1,10 @@
-# Wiring balance of the core's feedback gates
+# Wiring balance of the core's p and n nets
 import argparse
 import sys
 from pathlib import Path
 
 DEFAULT = "build/signoff/lna_core/netlists/lna_core.spice"
-PAIRS = (("g1p", "g1n"), ("g3p", "g3n"))
+PAIRS = (("g1p", "g1n"), ("g3p", "g3n"), ("g2p", "g2n"), ("shp", "shn"), ("ocp", "ocn"))
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "a": 1e-18}
 
 

@@ -30,6 +30,18 @@ FLANK_HALF = 48.9
 LEAD = 2.0
 WIDE = 0.4
 SHUNT_GAP = 5.8
+# C1's units are a micron larger than the other arrays', to make up what the off gate switch takes from A_NEG
+C1_UNIT = 12.0
+RISER = (-16.0, -14.0)
+SHUNT_PITCH = passives.UNIT_SHUNT + 2 * (passives.PLATE + passives.PLATE_GAP) + passives.WIRE
+# Gain-step shunts: the strips' inner edge and their lowest bus above the switch's bottom tap, the
+# joins between strips and switch, and the tracks of vdd and lgb inside the ring (um, p side)
+STRIP_EDGE = 3.0
+STRIP_BASE = 2.2
+JOIN = (-2.9, -2.5)
+VDD_TRACK = (-47.95, -47.55)
+LGB_TRACK = (-47.15, -46.75)
+INVERTER_X = -30.0
 
 
 def snap(value):
@@ -117,17 +129,32 @@ class Core:
             self.cuts("mcon", inner, 0.17, 0.19, 0.08)
 
 
+def mirrored(core, pins, sign):
+    """Box, via stack and pin lookup of one half, x taken negative on the n side."""
+    def box(layer, x0, y0, x1, y1):
+        return core.rect(layer, sign * x0, y0, sign * x1, y1)
+
+    def stack(low, high, x0, y0, x1, y1):
+        core.via(low, high, sign * x0, y0, sign * x1, y1)
+
+    def pin(piece, net, index=0):
+        layer, x0, y0, x1, y1 = pins[piece][net][index]
+        return (x0, y0, x1, y1) if sign > 0 else (-x1, y0, -x0, y1)
+
+    return box, stack, pin
+
+
 def pieces():
     large, small, shunt = passives.UNIT_LARGE, passives.UNIT_SMALL, passives.UNIT_SHUNT
     rows = {}
-    for name, a, b, fingers, length, width, interleave in mos_rows.CORE_ROWS:
-        cell, pins, devices, size = mos_rows.mos_row(name, a, b, fingers, length, width, interleave)
+    for name, a, b, fingers, length, width, interleave, *options in mos_rows.CORE_ROWS + mos_rows.GAIN_STEP_ROWS:
+        cell, pins, devices, size = mos_rows.mos_row(name, a, b, fingers, length, width, interleave, *options)
         rows[name] = (cell, pins)
         for device, values in devices.items():
             print(f"  {device}: nf={values['nf']} w={values['w']:g} gate {values['rg']} Ohm")
     arrays = {
         "c1": passives.mim_array("c1", ["ABBA", "BAAB", "ABBA"], {"A": ("g1p", "inn"), "B": ("g1n", "inp")},
-                                 large, left=("g1p", "inp")),
+                                 C1_UNIT, left=("g1p", "inp")),
         "c2": passives.mim_array("c2", ["BAAB", "ABBA", "BAAB"], {"A": ("g3p", "inn"), "B": ("g3n", "inp")},
                                  large, left=("g3p", "inp")),
         "c3": passives.mim_array("c3", ["AB", "BA"], {"A": ("g2p", "fbp"), "B": ("g2n", "fbn")},
@@ -151,6 +178,10 @@ def pieces():
             f"r3_{side}", ("vbn", f"g3{side}"), 0.35, 39.2, 2, nodes=(f"r3{side}",))
         strips[f"rb2_{side}"] = passives.resistor_folded(
             f"rb2_{side}", ("vbn", f"g2{side}"), 0.35, 39.2, 6, nodes=tuple(f"rb2{side}{k}" for k in range(5)))
+        strips[f"rsh_{side}"] = passives.resistor_group(
+            f"rsh_{side}", "AA", {"A": (f"in{side}", f"sh{side}")}, 5.73, 2.25)
+        strips[f"rout_{side}"] = passives.resistor_group(
+            f"rout_{side}", "A", {"A": (f"oc{side}", f"cout{side}")}, 5.73, 1.89)
     return rows, arrays, strips
 
 
@@ -165,7 +196,7 @@ def build():
     rect, via, label = core.rect, core.via, core.label
 
     # Tracks of the p side in x (um); the n side takes them mirrored
-    riser = (-16.0, -14.0)
+    riser = RISER
     cascode_node, degeneration = (-2.6, -1.4), (-2.6, -1.4)
     gate1_stack, gate3_stack, jumper = (-19.5, -18.3), (-13.0, -11.8), (-9.5, -8.3)
 
@@ -178,11 +209,13 @@ def build():
         return (width, height) if turn % 2 == 0 else (height, width)
 
     # Stack the centre column bottom up. Boxes include the rows' psdm overhang,
-    # so M1 overlaps M1c by 0.25 um to abut their taps.
+    # so M1 overlaps M1c, and the input shunt's switch M2, by 0.25 um to abut their taps.
+    # The output shunt's switch sits close to RL and M1c, as the output tracks run its height.
     column = [("c2", arrays["c2"], 0, 3.45), ("m3", rows["m3_row"], 0, 1.5), ("c3", arrays["c3"], 0, 1.5),
-              ("c3s", arrays["c3s_p"], 0, 1.5), ("m2", rows["m2_row"], 0, 1.5), ("r2", strips["r2"], 2, 1.5),
-              ("rl", strips["rl"], 2, 3.0),
-              ("m1c", rows["m1c_row"], 0, -0.25), ("m1", rows["m1_row"], 0, 3.5), ("c1", arrays["c1"], 0, MARGIN)]
+              ("c3s", arrays["c3s_p"], 0, 1.5), ("m2", rows["m2_row"], 0, -0.25), ("ssh", rows["ssh_row"], 0, 1.5),
+              ("r2", strips["r2"], 2, 1.5), ("rl", strips["rl"], 2, 1.0), ("sout", rows["sout_row"], 0, 1.0),
+              ("m1c", rows["m1c_row"], 0, -0.25), ("m1", rows["m1_row"], 0, 3.5), ("c1", arrays["c1"], 0, 1.5),
+              ("sg1", rows["sg1_row"], 0, MARGIN)]
     y = RING + MARGIN
     for name, piece, turn, gap in column:
         if name == "c3s":
@@ -190,8 +223,20 @@ def build():
             width = size(piece)[0]
             put("c3s_p", piece, -SHUNT_GAP / 2 - width, y)
             put("c3s_n", arrays["c3s_n"], SHUNT_GAP / 2, y)
+
+            # Centre M2's gate switch between the halves' bottom and top channels
+            low = min(box[2] for box in pins["c3s_p"]["vss"])
+            middle = low + (passives.WIRE + 2 * SHUNT_PITCH) / 2
+            put("sg2", rows["sg2_row"], None, snap(middle - size(rows["sg2_row"])[1] / 2))
         else:
             put(name, piece, None, y, turn)
+        if name in ("ssh", "sout"):
+            # Stand the shunt strips beside their switch, level with its lowest bus
+            strip = "rsh" if name == "ssh" else "rout"
+            base = pins[name]["vdd" if name == "sout" else "vss"][-1][2] + STRIP_BASE
+            width = size(strips[f"{strip}_p"])[0]
+            put(f"{strip}_p", strips[f"{strip}_p"], snap(-STRIP_EDGE - width), base)
+            put(f"{strip}_n", strips[f"{strip}_n"], snap(STRIP_EDGE), base, mirror=True)
         y = snap(y + size(piece, turn)[1] + gap)
     top = snap(y + RING)
 
@@ -202,7 +247,7 @@ def build():
     c1_bottom, c2_top = pins["c1"]["g1p"][0][2], pins["c2"]["g3p"][0][4]
     c3_middle = (pins["c3"]["g2p"][0][2] + pins["c3"]["g2p"][0][4]) / 2
     bias_x = snap(-half + RING + 12.0)
-    flank = [("cvcas", inner, pins["rl"]["vdd"][0][4] + 4.0, 0), ("rg", bias_x, c1_bottom - 1.5, 0),
+    flank = [("cvcas", inner, pins["m1c"]["vss"][-1][2] - 16.1, 0), ("rg", bias_x, c1_bottom - 1.5, 0),
              ("r3d", -37.0, m3_bottom + 3.0, 3), ("rb2", inner, c3_middle - 1.0, 0),
              ("r3", bias_x, c2_top - 45.3, 2)]
     for side, mirror in (("p", False), ("n", True)):
@@ -222,19 +267,21 @@ def build():
     # Join the row taps and R2's ground on the centre line. M1's top tap is left to its dummies,
     # so the input buses below it can be strapped on met3.
     taps = [box for name in ("m1", "m1c", "m2") for box in pins[name]["vss"] if box[0] == "met2"][1:]
-    taps += pins["r2"]["vss"]
+    taps += [box for box in pins["ssh"]["vss"] if box[0] == "met2"] + pins["r2"]["vss"]
     rect("met3", -0.5, min(box[2] for box in taps), 0.5, max(box[4] for box in taps))
     m3_taps = [box for box in pins["m3"]["vss"] if box[0] == "met2"]
-    rect("met2", -0.5, m3_taps[0][4], 0.5, m2_bottom + 0.5)
+    sg2_taps = [box for box in pins["sg2"]["vss"] if box[0] == "met2"]
+    rect("met2", -0.5, m3_taps[0][4], 0.5, sg2_taps[-1][4])
+    rect("met2", -0.5, sg2_taps[0][2], 0.5, m2_bottom + 0.5)
     rect("met3", -0.5, m3_taps[-1][2], 0.5, m3_taps[0][4])
     for box in taps + m3_taps:
         via("met2", "met3", -0.5, box[2], 0.5, box[4])
 
-    # Ground the shunt halves across the centre strip, and feed each from its own gate strap
+    # Ground the shunt halves across the centre strip below and above M2's gate switch, and feed each
+    # half from its own gate strap
     (_, inner_x, low, _, _), = [box for box in pins["c3s_p"]["vss"] if box[1] > -SHUNT_GAP / 2 - 3.0]
-    pitch = passives.UNIT_SHUNT + 2 * (passives.PLATE + passives.PLATE_GAP) + passives.WIRE
-    for row in range(3):
-        y0 = low + row * pitch
+    for row in (0, 2):
+        y0 = low + row * SHUNT_PITCH
         rect("met3", inner_x, y0, -inner_x, y0 + passives.WIRE)
         via("met2", "met3", -0.5, y0, 0.5, y0 + passives.WIRE)
     for side in ("p", "n"):
@@ -255,15 +302,7 @@ def build():
         label(net, "met2", (-half, bus[1], -half + RING, bus[3]))
 
     for side, other, sign in (("p", "n", 1), ("n", "p", -1)):
-        def box(layer, x0, y0, x1, y1):
-            return rect(layer, sign * x0, y0, sign * x1, y1)
-
-        def stack(low, high, x0, y0, x1, y1):
-            via(low, high, sign * x0, y0, sign * x1, y1)
-
-        def pin(piece, net, index=0):
-            layer, x0, y0, x1, y1 = pins[piece][net][index]
-            return (x0, y0, x1, y1) if sign > 0 else (-x1, y0, -x0, y1)
+        box, stack, pin = mirrored(core, pins, sign)
 
         def mark(net, layer, x0, y0, x1, y1):
             label(net, layer, (sign * x0, y0, sign * x1, y1))
@@ -494,6 +533,13 @@ def build():
     via("met2", "met4", track[0], drain[2], track[1], drain[4])
     label("coutn", "met4", (track[0], drain[2], track[1], drain[4]))
 
+    # Land the output tracks on the output shunt's strips
+    via("met2", "met3", -9.0, pins["rout_p"]["coutp"][0][2], -7.0, pins["rout_p"]["coutp"][0][4])
+    heads = pins["rout_n"]["coutn"][0]
+    via("met2", "met3", heads[1], heads[2], 5.5, heads[4])
+
+    gain_step(core, pins, rows, half)
+
     # Name the joins inside the gate-bias strings
     for name in ("rg", "r3", "rb2"):
         for side in ("p", "n"):
@@ -501,6 +547,147 @@ def build():
                 if boxes[0][0] == "met1":
                     label(net, "met1", boxes[0])
     return core
+
+
+def gain_step(core, pins, rows, half):
+    rect, via, label = core.rect, core.via, core.label
+    riser = RISER
+    stub = riser[0] - 0.5
+
+    def dot(x0, x1, y0, y1):
+        # Put one via2 on a met2 strip too thin for the cut rules of via()
+        middle = snap((y0 + y1) / 2)
+        centre = snap((x0 + x1) / 2)
+        rect("via2", centre - 0.1, middle - 0.1, centre + 0.1, middle + 0.1)
+        rect("met3", x0, middle - 0.165, x1, middle + 0.165)
+
+    # Stack the mode inverters on the left flank between RB2 and R2's ground, N rows under P rows, with
+    # room above for the lgb line. Abutting rows share their taps, so N rows overlap by their tap
+    # implant and P rows by their well.
+    x0 = INVERTER_X
+    well = 2 * mos_rows.WELL
+    stack = [("inv1n", -0.25), ("inv2n", 0.6), ("inv1p", -well), ("inv2p", 0.0)]
+    heights = [snap(rows[f"{name}_row"][0].bounding_box()[1][1] - rows[f"{name}_row"][0].bounding_box()[0][1])
+               for name, _ in stack]
+    stack_top = snap(pins["r2"]["vss"][0][2] - 1.0)
+    y = snap(stack_top - sum(heights) - sum(gap for _, gap in stack))
+    if y < max(box[4] for boxes in pins["rb2_p"].values() for box in boxes) + 0.5:
+        raise ValueError("no room for the mode inverters between RB2 and R2's ground")
+    for (name, gap), height in zip(stack, heights):
+        pins[name] = core.place(rows[f"{name}_row"], x0, y)
+        y = snap(y + height + gap)
+
+    # Tie each inverter's source to its taps beyond the row's left end
+    for name, body in (("inv1n", "vss"), ("inv2n", "vss"), ("inv1p", "vdd"), ("inv2p", "vdd")):
+        boxes = [box for box in pins[name][body] if box[0] == "met2"]
+        rect("met2", x0 - 0.6, boxes[-1][2], x0 - 0.3, boxes[0][4])
+        for box in boxes:
+            rect("met2", x0 - 0.6, box[2], x0 + 0.2, box[4])
+
+    # Join gates and drains on met3 over the stack
+    def column(net, offset, members, low=None, high=None):
+        x = (x0 + offset, x0 + offset + 0.6)
+        boxes = [pins[name][net][index] for name, index in members]
+        rect("met3", x[0], min([box[2] for box in boxes] + [low or math.inf]),
+             x[1], max([box[4] for box in boxes] + [high or -math.inf]))
+        for box in boxes:
+            dot(*x, box[2], box[4])
+        return x
+
+    lgi_line = (pins["ssh"]["lgi"][3], pins["sg2"]["lgi"][-1])
+    low_gain = column("low_gain", 0.1, [("inv1n", 0), ("inv1p", 0)])
+    lgb = column("lgb", 1.0, [("inv1n", 0), ("inv2n", 0), ("inv1p", 0), ("inv2p", 0)], high=stack_top + 0.7)
+    lgi = column("lgi", 1.9, [("inv2n", 0), ("inv2p", 0)], low=lgi_line[1][2])
+
+    # Bring low_gain in from the left edge on met2
+    strap = pins["inv1n"]["low_gain"][0]
+    rect("met2", -half, strap[2], x0 - 1.0, strap[4])
+    via("met2", "met3", x0 - 1.6, strap[2], x0 - 1.0, strap[4])
+    rect("met3", x0 - 1.6, strap[2], low_gain[1], strap[4])
+    label("low_gain", "met2", (-half, strap[2], -half + RING, strap[4]))
+
+    # Ground the N rows on the ring, and feed the P rows from the vdd bus above R2's ground
+    tap = [box for box in pins["inv1n"]["vss"] if box[0] == "met1"][-1]
+    rect("met1", -half + 0.2, tap[2], x0 + 0.2, tap[4])
+    tap = [box for box in pins["inv2p"]["vdd"] if box[0] == "met1"][0]
+    bus = pins["rl"]["vdd"][0]
+    rect("met1", x0 + 2.0, tap[2], x0 + 2.5, bus[4])
+    via("met1", "met2", x0 + 2.0, bus[2], x0 + 2.5, bus[4])
+
+    # Take lgb out above the stack to its track, and lgi down to the input shunt and M2's gate switch
+    line = (stack_top + 0.2, stack_top + 0.7)
+    rect("met2", LGB_TRACK[0], line[0], lgb[1], line[1])
+    dot(*lgb, *line)
+    via("met1", "met2", LGB_TRACK[0], line[0], LGB_TRACK[1], line[1])
+    for strap in lgi_line:
+        rect("met2", lgi[0], strap[2], stub, strap[4])
+        dot(*lgi, strap[2], strap[4])
+
+    for side, sign in (("p", 1), ("n", -1)):
+        box, stack, pin = mirrored(core, pins, sign)
+
+        def jog(piece, net):
+            _, y0, _, y1 = pin(piece, net)
+            middle = snap((y0 + y1) / 2)
+            return middle - 0.5, middle + 0.5
+
+        # Take M2's gate switch to the shunt halves' inner spines. Its lgi line runs under the half and
+        # past the riser on both sides, so that inp and inn see the same crossing.
+        own = f"g2{side}"
+        spine = min((pin(f"c3s_{side}", own, index) for index in range(len(pins[f"c3s_{side}"][own]))),
+                    key=lambda box: abs(box[0] + box[2]))
+        row = pin("sg2", own)
+        y0, y1 = jog("sg2", own)
+        box("met2", spine[0], y0, row[0] + 0.2, y1)
+        stack("met2", "met4", spine[0], y0, spine[2], y1)
+        strap = pin("sg2", "lgi", 1)
+        box("met2", stub, strap[1], strap[0] + 0.2, strap[3])
+
+        # Join the shunt strips to their switches, both joins as long as the longer, and hang the
+        # input strips on the riser
+        for piece, strip, inner, outer in (("ssh", "rsh", f"sh{side}", f"in{side}"),
+                                           ("sout", "rout", f"oc{side}", None)):
+            row = pin(piece, inner)
+            ends = [jog(piece, net) for net in (inner[:-1] + "p", inner[:-1] + "n")]
+            end = pin(f"{strip}_{side}", inner)
+            low = min([end[1]] + [y for y, _ in ends])
+            high = max([end[3]] + [y for _, y in ends])
+            box("met2", JOIN[0], low, JOIN[1], high)
+            box("met2", end[2] - 0.2, end[1], JOIN[1], end[3])
+            y0, y1 = jog(piece, inner)
+            box("met2", JOIN[0], y0, row[0] + 0.2, y1)
+            if outer:
+                end = pin(f"{strip}_{side}", outer)
+                stack("met2", "met3", riser[0], end[1], riser[1], end[3])
+
+        # Run the input switch's lgi line past the riser on both sides too
+        strap = pin("ssh", "lgi", 3)
+        box("met2", stub, strap[1], strap[0] + 0.2, strap[3])
+
+        # Run vdd and lgb to the P switches along tracks inside the ring. The n side's lgb track only joins
+        # the two switches, as a twin of the p side's over inn's plate.
+        for piece, gate, body in (("sout", 3, 3), ("sg1", 0, 1)):
+            strap, tap = pin(piece, "lgb", gate), pin(piece, "vdd", body)
+            box("met2", LGB_TRACK[0], strap[1], strap[0] + 0.2, strap[3])
+            stack("met1", "met2", LGB_TRACK[0], strap[1], LGB_TRACK[1], strap[3])
+            box("met2", VDD_TRACK[0], tap[1], tap[0] + 0.2, tap[3])
+            stack("met1", "met2", VDD_TRACK[0], tap[1], VDD_TRACK[1], tap[3])
+        top = pin("sg1", "lgb", 0)
+        bottom = line if side == "p" else pin("sout", "lgb", 3)[1::2]
+        box("met1", LGB_TRACK[0], bottom[0], LGB_TRACK[1], top[3])
+        vdd = pin("rl", "vdd")
+        box("met1", VDD_TRACK[0], vdd[1], VDD_TRACK[1], pin("sg1", "vdd", 1)[3])
+        stack("met1", "met2", VDD_TRACK[0], vdd[1], VDD_TRACK[1], vdd[3])
+
+        # Reach M1's gate switch from the C1 spines on met4, both climbs as high as the p side's
+        spine = pin("c1", f"g1{side}")
+        row = pin("sg1", f"g1{side}")
+        y0, y1 = jog("sg1", f"g1{side}")
+        climb = max(jog("sg1", net)[1] for net in ("g1p", "g1n"))
+        box("met4", spine[0], spine[3] - 1.0, spine[2], climb)
+        box("met4", spine[0], y0, row[0] - 0.2, y1)
+        stack("met2", "met4", row[0] - 1.2, y0, row[0] - 0.2, y1)
+        box("met2", row[0] - 1.2, y0, row[0] + 0.2, y1)
 
 
 def main():

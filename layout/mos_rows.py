@@ -6,7 +6,7 @@ import gdstk
 # GDS layers (libs.tech/klayout/tech/sky130A.lyp)
 LAYERS = {
     "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
-    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "li": (67, 20),
+    "npc": (95, 20), "nsdm": (93, 44), "psdm": (94, 20), "nwell": (64, 20), "li": (67, 20),
     "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
 }
 GRID = 0.005
@@ -37,6 +37,10 @@ OUTER = (0.81, 1.31)
 TIE = 1.22
 TAP = (1.47, 1.97)
 PSDM = (1.345, 2.095)
+# An n-well encloses p diffusion and n taps by 0.18 um (difftap.8 and difftap.10)
+WELL = 0.18
+P_SHIFT = 0.05
+WIDE_BUS = 2.0
 
 # Ties at each row end, and the first dummy contact column
 TIE_LINES = ((0.0, 0.3), (0.5, 0.8))
@@ -69,9 +73,10 @@ def gate_resistance(width, length, fingers):
     return (POLY_SHEET * width / (12 * length) + end / 2) / fingers
 
 
-def place(order, pitch):
+def place(order, pitch, dummies=True):
     # Put a dummy at each end and mirror the right half's sources and drains
-    order = [(None, 1)] + [island for island in order if island[1] > 0] + [(None, 1)]
+    ends = [(None, 1)] if dummies else []
+    order = ends + [island for island in order if island[1] > 0] + ends
     placed, x = [], FIRST_COLUMN
     for index, (device, count) in enumerate(order):
         placed.append((device, count, index >= len(order) / 2, x))
@@ -103,27 +108,38 @@ def arrange(fingers, a, b, pitch):
     return place(min(orders, key=spread_of), pitch)
 
 
-def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
+def mos_row(name, a, b, fingers, length, width=8.0, interleave=True, kind="n", dummies=True):
     """Draw devices a and b (dicts of name, source, gate, drain) as one common-centroid row.
 
     Returns the cell, its pins, the devices' sizes, junctions and gate resistance, and the row's
     width and height. The pins map every net to (layer, x0, y0, x1, y1) rectangles, listed from the
     top down. Every met2 strip runs the full width, so each can be landed on at either end. From the
-    top they are vss, b's gate, a's gate, a's source, a's drain, b's drain, b's source, b's gate,
-    a's gate and vss. The vss strips also come on met1. Rows stack by abutting at their taps,
-    where psdm overlaps by 0.125 um. Without interleave, a takes the left half and b the right,
-    and each source and drain bus covers its own half only.
+    top they are the body net, b's gate, a's gate, a's source, a's drain, b's drain, b's source, b's
+    gate, a's gate and the body net. The body strips also come on met1. Rows stack by abutting at
+    their taps, where the tap implant overlaps by 0.125 um. Without interleave, a takes the left half
+    and b the right, and each source and drain bus covers its own half only. A net that a and b share
+    gets one bus over the whole row, so that b as a with source and drain exchanged makes one
+    switch of 2 x fingers with the two ends alike. Without b the row holds a alone.
+
+    kind "n" draws nfets on the substrate with p taps (vss); kind "p" draws pfets in an n-well with
+    n taps (vdd), which takes WELL beyond the taps. Without dummies the row ends at its devices.
     """
     cell = gdstk.Cell(name)
     pitch = max(PITCH, snap(length + 0.28))
     head = max(0.135, length / 2)
     top = width
+    # Move a pfet's gate heads and everything beyond them out, so that the poly contacts keep
+    # licon.9 (0.235 um) from the p diffusion
+    shift = 0.0 if kind == "n" else P_SHIFT
+    edge = TAP[1] + shift
 
     def band(limits, side):
-        return (top + limits[0], top + limits[1]) if side > 0 else (-limits[1], -limits[0])
+        if side > 0:
+            return top + limits[0] + shift, top + limits[1] + shift
+        return -limits[1] - shift, -limits[0] - shift
 
     def box(layer, x0, y0, x1, y1):
-        shape = (layer, snap(x0), snap(y0 + TAP[1]), snap(x1), snap(y1 + TAP[1]))
+        shape = (layer, snap(x0), snap(y0 + edge), snap(x1), snap(y1 + edge))
         cell.add(gdstk.rectangle(shape[1:3], shape[3:], layer=LAYERS[layer][0], datatype=LAYERS[layer][1]))
         return shape
 
@@ -132,22 +148,40 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
             for y in spread(y0, y1, size, space):
                 box(layer, x, y, x + size, y + size)
 
-    placed = arrange(fingers, a, b, pitch) if interleave else place([(a, fingers), (b, fingers)], pitch)
-    right = placed[-1][3] + pitch + FIRST_COLUMN
+    body, implant, tap_implant = ("vss", "nsdm", "psdm") if kind == "n" else ("vdd", "psdm", "nsdm")
+    devices = [a] if b is None else [a, b]
+    if b is None:
+        placed = place([(a, fingers)], pitch, dummies)
+    elif interleave:
+        placed = arrange(fingers, a, b, pitch)
+    else:
+        placed = place([(a, fingers), (b, fingers)], pitch, dummies)
+    right = placed[-1][3] + placed[-1][1] * pitch + FIRST_COLUMN
 
-    # Split the diffusion height into four buses, sources outside
-    bus_nets = [a["source"], a["drain"], b["drain"], b["source"]]
-    height = math.floor(((top - 0.1) - 3 * BUS_GAP) / 4 / GRID) * GRID
+    # Split the diffusion height into a bus a net, sources outside
+    bus_nets = [a["source"], a["drain"]] + ([] if b is None else [b["drain"], b["source"]])
+    bus_nets = list(dict.fromkeys(bus_nets))
+    count = len(bus_nets)
+    height = math.floor(((top - 0.1) - (count - 1) * BUS_GAP) / count / GRID) * GRID
+    slot, inset = height + BUS_GAP, 0.0
+    if height > WIDE_BUS:
+        # Keep buses well under 3 um, where met2 would need 0.28 um to the straps (m2.3b), and centre
+        # each in its share of the finger, away from the straps and off the other net's columns
+        slot = (top - 0.1) / count
+        height = WIDE_BUS
+        inset = snap((slot - height) / 2)
     buses = {}
     for index, net in enumerate(bus_nets):
-        upper = top - 0.05 - index * (height + BUS_GAP)
+        upper = snap(top - 0.05 - index * slot - inset)
         buses[net] = (upper - height, upper)
 
     # Straps: A's gate nearest the diffusion on top, B's nearest at the bottom
     straps = {(1, "a"): INNER, (1, "b"): OUTER, (-1, "b"): INNER, (-1, "a"): OUTER}
+    if b is None:
+        straps = {(1, "a"): INNER, (-1, "a"): INNER}
     pins, junctions = {}, {}
-    diff_left, diff_right = placed[0][3] - END, placed[-1][3] + pitch + END
-    box("nsdm", diff_left - 0.125, -0.125, diff_right + 0.125, top + 0.125)
+    diff_left, diff_right = placed[0][3] - END, placed[-1][3] + placed[-1][1] * pitch + END
+    box(implant, diff_left - 0.125, -0.125, diff_right + 0.125, top + 0.125)
 
     for device, count, flipped, first in placed:
         key = "a" if device is a else "b"
@@ -157,7 +191,7 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
 
         # Draw gates with a contacted head at both ends
         for gate in gates:
-            box("poly", gate - length / 2, -HEAD[0], gate + length / 2, top + HEAD[0])
+            box("poly", gate - length / 2, -HEAD[0] - shift, gate + length / 2, top + HEAD[0] + shift)
             for side in (1, -1):
                 y0, y1 = band(HEAD, side)
                 box("poly", gate - head, y0, gate + head, y1)
@@ -190,7 +224,7 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
 
         # Tie a dummy to the taps; take a device's heads to its straps
         if device is None:
-            box("met1", columns[0] - 0.13, -TAP[0] - 0.13, columns[-1] + 0.13, top + TAP[0] + 0.13)
+            box("met1", columns[0] - 0.13, -TAP[0] - shift - 0.13, columns[-1] + 0.13, top + TAP[0] + shift + 0.13)
             continue
         for side in (1, -1):
             strap = band(straps[(side, key)], side)
@@ -201,10 +235,12 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
                 box("via", gate - 0.075, middle - 0.075, gate + 0.075, middle + 0.075)
 
     # Join the top and bottom straps at both row ends, all four where a and b share a gate
-    shared = a["gate"] == b["gate"]
+    shared = b is not None and a["gate"] == b["gate"]
     for key, (x0, x1) in zip(("b", "a"), TIE_LINES):
+        if b is None and key == "b":
+            continue
         for left, rightmost in ((x0, x1), (right - x1, right - x0)):
-            box("met1", left, -TIE, rightmost, top + TIE)
+            box("met1", left, -TIE - shift, rightmost, top + TIE + shift)
             for (side, strap_key), limits in straps.items():
                 if strap_key != key and not shared:
                     continue
@@ -215,12 +251,14 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
 
     # Run the met2 buses and straps over the whole row
     middle = None
-    if not interleave:
-        middle = snap((placed[1][3] + fingers * pitch + placed[2][3]) / 2)
+    if not interleave and b is not None:
+        first, second = [island[3] for island in placed if island[0] is not None]
+        middle = snap((first + fingers * pitch + second) / 2)
     for net, (y0, y1) in buses.items():
         x0, x1 = 0, right
-        if middle is not None:
-            x0, x1 = (0, middle - BUS_GAP / 2) if net in (a["source"], a["drain"]) else (middle + BUS_GAP / 2, right)
+        owners = [device for device in devices if net in (device["source"], device["drain"])]
+        if middle is not None and len(owners) == 1:
+            x0, x1 = (0, middle - BUS_GAP / 2) if owners[0] is a else (middle + BUS_GAP / 2, right)
         pins.setdefault(net, []).append(box("met2", x0, y0, x1, y1))
     for (side, key), limits in straps.items():
         y0, y1 = band(limits, side)
@@ -229,29 +267,31 @@ def mos_row(name, a, b, fingers, length, width=8.0, interleave=True):
         y0, y1 = band(NPC, side)
         box("npc", diff_left, y0, diff_right, y1)
 
-    # Tap the substrate along both long edges
+    # Tap the body along both long edges
     for side in (1, -1):
         y0, y1 = band(TAP, side)
         middle = (y0 + y1) / 2
         low, high = band(PSDM, side)
-        box("psdm", 0, low, right, high)
+        box(tap_implant, 0, low, right, high)
         box("tap", 0.125, y0, right - 0.125, y1)
         cuts("licon", 0.245, middle - 0.085, right - 0.245, middle + 0.085, 0.17, 0.17)
         box("li", 0.16, middle - 0.165, right - 0.16, middle + 0.165)
         cuts("mcon", 0.245, middle - 0.085, right - 0.245, middle + 0.085, 0.17, 0.19)
         cuts("via", 0.1, middle - 0.075, right - 0.1, middle + 0.075, 0.15, 0.17)
-        pins.setdefault("vss", []).extend(box(layer, 0, y0, right, y1) for layer in ("met1", "met2"))
+        pins.setdefault(body, []).extend(box(layer, 0, y0, right, y1) for layer in ("met1", "met2"))
+    if kind == "p":
+        box("nwell", 0.125 - WELL, -edge - WELL, right - 0.125 + WELL, top + edge + WELL)
 
-    devices, centres = {}, centroids(placed, pitch)
-    for device in (a, b):
-        devices[device["name"]] = dict(
+    sizes, centres = {}, centroids(placed, pitch)
+    for device in devices:
+        sizes[device["name"]] = dict(
             w=fingers * width, l=length, nf=fingers, rg=round(gate_resistance(width, length, fingers), 2),
             centroid=round(centres[device["name"]], 3),
             **{key: round(value, 4) for key, value in junctions[device["name"]].items()})
     for shapes in pins.values():
         shapes.sort(key=lambda shape: (-shape[2], shape[0]))
-    size = (snap(right), snap(top + 2 * TAP[1]))
-    return cell, pins, devices, size
+    size = (snap(right), snap(top + 2 * edge))
+    return cell, pins, sizes, size
 
 
 # Device pairs of circuits/lna_core.spice, one row each
@@ -269,10 +309,43 @@ CORE_ROWS = [
 ]
 
 
+def switch(name, first, gate, second):
+    """The two halves of a differential switch, the second with source and drain exchanged."""
+    return (dict(name=f"{name}a", source=first, gate=gate, drain=second),
+            dict(name=f"{name}b", source=second, gate=gate, drain=first))
+
+
+# Gain-step devices, one row each: the switches, then the mode inverters. A switch's halves are one
+# schematic device, with fingers a half. Each row ends in its kind and carries no dummies, which
+# would only add their taps' capacitance to the switched nets.
+GAIN_STEP_ROWS = [
+    ("sg1_row", *switch("xsg1", "g1p", "lgb", "g1n"), 5, 0.15, 10.0, False, "p", False),
+    ("sg2_row", dict(name="xsg2", source="g2p", gate="lgi", drain="g2n"), None, 1, 0.15, 8.0, False, "n", False),
+    ("ssh_row", *switch("xssh", "shp", "lgi", "shn"), 2, 0.15, 10.0, False, "n", False),
+    ("sout_row", *switch("xsout", "ocp", "lgb", "ocn"), 2, 0.15, 12.0, False, "p", False),
+    ("inv1n_row", dict(name="xinv1n", source="vss", gate="low_gain", drain="lgb"), None, 1, 0.15, 1.0, False, "n",
+     False),
+    ("inv2n_row", dict(name="xinv2n", source="vss", gate="lgb", drain="lgi"), None, 1, 0.15, 2.0, False, "n", False),
+    ("inv1p_row", dict(name="xinv1p", source="vdd", gate="low_gain", drain="lgb"), None, 1, 0.15, 2.0, False, "p",
+     False),
+    ("inv2p_row", dict(name="xinv2p", source="vdd", gate="lgb", drain="lgi"), None, 1, 0.15, 4.0, False, "p", False),
+]
+
+
+def joined(devices):
+    """Size and junctions of a switch drawn as two halves, with drain on the first half's source."""
+    first, second = devices.values()
+    return dict(w=first["w"] + second["w"], nf=first["nf"] + second["nf"],
+                ad=first["as"] + second["ad"], pd=first["ps"] + second["pd"],
+                **{"as": first["ad"] + second["as"], "ps": first["pd"] + second["ps"]})
+
+
 if __name__ == "__main__":
     # Print sizes, junctions, gate centroids and gate resistance (Ohm) of every row
-    for name, a, b, fingers, length, finger, interleave in CORE_ROWS:
-        cell, pins, devices, (width, height) = mos_row(name, a, b, fingers, length, finger, interleave)
+    for name, a, b, fingers, length, finger, interleave, *options in CORE_ROWS + GAIN_STEP_ROWS:
+        cell, pins, devices, (width, height) = mos_row(name, a, b, fingers, length, finger, interleave, *options)
         print(f"{name}: {width:.3f} x {height:.3f} um")
         for device, values in devices.items():
             print(f"  {device}:", " ".join(f"{key}={value:g}" for key, value in values.items()))
+        if b is not None and a["gate"] == b["gate"] and a["source"] == b["drain"]:
+            print(f"  {name[:-4]} whole:", " ".join(f"{key}={value:g}" for key, value in joined(devices).items()))

@@ -19,6 +19,13 @@ Cw2 g1n vss {g1n}
 Cw3 g3p vss 10f
 Cw4 g3n vss {g3n}
 Cw5 g1p g1n 0.5f
+Cw6 g2p vss 12f
+Cw7 g2n vss 12f
+Cw8 g2p g2n 1f
+Cw9 shp inp 3f
+Cw10 shn inn 3f
+Cw11 ocp vss 4f
+Cw12 ocn vss 4.5f
 .ends lna_core
 """
 
@@ -32,16 +39,19 @@ def write(tmp_path, g1n="21f", g3n="10f"):
 def test_known_totals(tmp_path):
     print("checking the sums of a small netlist")
     rows = balance(write(tmp_path))
-    assert [(row[0], row[2]) for row in rows] == [("g1p", "g1n"), ("g3p", "g3n")]
+    assert [(row[0], row[2]) for row in rows] == [("g1p", "g1n"), ("g3p", "g3n"), ("g2p", "g2n"), ("shp", "shn"),
+                                                  ("ocp", "ocn")]
     assert rows[0][1] == pytest.approx(22.0)
     assert rows[0][3] == pytest.approx(21.5)
     assert rows[1][1] == pytest.approx(rows[1][3])
+    assert rows[2][1] == pytest.approx(13.0) and rows[2][3] == pytest.approx(13.0)
+    assert rows[4][3] - rows[4][1] == pytest.approx(0.5)
 
 
 @pytest.mark.parametrize("g1n, g3n", [("30f", "4e-15"), ("5f", "25f")])
 def test_unequal_both_ways(tmp_path, g1n, g3n):
     print(f"checking g1n={g1n}, g3n={g3n}")
-    first, second = balance(write(tmp_path, g1n, g3n))
+    first, second, *_ = balance(write(tmp_path, g1n, g3n))
     assert (first[1] > first[3]) == (g1n == "5f")
     assert (second[1] > second[3]) == (g3n == "4e-15")
 

@@ -4,7 +4,7 @@ PYTHON ?= python3
 SHELL := /bin/bash
 SIGNOFF ?= signoff
 # The benches of the main job; the model and compression benches take minutes and run with the sign-off
-BENCHES = ac noise noise_gate loop kick sparams twotone whole supply model_ac
+BENCHES = ac noise noise_gate loop kick sparams twotone whole supply model_ac gain_step mode
 # Cores for the main job's simulations
 JOBS ?= $(shell nproc)
 CONFIGS = $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -2,11 +2,14 @@ LNA kick response
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 .param rsource=50
 
 * Supply and device, with the pair's loop closed by its route here so that the core outputs are reachable
 vdd vdd 0 {vdd}
-xdut inp inn outp outn coutp coutn fbp fbn vdd 0 lna_open
+vlg low_gain 0 {lg * vdd}
+xdut inp inn outp outn coutp coutn fbp fbn low_gain vdd 0 lna_open
 xroute coutp coutn fbp fbn 0 pair_route
 
 * Source resistors, raised to 1 TOhm for the open-input run

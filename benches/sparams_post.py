@@ -7,7 +7,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import add_run_directory, figure, progress, run_directory, run_post
+from measure import add_run_directory, figure, gain_mode, progress, run_directory, run_post
 from measure.twoport import check_forward, differential, pad_capacitance_budget, read_sparameters, stability
 
 
@@ -15,7 +15,8 @@ def main():
     parser = argparse.ArgumentParser(description="Rollett K and |Delta| of the differential two-port")
     add_run_directory(parser)
     parser.add_argument("--forward-mhz", type=float, default=500, help="where the port order is checked")
-    parser.add_argument("--least-gain-db", type=float, default=0, help="least |Sdd21| at --forward-mhz")
+    parser.add_argument("--least-gain-db", type=float,
+                        help="least |Sdd21| at --forward-mhz (default: 0 dB in high gain, -6 dB in low gain)")
     parser.add_argument("--s11-limit-db", type=float, default=-9, help="S11 that the pads' capacitance may reach")
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
@@ -25,7 +26,11 @@ def main():
     progress(f"sparams: reading {path}")
     frequency, matrix = read_sparameters(path)
     sdd = differential(matrix)
-    check_forward(frequency, sdd, arguments.forward_mhz * 1e6, arguments.least_gain_db)
+    # Low gain has about 1 dB of |Sdd21| into the 50 Ohm ports, so its port-order check sits lower
+    least = arguments.least_gain_db
+    if least is None:
+        least = {"high": 0.0, "low": -6.0}[gain_mode()]
+    check_forward(frequency, sdd, arguments.forward_mhz * 1e6, least)
 
     result = stability(frequency, sdd)
     progress(

@@ -2,10 +2,13 @@ LNA supply rejection and DC levels
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 
 * Supply with the tone, and device
 vdd vdd 0 dc {vdd} ac 1
-xdut inp inn outp outn vdd 0 lna_top
+vlg low_gain 0 {lg * vdd}
+xdut inp inn outp outn low_gain vdd 0 lna_top
 
 * Source: 50 Ohm per side through the fixture's 1 nF capacitors, quiet
 vsp sp 0 dc 0

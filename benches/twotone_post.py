@@ -7,32 +7,38 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import add_run_directory, figure, parse_list, progress, run_directory, run_post
+from measure import add_run_directory, figure, gain_mode, parse_list, progress, run_directory, run_post
 from measure.records import check_time, read_record
 from measure.spectrum import two_tone
 from measure.stack import least_margins
 
 
-def level_file(level):
-    sign = "m" if level < 0 else "p"
-    return f"twotone_{sign}{abs(level):g}.txt"
+# Levels per tone of each gain mode, in the deck's order
+LEVELS_DBM = {"high": "-35,-30,-25", "low": "-33,-28,-23"}
+
+
+def level_file(index):
+    return f"twotone_{index}.txt"
 
 
 def main():
     parser = argparse.ArgumentParser(description="IIP3 and slopes from the two-tone records of one run")
     add_run_directory(parser)
-    parser.add_argument("--levels-dbm", default="-35,-30,-25", help="available power per tone, one record each")
+    parser.add_argument("--levels-dbm", help="available power per tone, one record each (default: the gain mode's)")
     parser.add_argument("--tones-mhz", default="300,310")
     parser.add_argument("--window-ns", type=float, default=200, help="whole beat periods at the record's end")
-    parser.add_argument("--stack-record", default="stack_m25.txt", help="probe margins at the largest level")
+    parser.add_argument("--stack-record", default="stack_top.txt", help="probe margins at the largest level")
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
 
     # Read one record per level
     tones = [value * 1e6 for value in parse_list(arguments.tones_mhz)]
+    mode = gain_mode()
+    levels = parse_list(arguments.levels_dbm or LEVELS_DBM[mode])
+    progress(f"twotone: {mode} gain, levels {', '.join(f'{level:g}' for level in levels)} dBm per tone")
     records = []
-    for level in parse_list(arguments.levels_dbm):
-        path = folder / level_file(level)
+    for index, level in enumerate(levels):
+        path = folder / level_file(index)
         progress(f"twotone: reading {path}")
         record = read_record(path, required=("vout",))
         records.append((level, check_time(record), record.real("vout")))

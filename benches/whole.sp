@@ -9,8 +9,8 @@ LNA start-up, idle power and transient gain
 * Two copies of the LNA, one on a 1 us supply ramp and one on a 50 us ramp; both get the tone at 53 us
 vdd1 vdd1 0 dc {vdd} pwl(0 0 1u {vdd})
 vdd50 vdd50 0 dc {vdd} pwl(0 0 50u {vdd})
-xfast inp1 inn1 outp1 outn1 vdd1 0 lna_top
-xslow inp50 inn50 outp50 outn50 vdd50 0 lna_top
+xfast inp1 inn1 outp1 outn1 0 vdd1 0 lna_top
+xslow inp50 inn50 outp50 outn50 0 vdd50 0 lna_top
 
 * Sources: 50 Ohm per side through the fixture's 1 nF capacitors
 vs1p sp1 0 dc 0 sin(0 {amplitude} 500e6 53u)

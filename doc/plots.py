@@ -150,7 +150,7 @@ def read_noise(folder, corners, band):
     low, high = band
     sweeps = {}
     for corner, run in run_folders(folder, corners, "model").items():
-        path = run / "block_noise.txt"
+        path = run / "high_gain" / "block_noise.txt"
         progress(f"plots: reading {path}")
         record = read_record(path, required=("nf_db",))
         frequency = frequency_scale(record, low, high)
@@ -175,9 +175,8 @@ def fit_intercept(levels):
     return Intercept(levels, float(np.mean(fund - pins)), float(np.mean(im3 - 3 * pins)))
 
 
-def twotone_file(level):
-    sign = "m" if level < 0 else "p"
-    return f"twotone_{sign}{abs(level):g}.txt"
+def twotone_file(index):
+    return f"twotone_{index}.txt"
 
 
 def read_twotone(folder, corners, levels=TWOTONE_LEVELS, tones=TWOTONE_TONES, window=TWOTONE_WINDOW):
@@ -186,8 +185,8 @@ def read_twotone(folder, corners, levels=TWOTONE_LEVELS, tones=TWOTONE_TONES, wi
     for corner, run in run_folders(folder, corners, "twotone").items():
         records = []
         # Measure every level over the post step's window
-        for level in levels:
-            path = run / twotone_file(level)
+        for index, level in enumerate(levels):
+            path = run / twotone_file(index)
             progress(f"plots: reading {path}")
             record = read_record(path, required=("vout",))
             records.append((level, check_time(record), record.real("vout")))

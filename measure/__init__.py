@@ -37,6 +37,15 @@ def parse_list(text):
         raise MeasureError(f"'{text}' is not a comma-separated list of numbers") from None
 
 
+def gain_mode():
+    """The gain mode that the sign-off's lg parameter sets for this run, high when it sets none."""
+    value = os.environ.get("SIGNOFF_LG", "0")
+    try:
+        return "low" if float(value) > 0.5 else "high"
+    except ValueError:
+        raise MeasureError(f"SIGNOFF_LG is '{value}', not a number") from None
+
+
 def run_post(main):
     """Run a post step, turning a MeasureError into a message and exit status 1."""
     try:
@@ -50,6 +59,7 @@ __all__ = [
     "MeasureError",
     "add_run_directory",
     "figure",
+    "gain_mode",
     "parse_list",
     "progress",
     "read_record",

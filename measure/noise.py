@@ -25,6 +25,7 @@ GROUPS = [
     ("rb2", r".*xcore\.xrb2[pn]\d*"),
     ("bias", r".*(xbias|xreplica)\..*|.*xcore\.x(mb|rbd).*"),
     ("buffer", r".*xbuffer\..*"),
+    ("step", r".*xcore\.x(inv[12][pn]|sg[12]|ssh|sout|rsh[pn]\d*|rout[pn])"),
 ]
 
 REFERENCE_KELVIN = 290.0
@@ -126,7 +127,10 @@ def contributors(values):
 
 # Nets that name a group in an extracted core, whose devices are renumbered
 GATE_GROUPS = {"g1p": "m1", "g1n": "m1", "vcas": "m1c", "g2p": "m2", "g2n": "m2", "g3p": "m3", "g3n": "m3"}
+# The gain step's switches are named by their gate nets and its shunt strips by their switch-side nets
+STEP_GATES = ("low_gain", "lgb", "lgi")
 RESISTOR_GROUPS = [
+    ("step", ("shp", "shn", "ocp", "ocn")),
     ("rl", ("coutp", "coutn")), ("m2", ("s2p", "s2n")), ("m3", ("s3p", "s3n")),
     ("rg", ("g1p", "g1n", "rgp", "rgn")), ("r3", ("g3p", "g3n", "r3p", "r3n")),
     ("rb2", ("g2p", "g2n", "rb2p*", "rb2n*")),
@@ -144,8 +148,8 @@ def core_groups(text, cell="lna_core"):
             continue
         name = words[0].lower()
         model = next((word for word in words[1:] if word.startswith("sky130_fd_pr__")), "")
-        if "nfet" in model:
-            groups[name] = GATE_GROUPS.get(words[2], "other")
+        if "fet" in model:
+            groups[name] = "step" if words[2] in STEP_GATES else GATE_GROUPS.get(words[2], "other")
         elif "res_high_po" in model:
             nets = words[1:3]
             groups[name] = next((group for group, names in RESISTOR_GROUPS

@@ -245,37 +245,72 @@ def test_schedule_without_the_last_level_fails(compressed):
         run_staircase(time, level, vout, schedule)
 
 
-# Post step, run as the sign-off runs it, with the synthetic staircase's schedule
-SCHEDULE_OPTIONS = ("--levels-dbm=" + ",".join(f"{pin:g}" for pin in LEVELS_DBM),
+# Post step, run as the sign-off runs it, with the synthetic staircase's schedule in both gain modes
+SCHEDULE = ",".join(f"{pin:g}" for pin in LEVELS_DBM)
+SCHEDULE_OPTIONS = (f"--levels-dbm={SCHEDULE}", f"--low-gain-levels-dbm={SCHEDULE}",
                     f"--first-hold-ns={FIRST_HOLD * 1e9:g}", f"--hold-ns={HOLD * 1e9:g}")
+LOW_GAIN_VSAT = 0.3
 
 
-def write_staircase(folder, time, level, vout):
+def write_staircase(folder, time, level, vout, name="compression_0", column="level"):
     margins = {name: 0.2 + 0.01 * np.sin(2 * math.pi * 3e6 * time + index)
                for index, name in enumerate(("m1p", "m1n", "m1cp", "m1cn", "m2p", "m2n", "m3p", "m3n"))}
-    write_record(folder / "compression.txt", "time", time, {"level": level, "vin": level, "vout": vout, **margins})
+    write_record(folder / name, "time", time, {column: level, "vin": level, "vout": vout, **margins})
 
 
-def test_post_step_prints_the_known_p1db(tmp_path, compressed):
-    write_staircase(tmp_path, *compressed)
+def write_modes(folder, high, low):
+    write_staircase(folder, *high)
+    write_staircase(folder, *low, name="compression_1", column="level_low")
+
+
+@pytest.fixture(scope="module")
+def low_gain():
+    return synthetic_staircase(LEVELS_DBM, LOW_GAIN_VSAT)
+
+
+def test_post_step_prints_the_known_p1db(tmp_path, compressed, low_gain):
+    write_modes(tmp_path, compressed, low_gain)
     result = run_post_step(POST, tmp_path, *SCHEDULE_OPTIONS)
     print(result.stderr)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout)["p1db_dbm"] == pytest.approx([known_p1db(VSAT)], abs=0.1)
+    found = figures(result.stdout)
+    assert found["p1db_dbm"] == pytest.approx([known_p1db(VSAT)], abs=0.1)
+    assert found["lg_p1db_dbm"] == pytest.approx([known_p1db(LOW_GAIN_VSAT)], abs=0.1)
+    assert found["p1db_step_db"] == pytest.approx([known_p1db(LOW_GAIN_VSAT) - known_p1db(VSAT)], abs=0.1)
 
 
-def test_post_step_fails_on_a_missing_column(tmp_path, compressed):
+def test_post_step_keeps_the_step_sign(tmp_path, compressed, low_gain):
+    # Swap the modes' records: the step turns negative by the same amount
+    write_modes(tmp_path, low_gain, compressed)
+    result = run_post_step(POST, tmp_path, *SCHEDULE_OPTIONS)
+    print(result.stderr)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout)["p1db_step_db"] == pytest.approx(
+        [known_p1db(VSAT) - known_p1db(LOW_GAIN_VSAT)], abs=0.1)
+
+
+def test_post_step_fails_without_the_low_gain_record(tmp_path, compressed):
+    write_staircase(tmp_path, *compressed)
+    result = run_post_step(POST, tmp_path, *SCHEDULE_OPTIONS)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "compression_1" in result.stderr
+    assert "p1db_dbm" not in result.stdout
+
+
+def test_post_step_fails_on_a_missing_column(tmp_path, compressed, low_gain):
+    write_modes(tmp_path, compressed, low_gain)
     time, level, vout = compressed
-    write_record(tmp_path / "compression.txt", "time", time, {"level": level, "vout": vout})
+    write_record(tmp_path / "compression_0", "time", time, {"level": level, "vout": vout})
     result = run_post_step(POST, tmp_path, *SCHEDULE_OPTIONS)
     print(result.stderr)
     assert result.returncode != 0
     assert "p1db_dbm" not in result.stdout
 
 
-def test_post_step_fails_on_a_garbled_record(tmp_path, compressed):
-    write_staircase(tmp_path, *compressed)
-    path = tmp_path / "compression.txt"
+def test_post_step_fails_on_a_garbled_record(tmp_path, compressed, low_gain):
+    write_modes(tmp_path, compressed, low_gain)
+    path = tmp_path / "compression_1"
     text = path.read_text()
     path.write_text(text[: len(text) // 3] + "garbled 1.0\n")
     result = run_post_step(POST, tmp_path, *SCHEDULE_OPTIONS)
@@ -284,16 +319,18 @@ def test_post_step_fails_on_a_garbled_record(tmp_path, compressed):
     assert "p1db_dbm" not in result.stdout
 
 
-def test_bench_schedule_matches_the_post_step():
+@pytest.mark.parametrize("source, node, constant", [("vlevel", "level", "LEVELS_DBM"),
+                                                    ("vlevel_low", "level_low", "LOW_GAIN_LEVELS_DBM")])
+def test_bench_schedule_matches_the_post_step(source, node, constant):
     # Read the deck's staircase and hold it against the post step's defaults
     import re
 
     deck = (ROOT / "benches" / "compression.sp").read_text()
-    text = re.search(r"(?ms)^vlevel level 0 pwl\((.*?)\)\s*$", deck)[1].replace("\n+", " ")
+    text = re.search(rf"(?ms)^{source} {node} 0 pwl\((.*?)\)\s*$", deck)[1].replace("\n+", " ")
     pairs = re.findall(r"(\d+)n? \{amplitude\((-?\d+)\)\}", text)
-    print(f"compression: the deck holds {len(pairs)} points")
+    print(f"compression: {source} holds {len(pairs)} points")
     post = (ROOT / "benches" / "compression_post.py").read_text()
-    levels = [float(value) for value in re.search(r'LEVELS_DBM = "([^"]+)"', post)[1].split(",")]
+    levels = [float(value) for value in re.search(rf'^{constant} = "([^"]+)"', post, re.M)[1].split(",")]
     first = float(re.search(r'"--first-hold-ns", type=float, default=(\d+)', post)[1]) * 1e-9
     hold = float(re.search(r'"--hold-ns", type=float, default=(\d+)', post)[1]) * 1e-9
     ends = hold_ends(len(levels), first, hold)
@@ -305,7 +342,7 @@ def test_bench_schedule_matches_the_post_step():
     assert [float(level) for level in dict.fromkeys(level for _, level in pairs)] == levels
     for level, end in zip(levels, ends):
         assert max(held[level]) == pytest.approx(end, abs=1e-12), level
-    assert float(re.search(r"(?m)^tran \S+ (\d+)n", deck)[1]) * 1e-9 == pytest.approx(ends[-1], abs=1e-12)
+    assert float(re.search(r"(?m)^\s*tran \S+ (\d+)n", deck)[1]) * 1e-9 == pytest.approx(ends[-1], abs=1e-12)
 
 
 def reflection_record(impedance, frequency=FREQUENCY, amplitude=0.3):

@@ -130,6 +130,9 @@ X7 s3n vss vss sky130_fd_pr__res_high_po_1p41 l=5
 X8 vg1 rgp vss sky130_fd_pr__res_high_po_0p35 l=9.08
 X9 vbn r3n vss sky130_fd_pr__res_high_po_0p35 l=9.08
 X10 g1p inn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
+X11 g1p lgb g1n vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15
+X12 coutp ocp vss sky130_fd_pr__res_high_po_5p73 l=1.8
+X13 shp lgi shn vss sky130_fd_pr__nfet_01v8 w=10 l=0.15
 .ends
 """
 
@@ -137,7 +140,7 @@ X10 g1p inn sky130_fd_pr__cap_mim_m3_1 l=11 w=11
 def test_extracted_devices_are_grouped_by_their_nets():
     groups = core_groups(EXTRACTED)
     assert groups == {"x0": "m2", "x1": "m1", "x2": "m1c", "x3": "m3", "x4": "other", "x5": "rb2",
-                      "x6": "rl", "x7": "m3", "x8": "rg", "x9": "r3"}
+                      "x6": "rl", "x7": "m3", "x8": "rg", "x9": "r3", "x11": "step", "x12": "step", "x13": "step"}
 
 
 def test_extracted_split_uses_the_groups(tmp_path):

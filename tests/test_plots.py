@@ -24,7 +24,7 @@ US = 1e-6
 
 def run_folder(base, corner, extracted=True):
     folder = base / corner
-    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "high_gain").mkdir(parents=True, exist_ok=True)
     header = "* lna_core, extracted by Magic" if extracted else "* cells from circuits/"
     (folder / "cells.spice").write_text(f"{header}\n.subckt lna_core inp inn\n.ends\n")
     return folder
@@ -59,7 +59,7 @@ def test_schematic_run_is_named(tmp_path):
 
 
 def write_noise(base, corner, frequency, nf_db):
-    write_record(run_folder(base, corner) / "block_noise.txt", "frequency", frequency, {"nf_db": nf_db})
+    write_record(run_folder(base, corner) / "high_gain" / "block_noise.txt", "frequency", frequency, {"nf_db": nf_db})
 
 
 def test_noise_keeps_the_band(tmp_path):
@@ -84,7 +84,7 @@ def test_noise_short_of_the_band_fails(tmp_path):
 
 
 def test_noise_with_another_scale_fails(tmp_path):
-    write_record(run_folder(tmp_path, "tt") / "block_noise.txt", "time", decades(10e6, 3e9), {"nf_db": np.ones(51)})
+    write_record(run_folder(tmp_path, "tt") / "high_gain" / "block_noise.txt", "time", decades(10e6, 3e9), {"nf_db": np.ones(51)})
     with pytest.raises(MeasureError, match="not frequency"):
         plots.read_noise(tmp_path, ["tt"], BAND)
 
@@ -100,10 +100,10 @@ def write_twotone(folder, gain=4.0, iip3_dbm=0.0):
     """Cubic outputs whose IM3 lies 2 (IIP3 - Pin) dB below the fundamental."""
     cubic = -4 * gain / (3 * tone_amplitude(iip3_dbm) ** 2)
     time = np.arange(0, 300e-9 + 1e-15, 20e-12)
-    for level in plots.TWOTONE_LEVELS:
+    for index, level in enumerate(plots.TWOTONE_LEVELS):
         low, high = plots.TWOTONE_TONES
         x = tone_amplitude(level) * (np.cos(2 * math.pi * low * time) + np.cos(2 * math.pi * high * time + 0.4))
-        write_record(folder / plots.twotone_file(level), "time", time, {"vout": gain * x + cubic * x**3})
+        write_record(folder / plots.twotone_file(index), "time", time, {"vout": gain * x + cubic * x**3})
 
 
 def test_iip3_lies_on_the_fit_lines(tmp_path):
@@ -160,8 +160,8 @@ def test_startup_is_timed_from_the_crossing(tmp_path):
 def test_missing_record_fails(tmp_path):
     folder = run_folder(tmp_path, "tt")
     write_twotone(folder)
-    (folder / "twotone_m30.txt").unlink()
-    with pytest.raises(MeasureError, match="twotone_m30.txt: missing file"):
+    (folder / "twotone_1.txt").unlink()
+    with pytest.raises(MeasureError, match="twotone_1.txt: missing file"):
         plots.read_twotone(tmp_path, ["tt"])
 
 
@@ -175,7 +175,7 @@ def test_missing_corner_fails(tmp_path):
 def test_garbled_record_fails(tmp_path, row):
     folder = run_folder(tmp_path, "tt")
     write_noise(tmp_path, "tt", decades(10e6, 3e9), np.full(51, 3.0))
-    path = folder / "block_noise.txt"
+    path = folder / "high_gain" / "block_noise.txt"
     lines = path.read_text().splitlines()
     lines[20] = row
     path.write_text("\n".join(lines) + "\n")

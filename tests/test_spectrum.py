@@ -78,15 +78,15 @@ STACK_LEAST = {"m1p": 0.21, "m1n": 0.18, "m1cp": 0.09, "m1cn": 0.12, "m2p": 0.04
 
 
 def write_levels(folder, records):
-    for level, time, vout in records:
-        write_record(folder / f"twotone_m{abs(level)}.txt", "time", time, {"vout": vout})
+    for index, (level, time, vout) in enumerate(records):
+        write_record(folder / f"twotone_{index}.txt", "time", time, {"vout": vout})
 
     # Add the stack probes of the largest level, each dipping 50 mV below its mean at its own time
     time = records[-1][1]
     columns = {}
     for index, (name, least) in enumerate(STACK_LEAST.items()):
         columns[name] = least + 0.05 * (1 - np.cos(2 * math.pi * 10e6 * time + index))
-    write_record(folder / "stack_m25.txt", "time", time, columns)
+    write_record(folder / "stack_top.txt", "time", time, columns)
 
 
 def run_script(folder, *options):
@@ -254,33 +254,33 @@ def test_script_prints_every_level_and_step(tmp_path):
 
 def test_script_fails_without_the_stack_record(tmp_path):
     write_levels(tmp_path, quiet_records())
-    (tmp_path / "stack_m25.txt").unlink()
+    (tmp_path / "stack_top.txt").unlink()
     result = run_script(tmp_path)
     print(result.stderr)
     assert result.returncode != 0
-    assert "stack_m25.txt" in result.stderr
+    assert "stack_top.txt" in result.stderr
     assert "m1_margin_v" not in result.stdout
 
 
 def test_script_fails_on_missing_file(tmp_path):
     write_levels(tmp_path, cubic_records())
-    (tmp_path / "twotone_m30.txt").unlink()
+    (tmp_path / "twotone_1.txt").unlink()
     result = run_script(tmp_path)
     print(result.stderr)
     assert result.returncode != 0
-    assert "twotone_m30.txt: missing file" in result.stderr
+    assert "twotone_1.txt: missing file" in result.stderr
     assert "iip3_dbm" not in result.stdout
 
 
 def test_script_fails_on_garbled_file(tmp_path):
     write_levels(tmp_path, cubic_records())
-    path = tmp_path / "twotone_m25.txt"
+    path = tmp_path / "twotone_2.txt"
     text = path.read_text()
     path.write_text(text[: len(text) // 2])
     result = run_script(tmp_path)
     print(result.stderr)
     assert result.returncode != 0
-    assert "twotone_m25.txt" in result.stderr
+    assert "twotone_2.txt" in result.stderr
 
 
 def test_script_needs_a_run_folder():
@@ -288,3 +288,41 @@ def test_script_needs_a_run_folder():
     result = subprocess.run([sys.executable, str(SCRIPT)], cwd=ROOT, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_DIR" in result.stderr
+
+
+def test_script_reads_the_low_gain_levels(tmp_path, monkeypatch):
+    # Records made at the low-gain levels, 2 dB above the high-gain ones, read 2 dB low under the high-gain schedule
+    records = [(level + 2, time, cubic_output(time, level + 2, iip3_dbm=5.0)) for level, time, _ in quiet_records()]
+    write_levels(tmp_path, records)
+    monkeypatch.setenv("SIGNOFF_LG", "1")
+    low = run_script(tmp_path)
+    monkeypatch.setenv("SIGNOFF_LG", "0")
+    high = run_script(tmp_path)
+    print(low.stderr, high.stderr)
+    assert low.returncode == 0 and high.returncode == 0
+    assert figures(low.stdout)["iip3_dbm"] == pytest.approx([5.0] * 3, abs=0.3)
+    assert figures(high.stdout)["iip3_dbm"] == pytest.approx([3.0] * 3, abs=0.3)
+
+
+def test_script_fails_on_a_garbled_mode(tmp_path, monkeypatch):
+    write_levels(tmp_path, quiet_records())
+    monkeypatch.setenv("SIGNOFF_LG", "low")
+    result = run_script(tmp_path)
+    print(result.stderr)
+    assert result.returncode != 0
+    assert "iip3_dbm" not in result.stdout
+
+
+def test_bench_levels_match_the_post_step():
+    # Read the deck's level formula and hold it against the post step's schedules
+    import re
+
+    deck = (ROOT / "benches" / "twotone.sp").read_text()
+    low, high, step = (float(value) for value in
+                       re.search(r"ptone=\{\(lg > 0\.5 \? (-?\d+) : (-?\d+)\) \+ (\d+) \* level\}", deck).groups())
+    post = (ROOT / "benches" / "twotone_post.py").read_text()
+    schedules = {mode: [float(value) for value in text.split(",")]
+                 for mode, text in re.findall(r'"(high|low)": "([^"]+)"', post)}
+    print(f"twotone: deck starts at {high:g} and {low:g} dBm in {step:g} dB steps; post step {schedules}")
+    assert schedules["high"] == [high + step * index for index in range(3)]
+    assert schedules["low"] == [low + step * index for index in range(3)]

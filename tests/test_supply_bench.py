@@ -26,7 +26,7 @@ def known_cell(split=SPLIT, low_pass=False):
     filter_lines = f"rh vdd h {resistance:g}\nch h vss {capacitance:.6e}" if low_pass else \
         f"ch vdd h {capacitance:.6e}\nrh h vss {resistance:g}"
     return f"""* Known supply paths
-.subckt lna_top inp inn outp outn vdd vss
+.subckt lna_top inp inn outp outn low_gain vdd vss
 eip inp vss vdd vss {PIN_SHARES[0]:g}
 ein inn vss vdd vss {PIN_SHARES[1]:g}
 {filter_lines}

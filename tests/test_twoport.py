@@ -182,6 +182,22 @@ def test_script_on_ngspice_attenuator():
     assert run_script(CASES / "sparams_attenuator").returncode != 0
 
 
+def test_port_check_follows_the_gain_mode(tmp_path, monkeypatch):
+    # A two-port with -3 dB forward passes the low-gain mode's -6 dB check and fails the high-gain 0 dB one
+    weak = amplifier()
+    weak[:, 1, 0] *= 10 ** (-3 / 20) / 5
+    write_sparameters(tmp_path / "sparams.txt", FREQUENCY, two_sides(weak))
+    results = {}
+    for mode in ("1", "0"):
+        monkeypatch.setenv("SIGNOFF_LG", mode)
+        results[mode] = run_script(tmp_path)
+        print(mode, results[mode].stderr)
+    assert results["1"].returncode == 0, results["1"].stderr
+    assert "k_min" in results["1"].stdout
+    assert results["0"].returncode != 0
+    assert "k_min" not in results["0"].stdout
+
+
 def test_script_fails_on_swapped_ports(tmp_path):
     write_sparameters(tmp_path / "sparams.txt", FREQUENCY, reorder(two_sides(amplifier()), [2, 3, 0, 1]))
     result = run_script(tmp_path)

@@ -42,6 +42,16 @@ def command_deck(template, title, header, cells, osdi=None):
     return title + "\n" + "\n".join(body) + "\n"
 
 
+def set_parameters(text, values):
+    """Replace the value of each named '.param' line of a deck, which must hold exactly one."""
+    for name, value in values.items():
+        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
+        text, count = pattern.subn(f".param {name}={value:.10g}", text)
+        if count != 1:
+            raise MeasureError(f"the deck has {count} '.param {name}=' lines, one was expected")
+    return text
+
+
 def run_ngspice(deck, folder, timeout):
     """Run one deck in batch mode, failing on a non-zero exit or an error line."""
     deck = Path(deck)

@@ -2,11 +2,14 @@ LNA responses for the model fit
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 
 vdd vdd 0 {vdd}
+vlg low_gain 0 {lg * vdd}
 
 * Loaded copy: 50 Ohm per side through the fixture's 1 nF capacitors, into the mixer load
-xloaded inpl innl outpl outnl vdd 0 lna_top
+xloaded inpl innl outpl outnl low_gain vdd 0 lna_top
 vspl spl 0 dc 0 ac 0.5
 vsnl snl 0 dc 0 ac 0.5 180
 rspl spl apl 50
@@ -18,7 +21,7 @@ cloadn outnl 0 500f
 rload outpl outnl 20k
 
 * Open copy: the same source, nothing on the outputs
-xopen inpo inno outpo outno vdd 0 lna_top
+xopen inpo inno outpo outno low_gain vdd 0 lna_top
 vspo spo 0 dc 0 ac 0.5
 vsno sno 0 dc 0 ac 0.5 180
 rspo spo apo 50
@@ -27,7 +30,7 @@ ccpo apo inpo 1n
 ccno ano inno 1n
 
 * Driven copy: source resistors to ground, 1 A differential into the outputs
-xdriven inpd innd outpd outnd vdd 0 lna_top
+xdriven inpd innd outpd outnd low_gain vdd 0 lna_top
 rspd apd 0 50
 rsnd and 0 50
 ccpd apd inpd 1n

@@ -4,8 +4,9 @@
 import argparse
 import json
 import math
+import re
 import sys
-from dataclasses import asdict, dataclass, replace
+from dataclasses import asdict, dataclass, fields, replace
 from functools import lru_cache
 from pathlib import Path
 
@@ -13,7 +14,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import figure, progress, run_post  # noqa: E402
+from measure import figure as print_figure, progress, run_post  # noqa: E402
 from measure.compression import FIXTURE_FARAD, SOURCE_OHM, emf_amplitude  # noqa: E402
 from measure.noise import REFERENCE_KELVIN  # noqa: E402
 from measure.records import MeasureError, check_time, read_record  # noqa: E402
@@ -25,6 +26,8 @@ LOAD_OHM = 20e3
 LOAD_FARAD = 250e-15  # the mixer's 500 fF a side, seen differentially
 SPOT_HZ = 500e6
 RESPONSE_BAND_HZ = (10e6, 3e9)
+# The gain's fit starts lower, because the low-gain response is too flat above 10 MHz to place its lower edge
+GAIN_BAND_HZ = (1e6, 3e9)
 NOISE_BAND_HZ = (10e6, 3e9)
 NOISE_SLOPES = np.arange(0.5, 3.0001, 0.02)
 IN_BAND_HZ = (100e6, 1e9)
@@ -33,12 +36,9 @@ OUT_OF_BAND_WEIGHT = 0.3
 HELD_OUT_HZ = (100e6, 1e9)
 HELD_OUT_SPAN = 1.25
 SPOT_WEIGHT = 10
-TWO_TONE_DBM = -30
 TONES_HZ = (300e6, 310e6)
 TWO_TONE_WINDOW = 200e-9
 COMPRESSION_HZ = 500e6
-COMPRESSION_DBM = (-10, -4)
-HELD_OUT_DBM = -14
 HELD_OUT_TONES_HZ = (900e6, 910e6)
 COMPRESSION_WINDOW = 40e-9
 GAIN_FLOORS = np.arange(0.0, 0.9501, 0.005)
@@ -53,6 +53,31 @@ FIT_PASSES = 3
 BALANCE_DAMPING = 0.7
 BALANCE_TOLERANCE = 1e-10
 BALANCE_PASSES = 400
+
+
+@dataclass(frozen=True)
+class Mode:
+    """A gain mode: the low_gain pin's level, and the levels of the fit's tones and of the held-out tone."""
+    name: str
+    lg: int
+    prefix: str
+    compression_dbm: tuple
+    held_out_dbm: float
+    two_tone_dbm: float
+
+    @property
+    def folder(self):
+        return self.name.replace(" ", "_")
+
+
+# Low gain takes each single tone 2 dB higher, and its two tones 10 dB higher, so that its IM3 stands
+# well above the numerical floor
+HIGH_GAIN = Mode("high gain", 0, "", (-10, -4), -14, -30)
+LOW_GAIN = Mode("low gain", 1, "lg_", (-8, -2), -12, -20)
+MODES = (HIGH_GAIN, LOW_GAIN)
+TWO_TONE_DBM = HIGH_GAIN.two_tone_dbm
+COMPRESSION_DBM = HIGH_GAIN.compression_dbm
+HELD_OUT_DBM = HIGH_GAIN.held_out_dbm
 
 
 @dataclass
@@ -71,6 +96,7 @@ class Parameters:
     f_low: float = 1.0
     f_high: float = 1e12
     f_high2: float = 1e12
+    f_zero: float = 1e15
     g3: float = 0.0
     vn: float = 0.0
     f_noise: float = 0.0
@@ -111,7 +137,7 @@ def open_gain(parameters, frequency):
     s = laplace(frequency)
     high_pass = (s / (2 * math.pi * parameters.f_low)) / (1 + s / (2 * math.pi * parameters.f_low))
     low_pass = 1 / (1 + s / (2 * math.pi * parameters.f_high)) / (1 + s / (2 * math.pi * parameters.f_high2))
-    return parameters.gain * high_pass * low_pass
+    return parameters.gain * high_pass * low_pass * (1 + s / (2 * math.pi * parameters.f_zero))
 
 
 def output_impedance(parameters, frequency):
@@ -257,6 +283,10 @@ def held_out(frequency, held=HELD_OUT_HZ, span=HELD_OUT_SPAN):
     return near
 
 
+# Least values of rin, cin, c_high, r_high, l_low and r_low that a fit returns
+INPUT_FLOORS = (1e-3, 1e-18, 1e-18, 1e-3, 1e-15, 1e-3)
+
+
 def fit_input(frequency, zin, band=RESPONSE_BAND_HZ):
     """Input network that best matches the admittance across the band, the held-out points left out."""
     frequency = np.asarray(frequency, dtype=float)
@@ -284,7 +314,10 @@ def fit_input(frequency, zin, band=RESPONSE_BAND_HZ):
     start = np.log([1 / conductance, capacitance / 2, capacitance / 2, 0.2 / (2 * math.pi * band[1] * capacitance),
                     5 / (conductance * 2 * math.pi * points[0]), 5 / conductance])
     logs, _ = levenberg_marquardt(residual, start, iterations=300)
-    return tuple(float(value) for value in np.exp(logs))
+
+    # Keep every element above a floor, because a branch the data do not need can run to zero or overflow,
+    # and the model takes only positive values
+    return tuple(float(value) for value in np.maximum(np.exp(np.clip(logs, -700, 700)), INPUT_FLOORS))
 
 
 def parallel_input(zin, spot=SPOT_HZ):
@@ -303,9 +336,14 @@ def levenberg_marquardt(residual, start, iterations=100, step=1e-6):
     for _ in range(iterations):
         jacobian = np.column_stack([(residual(values + delta) - error) / step for delta in np.eye(len(values)) * step])
         normal = jacobian.T @ jacobian
-        trial = values - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
-        trial_error = residual(trial)
-        if trial_error @ trial_error < error @ error:
+        try:
+            trial = values - np.linalg.solve(normal + damping * np.diag(np.diag(normal)), jacobian.T @ error)
+            trial_error = residual(trial)
+        except np.linalg.LinAlgError:
+            trial_error = None
+
+        # Take a step only where it lowers the error, and damp harder after a singular one
+        if trial_error is not None and np.all(np.isfinite(trial_error)) and trial_error @ trial_error < error @ error:
             values, error, damping = trial, trial_error, damping / 3
         else:
             damping *= 10
@@ -335,16 +373,20 @@ def fit_output(frequency, zout, band=RESPONSE_BAND_HZ, spot=SPOT_HZ):
 
 
 def band_edges(frequency, magnitude_db):
-    """Frequencies where the response first rises through and last falls through 3 dB below its peak."""
+    """Frequencies where the response first rises through and last falls through 3 dB below its peak.
+
+    A response still within 3 dB at the sweep's first point, as the low-gain one is at ss_hot, gives that
+    point as its lower edge, which the fit needs only as a start.
+    """
     edge = np.max(magnitude_db) - 3
     above = np.flatnonzero(magnitude_db >= edge)
-    if len(above) == 0 or above[0] == 0 or above[-1] == len(frequency) - 1:
-        raise MeasureError("the response has no 3 dB edge inside the sweep on one side")
+    if len(above) == 0 or above[-1] == len(frequency) - 1:
+        raise MeasureError("the response has no 3 dB edge inside the sweep above its peak")
     return frequency[above[0]], frequency[above[-1]]
 
 
-def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ):
-    """Gain, the two band edges and the pole above the band that best match a response in dB."""
+def fit_response(frequency, gain_values, band=GAIN_BAND_HZ):
+    """Gain, the two band edges, the pole and the zero above the band that best match a response in dB."""
     frequency = np.asarray(frequency, dtype=float)
     magnitude_db = 20 * np.log10(np.abs(gain_values))
     f_low, f_high = band_edges(frequency, magnitude_db)
@@ -355,19 +397,25 @@ def fit_response(frequency, gain_values, band=RESPONSE_BAND_HZ):
     target = magnitude_db[inside]
     weight = np.where((points >= IN_BAND_HZ[0]) & (points <= IN_BAND_HZ[1]), 1.0, OUT_OF_BAND_WEIGHT)
 
-    # Fit the logarithms of gain and poles, from the 3 dB edges and a second pole well above
-    def residual(logs):
-        gain, f_low, f_high, f_high2 = np.exp(logs)
-        trial = Parameters(gain=gain, f_low=f_low, f_high=f_high, f_high2=f_high2)
-        return weight * (20 * np.log10(np.abs(open_gain(trial, points))) - target)
+    # Fit the logarithms of gain and lower edge, and the spot over each frequency above the band, so that a
+    # pole or zero that the response does not need can pass to zero rather than overflow. The zero starts at
+    # 5 GHz, because the magnitude is even in each fraction and does not move from zero
+    def residual(values):
+        gain, f_low = np.exp(values[:2])
+        s = laplace(points) / (2 * math.pi * SPOT_HZ)
+        high_pass = Parameters(gain=gain, f_low=f_low, f_high=math.inf, f_high2=math.inf, f_zero=math.inf)
+        shape = (1 + s * values[4]) / (1 + s * values[2]) / (1 + s * values[3])
+        return weight * (20 * np.log10(np.abs(open_gain(high_pass, points) * shape)) - target)
 
-    start = np.log([10 ** (np.max(magnitude_db) / 20), f_low, f_high, 4 * f_high])
-    logs, error = levenberg_marquardt(residual, start, iterations=200)
-    gain, f_low, f_high, f_high2 = np.exp(logs)
+    start = [math.log(10 ** (np.max(magnitude_db) / 20)), math.log(f_low), SPOT_HZ / f_high, SPOT_HZ / (4 * f_high),
+             SPOT_HZ / 5e9]
+    values, error = levenberg_marquardt(residual, start, iterations=300)
+    gain, f_low = np.exp(values[:2])
+    f_high, f_high2, f_zero = (min(SPOT_HZ / max(abs(value), 1e-30), Parameters.f_zero) for value in values[2:])
     if f_high2 < f_high:
         f_high, f_high2 = f_high2, f_high
     rms = math.sqrt(np.mean((error / weight) ** 2))
-    return float(gain), float(f_low), float(f_high), float(f_high2), rms
+    return float(gain), float(f_low), float(f_high), float(f_high2), float(f_zero), rms
 
 
 def spot_noise_figure(frequency, nf_db, spot=SPOT_HZ):
@@ -400,14 +448,15 @@ def fit_noise(parameters, frequency, nf_db, band=NOISE_BAND_HZ, spot=SPOT_HZ):
     spot_gain = abs(complex(open_gain(parameters, spot)))
     output_shape = (spot_gain / np.abs(open_gain(parameters, points))) ** 2 - 1
 
-    # Hold the spot, and fit the other two terms, each at least zero, to the relative error at each slope
+    # Hold the spot, and fit the other two terms, each at least zero and together short of the spot, to the
+    # relative error at each slope
     best = None
     for slope in NOISE_SLOPES:
         shapes = np.column_stack([(spot / points) ** slope - 1, output_shape])
+        terms = np.zeros(2)
         for kept in ([0, 1], [0], [1]):
-            terms = np.zeros(2)
             solution, *_ = np.linalg.lstsq(shapes[:, kept] * weight[:, None], (excess - spot_excess) * weight, rcond=None)
-            if np.all(solution >= 0):
+            if np.all(solution >= 0) and np.sum(solution) < spot_excess:
                 terms[kept] = solution
                 break
         miss = float(np.sum((weight * (spot_excess + shapes @ terms - excess)) ** 2))
@@ -541,13 +590,15 @@ def model_start(parameters, pin_dbm, stop, frequency=COMPRESSION_HZ, step=0.5e-9
     return moments, np.array(ratios), np.array(gains)
 
 
-def fit_envelope_time(record, parameters, window=ENVELOPE_WINDOW, start=ENVELOPE_START, passes=3):
-    """tau_env that makes the model's gain settle as the record's does, both read as one exponential."""
+def fit_envelope_time(record, parameters, pin_dbm=COMPRESSION_DBM[0], window=ENVELOPE_WINDOW,
+                      start=ENVELOPE_START, passes=3):
+    """tau_env that makes the model's gain settle as the record's of a tone at pin_dbm does, both read as one
+    exponential."""
     target = record_settling(record, window=window, start=start)
     stop = float(check_time(record)[-1])
     tau = target
     for _ in range(passes):
-        moments, _, gains = model_start(replace(parameters, tau_env=tau), COMPRESSION_DBM[0], stop)
+        moments, _, gains = model_start(replace(parameters, tau_env=tau), pin_dbm, stop)
         stops = np.arange(start + window, stop + 1e-15, window)
         gain_db = 20 * np.log10(np.interp(stops - window / 2, moments, gains))
         tau *= target / settling_time(stops - window / 2, gain_db, window)
@@ -613,8 +664,19 @@ def tone_amplitude(record, frequency=COMPRESSION_HZ, window=COMPRESSION_WINDOW, 
     return amplitude
 
 
-def compression_file(pin_dbm):
-    return f"block_compression_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}.txt"
+COMPRESSION_RUNS = ("mild", "deep", "held")
+
+
+def compression_file(run):
+    """Record of one run of block_compression.sp: mild or deep, which the fit uses, or held, which it leaves out."""
+    if run not in COMPRESSION_RUNS:
+        raise MeasureError(f"no compression run '{run}'; the runs are {', '.join(COMPRESSION_RUNS)}")
+    return f"block_compression_{run}.txt"
+
+
+def compression_levels(mode):
+    """(run, available power in dBm) of the single-tone runs of a mode."""
+    return tuple(zip(COMPRESSION_RUNS, mode.compression_dbm + (mode.held_out_dbm,)))
 
 
 def one_db_point(gain, low=-60.0, high=30.0):
@@ -641,11 +703,11 @@ def pins_p1db_dbm(parameters, frequency=COMPRESSION_HZ):
     return one_db_point(gain)
 
 
-def tone_levels(folder, levels_dbm):
-    """Pin and load amplitudes of the single-tone records, as (pin_dbm, pins, load)."""
+def tone_levels(folder, mode=HIGH_GAIN):
+    """Pin and load amplitudes of the single-tone records that the fit uses, as (pin_dbm, pins, load)."""
     rows = []
-    for pin_dbm in levels_dbm:
-        record = read_record(Path(folder) / compression_file(pin_dbm), required=("vin", "vout"))
+    for run, pin_dbm in compression_levels(mode)[:2]:
+        record = read_record(Path(folder) / compression_file(run), required=("vin", "vout"))
         rows.append((pin_dbm, tone_amplitude(record, name="vin"), tone_amplitude(record)))
     return rows
 
@@ -670,61 +732,100 @@ def fit_small_signal(folder):
     frequency = np.append(sweep.scale, spot.scale)
     order = np.argsort(frequency)
     rout, lout, rout_high = fit_output(frequency[order], np.append(sweep.complex("zout"), spot.complex("zout"))[order])
-    gain, f_low, f_high, f_high2, rms = fit_response(sweep.scale, sweep.complex("open"))
+    gain, f_low, f_high, f_high2, f_zero, rms = fit_response(sweep.scale, sweep.complex("open"))
     parameters = Parameters(rin=rin, cin=cin, c_high=c_high, r_high=r_high, l_low=l_low, r_low=r_low, gain=gain,
-                            f_low=f_low, f_high=f_high, f_high2=f_high2, rout=rout, lout=lout, rout_high=rout_high)
+                            f_low=f_low, f_high=f_high, f_high2=f_high2, f_zero=f_zero, rout=rout, lout=lout,
+                            rout_high=rout_high)
     parameters.vn, parameters.f_noise, parameters.noise_slope, parameters.vno, nf = fit_noise(
         parameters, noise.scale, noise.real("nf_db"))
     loaded = 20 * math.log10(abs(at_spot(spot.scale, spot.complex("loaded"))))
     return Fit(parameters, loaded, nf, math.nan, rms)
 
 
-def fit_folder(folder):
-    """Every parameter from the block records of one corner."""
+def fit_folder(folder, mode=HIGH_GAIN):
+    """Every parameter of one mode from the block records of one corner."""
     folder = Path(folder)
     fit = fit_small_signal(folder)
     parameters = fit.parameters
     tones = read_record(folder / "block_twotone.txt", required=("vout",))
-    levels = tone_levels(folder, COMPRESSION_DBM)
+    levels = tone_levels(folder, mode)
 
     # Fit the input's envelope scale to the pins, and start the envelope's time from the mild record's settling
-    start = read_record(folder / compression_file(COMPRESSION_DBM[0]), required=("vin", "vout"))
+    start = read_record(folder / compression_file("mild"), required=("vin", "vout"))
     parameters.tau_env = record_settling(start)
     parameters.vin_env = fit_input_envelope(parameters, [level[:2] for level in levels])
 
     # Fit the cubic alone, then the gain's envelope, the envelope's time and the cubic in turn, because each
     # moves the others
-    iip3 = measure_level(check_time(tones), tones.real("vout"), TWO_TONE_DBM, TONES_HZ, TWO_TONE_WINDOW).iip3_dbm
+    iip3 = measure_level(check_time(tones), tones.real("vout"), mode.two_tone_dbm, TONES_HZ,
+                         TWO_TONE_WINDOW).iip3_dbm
     parameters.g3 = fit_g3(parameters, iip3)
     for _ in range(FIT_PASSES):
         parameters.vgain_env, parameters.gain_floor = fit_gain_envelope(parameters, levels)
-        parameters.tau_env = fit_envelope_time(start, parameters)
-        parameters.g3 = refit_g3(parameters, iip3)
+        parameters.tau_env = fit_envelope_time(start, parameters, mode.compression_dbm[0])
+        parameters.g3 = refit_g3(parameters, iip3, mode.two_tone_dbm)
     return replace(fit, iip3_dbm=iip3)
 
 
 # What the fit uses and what it leaves out, for the first lines of the card and the records
-FITTED_POINTS = (
-    "fitted: input admittance, gain from the pins and output impedance from 10 MHz to 3 GHz without "
-    f"{HELD_OUT_HZ[0] / HELD_OUT_SPAN / 1e6:g} to {HELD_OUT_HZ[0] * HELD_OUT_SPAN / 1e6:g} MHz and "
-    f"{HELD_OUT_HZ[1] / HELD_OUT_SPAN / 1e9:g} to {HELD_OUT_HZ[1] * HELD_OUT_SPAN / 1e9:g} GHz; loaded gain at "
-    f"{SPOT_HZ / 1e6:g} MHz; noise figure from 10 MHz to 3 GHz; IIP3 at {TONES_HZ[0] / 1e6:g} and "
-    f"{TONES_HZ[1] / 1e6:g} MHz, {TWO_TONE_DBM:g} dBm a tone; pins and load of a {COMPRESSION_HZ / 1e6:g} MHz "
-    f"tone at {' and '.join(f'{level:g}' for level in COMPRESSION_DBM)} dBm, and the start of the "
-    f"{COMPRESSION_DBM[0]:g} dBm one",
-    f"held out: {HELD_OUT_HZ[0] / 1e6:g} MHz and {HELD_OUT_HZ[1] / 1e9:g} GHz, IIP3 at "
-    f"{HELD_OUT_TONES_HZ[0] / 1e6:g} and {HELD_OUT_TONES_HZ[1] / 1e6:g} MHz, the {HELD_OUT_DBM:g} dBm tone",
-)
+def fitted_points(mode):
+    """The points that the fit of one mode uses and those that it leaves out, one line each."""
+    levels = " and ".join(f"{level:g}" for level in mode.compression_dbm)
+    return (
+        f"{mode.name} (lg={mode.lg}) fitted: input admittance and output impedance from 10 MHz, and gain from the "
+        f"pins from 1 MHz, to 3 GHz without {HELD_OUT_HZ[0] / HELD_OUT_SPAN / 1e6:g} to "
+        f"{HELD_OUT_HZ[0] * HELD_OUT_SPAN / 1e6:g} MHz "
+        f"and {HELD_OUT_HZ[1] / HELD_OUT_SPAN / 1e9:g} to {HELD_OUT_HZ[1] * HELD_OUT_SPAN / 1e9:g} GHz; loaded gain "
+        f"at {SPOT_HZ / 1e6:g} MHz; noise figure from 10 MHz to 3 GHz; IIP3 at {TONES_HZ[0] / 1e6:g} and "
+        f"{TONES_HZ[1] / 1e6:g} MHz, {mode.two_tone_dbm:g} dBm a tone; pins and load of a {COMPRESSION_HZ / 1e6:g} "
+        f"MHz tone at {levels} dBm, and the start of the {mode.compression_dbm[0]:g} dBm one",
+        f"{mode.name} (lg={mode.lg}) held out: {HELD_OUT_HZ[0] / 1e6:g} MHz and {HELD_OUT_HZ[1] / 1e9:g} GHz, IIP3 "
+        f"at {HELD_OUT_TONES_HZ[0] / 1e6:g} and {HELD_OUT_TONES_HZ[1] / 1e6:g} MHz, {mode.two_tone_dbm:g} dBm a "
+        f"tone, the {mode.held_out_dbm:g} dBm tone",
+    )
 
 
-def model_card(parameters, name="lna_fit"):
-    values = " ".join(f"{key}={value:.6e}" for key, value in asdict(parameters).items())
+FITTED_POINTS = tuple(line for mode in MODES for line in fitted_points(mode))
+
+
+def model_card(high, low, name="lna_fit"):
+    """One card holding both modes' parameters, each picked by the deck's lg parameter."""
     notes = "".join(f"* {line}\n" for line in FITTED_POINTS)
-    return f"{notes}.model {name} lna {values}\n"
+    values = "".join(f"+ {field.name}={{lg ? {getattr(low, field.name):.6e} : {getattr(high, field.name):.6e}}}\n"
+                     for field in fields(Parameters))
+    return f"{notes}.model {name} lna\n{values}"
 
 
-def print_fit(fit, large_signal=True):
+def card_parameters(text):
+    """The high-gain and low-gain Parameters of a card that model_card wrote."""
+    lines = [line.strip() for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    if not lines or not re.match(r"\.model\s+\S+\s+lna$", lines[0], re.IGNORECASE):
+        raise MeasureError("the card does not begin with a '.model NAME lna' line")
+    values = {}
+    for line in lines[1:]:
+        found = re.fullmatch(r"\+\s*(\w+)=\{lg \? (\S+) : (\S+)\}", line)
+        if not found or found[1] not in {field.name for field in fields(Parameters)} or found[1] in values:
+            raise MeasureError(f"'{line[:60]}' is not one '+ NAME={{lg ? LOW : HIGH}}' line of a known parameter")
+        try:
+            low, high = float(found[2]), float(found[3])
+        except ValueError:
+            low = high = math.nan
+        if not (math.isfinite(low) and math.isfinite(high)):
+            raise MeasureError(f"'{line[:60]}' does not hold two numbers")
+        values[found[1]] = (high, low)
+    missing = [field.name for field in fields(Parameters) if field.name not in values]
+    if missing:
+        raise MeasureError(f"the card has no value of {', '.join(missing)}")
+    return (Parameters(**{name: pair[0] for name, pair in values.items()}),
+            Parameters(**{name: pair[1] for name, pair in values.items()}))
+
+
+def print_fit(fit, large_signal=True, prefix=""):
     parameters = fit.parameters
+
+    def figure(name, value):
+        print_figure(prefix + name, value)
+
     figure("rin_ohm", parameters.rin)
     figure("cin_ff", parameters.cin * 1e15)
     figure("c_high_ff", parameters.c_high * 1e15)
@@ -735,6 +836,7 @@ def print_fit(fit, large_signal=True):
     figure("f_low_mhz", parameters.f_low / 1e6)
     figure("f_high_mhz", parameters.f_high / 1e6)
     figure("f_high2_mhz", parameters.f_high2 / 1e6)
+    figure("f_zero_mhz", parameters.f_zero / 1e6)
     figure("vn_nv", parameters.vn * 1e9)
     figure("f_noise_mhz", parameters.f_noise / 1e6)
     figure("noise_slope", parameters.noise_slope)
@@ -755,15 +857,20 @@ def print_fit(fit, large_signal=True):
 
 def main():
     parser = argparse.ArgumentParser(description="Fit the LNA model to one corner's block records")
-    parser.add_argument("folder", help="folder with block_spot.txt, block_ac.txt, block_noise.txt and block_twotone.txt")
+    parser.add_argument("folder", help="folder with a sub-folder of block records for each mode "
+                        f"({', '.join(mode.folder for mode in MODES)})")
     arguments = parser.parse_args()
     folder = Path(arguments.folder)
-    progress(f"fit: reading block records in {folder}")
-    fit = fit_folder(folder)
-    (folder / "model_card.spice").write_text(model_card(fit.parameters))
-    (folder / "model_params.json").write_text(json.dumps(asdict(fit.parameters), indent=2) + "\n")
+    fits = {}
+    for mode in MODES:
+        progress(f"fit: reading {mode.name} block records in {folder / mode.folder}")
+        fits[mode] = fit_folder(folder / mode.folder, mode)
+        values = json.dumps(asdict(fits[mode].parameters), indent=2)
+        (folder / mode.folder / "model_params.json").write_text(values + "\n")
+    (folder / "model_card.spice").write_text(model_card(fits[HIGH_GAIN].parameters, fits[LOW_GAIN].parameters))
     progress(f"fit: wrote {folder / 'model_card.spice'}")
-    print_fit(fit)
+    for mode in MODES:
+        print_fit(fits[mode], prefix=mode.prefix)
 
 
 if __name__ == "__main__":

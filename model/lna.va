@@ -29,6 +29,7 @@ module lna(inp, inn, outp, outn);
     parameter real f_low = 1e6 from (0:inf);      // lower band edge, one pole (Hz)
     parameter real f_high = 1e9 from (0:inf);     // upper band edge, one pole (Hz)
     parameter real f_high2 = 1e12 from (0:inf);   // second pole above the band (Hz)
+    parameter real f_zero = 1e15 from (0:inf);    // zero above the band, where the low-gain response rises (Hz)
     parameter real g3 = 0 from (-inf:inf);        // third-order coefficient of the pin voltage (1/V^2)
     parameter real vn = 0 from [0:inf);           // input-referred white noise at the pins (V/sqrt(Hz))
     parameter real f_noise = 0 from [0:inf);      // corner below which the input noise rises (Hz)
@@ -77,8 +78,8 @@ module lna(inp, inn, outp, outn);
         I(high) <+ V(high) - compressed;
         I(high) <+ ddt(V(high)) / (`M_TWO_PI * f_low);
 
-        // Apply the gain as the envelope leaves it, the upper band edge and the pole above it
-        I(band) <+ V(band) - gain * scale * (compressed - V(high));
+        // Apply the gain as the envelope leaves it, the zero, the upper band edge and the pole above it
+        I(band) <+ V(band) - gain * scale * (compressed - V(high) + ddt(compressed - V(high)) / (`M_TWO_PI * f_zero));
         I(band) <+ ddt(V(band)) / (`M_TWO_PI * f_high);
         I(rolled) <+ V(rolled) - V(band);
         I(rolled) <+ ddt(V(rolled)) / (`M_TWO_PI * f_high2);

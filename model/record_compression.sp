@@ -2,13 +2,16 @@ LNA single-tone level for the model records' compression point
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 * Available power from the 100 Ohm differential source, in dBm
 .param ptone=-40
 .param ftone=500e6
 .param amplitude={sqrt(2 * 1e-3 * pow(10, ptone / 10) * 100)}
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vdd 0 lna_top
+vlg low_gain 0 {lg * vdd}
+xdut inp inn outp outn low_gain vdd 0 lna_top
 
 * One tone, antiphase on the two sides
 vsp sp 0 dc 0 sin(0 {amplitude} {ftone})

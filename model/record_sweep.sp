@@ -2,9 +2,12 @@ LNA gain, match and noise figure sweep for the model records
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vdd 0 lna_top
+vlg low_gain 0 {lg * vdd}
+xdut inp inn outp outn low_gain vdd 0 lna_top
 
 * Source: 50 Ohm per side through the fixture's 1 nF capacitors
 vsp sp 0 dc 0 ac 0.5

@@ -2,6 +2,8 @@ LNA two-tone run at one tone pair for the model records
 
 .include lna_cells.spice
 .param vdd=1.8
+* Gain mode: 0 for high gain, 1 for low gain, on the low_gain pin at CMOS levels
+.param lg=0
 * Available power per tone from the 100 Ohm differential source, in dBm, and the lower tone
 .param ptone=-30
 .param ftone=300e6
@@ -9,7 +11,8 @@ LNA two-tone run at one tone pair for the model records
 .param amplitude={sqrt(2 * 1e-3 * pow(10, ptone / 10) * 100)}
 
 vdd vdd 0 {vdd}
-xdut inp inn outp outn vdd 0 lna_top
+vlg low_gain 0 {lg * vdd}
+xdut inp inn outp outn low_gain vdd 0 lna_top
 
 * Tones at ftone and ftone + spacing, antiphase on the two sides
 v1p sp mp dc 0 sin(0 {amplitude} {ftone})
@@ -32,8 +35,9 @@ set wr_singlescale
 set wr_vecnames
 save outp outn
 
-* Settle for 100 ns, then keep two beat periods; 10 ps keeps the interpolation floor low at 1 GHz
-tran 10p 300n 0 10p
+* Settle for 880 ns, as the fit's two-tone runs do, then keep two beat periods; 10 ps keeps the
+* interpolation floor low at 1 GHz
+tran 10p 1.1u 880n 10p
 let vout = v(outp) - v(outn)
 wrdata record_twotone.txt vout
 .endc

@@ -4,7 +4,6 @@
 import argparse
 import csv
 import math
-import re
 import shlex
 import subprocess
 import sys
@@ -18,12 +17,21 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure import figure, progress, run_post  # noqa: E402
-from measure.decks import command_deck, run_ngspice  # noqa: E402
+from measure.decks import command_deck, run_ngspice, set_parameters  # noqa: E402
 from measure.compression import find_p1db, source_gain_db  # noqa: E402
 from measure.records import MeasureError, check_time, parse_number, read_record  # noqa: E402
 from measure.sine import LEAST_AMPLITUDE, end_window, fit_sine  # noqa: E402
 from measure.spectrum import measure_level  # noqa: E402
-from model.fit import COMPRESSION_HZ, FITTED_POINTS, SOURCE_OHM, TWO_TONE_WINDOW  # noqa: E402
+from model.fit import (  # noqa: E402
+    COMPRESSION_HZ,
+    HIGH_GAIN,
+    LOW_GAIN,
+    MODES,
+    SOURCE_OHM,
+    TWO_TONE_WINDOW,
+    card_parameters,
+    fitted_points,
+)
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold", "ss_hot_low")
 CARDS_COMMAND = "signoff sim signoff/lna.toml model --samples 0 --out build/records_work/signoff"
@@ -32,7 +40,8 @@ OUT = ROOT / "runs" / "model"
 WORK = ROOT / "build" / "records_work"
 
 IN_BAND_HZ = (100e6, 1e9)
-TONE_DBM = -30
+TONE_DBM = HIGH_GAIN.two_tone_dbm
+MODE_CHOICES = {"high": (HIGH_GAIN,), "low": (LOW_GAIN,), "both": MODES}
 SPACING_HZ = 10e6
 PAIRS_HZ = tuple(step * 100e6 for step in range(1, 11))
 COMPRESSION_WINDOW = 40e-9
@@ -48,25 +57,18 @@ LEVEL_FIELDS = ["point", "pin_dbm", "vin_mv", "vout_mv", "gain_db", "source_gain
 
 # Corners and cards
 def read_card(path):
-    """The one '.model NAME lna ...' line of a fitted card, with every parameter a number."""
+    """A fitted card with both modes' parameters, as one line."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: missing file")
-    lines = [line.strip() for line in path.read_text().splitlines() if line.strip() and not line.startswith("*")]
-    if len(lines) != 1:
-        raise MeasureError(f"{path}: {len(lines)} lines where one '.model ... lna' line was expected")
-    fields = lines[0].split()
-    if len(fields) < 4 or fields[0].lower() != ".model" or fields[2].lower() != "lna":
-        raise MeasureError(f"{path}: '{lines[0][:40]}' is not a '.model NAME lna' line")
-    for field in fields[3:]:
-        name, _, value = field.partition("=")
-        try:
-            number = float(value)
-        except ValueError:
-            number = math.nan
-        if not name or not math.isfinite(number):
-            raise MeasureError(f"{path}: parameter '{field}' is not NAME=NUMBER")
-    return " ".join(fields)
+    text = path.read_text()
+    try:
+        card_parameters(text)
+    except MeasureError as error:
+        raise MeasureError(f"{path}: {error}") from None
+    lines = [line.strip().lstrip("+").strip() for line in text.splitlines()
+             if line.strip() and not line.lstrip().startswith("*")]
+    return " ".join(lines)
 
 
 @dataclass
@@ -95,16 +97,6 @@ def load_corner(bench, name):
 
 
 # Decks
-def set_parameters(text, values):
-    """Replace the value of each named '.param' line of a deck, which must hold exactly one."""
-    for name, value in values.items():
-        pattern = re.compile(rf"^\.param\s+{re.escape(name)}\s*=.*$", re.IGNORECASE | re.MULTILINE)
-        text, count = pattern.subn(f".param {name}={value:.10g}", text)
-        if count != 1:
-            raise MeasureError(f"the deck has {count} '.param {name}=' lines, one was expected")
-    return text
-
-
 def simulate(corner, deck_name, folder, on_model, values, timeout):
     """Run one deck at one point; return why it failed, or None."""
     folder = Path(folder)
@@ -163,17 +155,17 @@ def in_band(frequency):
 
 
 # Two-tone pairs
-def measure_pair(folder, low):
+def measure_pair(folder, low, pin_dbm=TONE_DBM):
     record = read_record(Path(folder) / "record_twotone.txt", required=("vout",))
-    return measure_level(check_time(record), record.real("vout"), TONE_DBM, (low, low + SPACING_HZ), TWO_TONE_WINDOW)
+    return measure_level(check_time(record), record.real("vout"), pin_dbm, (low, low + SPACING_HZ), TWO_TONE_WINDOW)
 
 
-def pair_row(low, folder, error=None):
-    row = {"f1_mhz": f"{low / 1e6:g}", "f2_mhz": f"{(low + SPACING_HZ) / 1e6:g}", "pin_dbm": f"{TONE_DBM:g}"}
+def pair_row(low, folder, error=None, pin_dbm=TONE_DBM):
+    row = {"f1_mhz": f"{low / 1e6:g}", "f2_mhz": f"{(low + SPACING_HZ) / 1e6:g}", "pin_dbm": f"{pin_dbm:g}"}
     try:
         if error:
             raise MeasureError(error)
-        level = measure_pair(folder, low)
+        level = measure_pair(folder, low, pin_dbm)
     except MeasureError as failure:
         return {**row, "status": f"failed: {failure}"}
     return {**row, "fund_dbv": f"{level.fund_db:.4f}", "im3_dbv": f"{level.im3_db:.4f}",
@@ -235,19 +227,19 @@ def level_folder(work, pin_dbm):
     return Path(work) / f"level_{'m' if pin_dbm < 0 else 'p'}{abs(pin_dbm):g}"
 
 
-def compression_rows(corner, work, on_model, levels_dbm, timeout):
+def compression_rows(corner, mode, work, on_model, levels_dbm, timeout):
     """Rows of every level and the 1 dB point, simulated one level at a time."""
     rows = []
     measured = []
     for pin_dbm in levels_dbm:
         folder = level_folder(work, pin_dbm)
         error = simulate(corner, "record_compression.sp", folder, on_model,
-                         {"ptone": pin_dbm, "ftone": COMPRESSION_HZ}, timeout)
+                         {"lg": mode.lg, "ptone": pin_dbm, "ftone": COMPRESSION_HZ}, timeout)
         row, level = level_row(pin_dbm, folder, error)
         rows.append(row)
         if level:
             measured.append(level)
-            progress(f"records: {corner.name} {pin_dbm:g} dBm: gain {level.gain_db:.3f} dB, "
+            progress(f"records: {corner.name} {mode.name} {pin_dbm:g} dBm: gain {level.gain_db:.3f} dB, "
                      f"from the source {level.source_gain_db:.3f} dB")
     row, p1db = p1db_row(measured)
     rows.append(row)
@@ -310,19 +302,25 @@ def command_line():
     return shlex.join(["python3", str(script), *sys.argv[1:]])
 
 
-def comments(title, corner, *notes):
-    return [title, *FITTED_POINTS, f"command: {command_line()}", f"card: {corner.card}",
-            f"card file: {relative(corner.folder / 'model_card.spice')}", *notes]
+def comments(title, corner, *notes, mode=HIGH_GAIN):
+    return [title, f"mode: {mode.name}, lg={mode.lg}", *fitted_points(mode), f"command: {command_line()}",
+            f"card: {corner.card}", f"card file: {relative(corner.folder / 'model_card.spice')}", *notes]
+
+
+def record_path(out, kind, corner_name, mode):
+    """A record's CSV: high gain under its kind's own name, low gain with the lg_ prefix."""
+    return Path(out) / f"{mode.prefix}{kind}_{corner_name}.csv"
 
 
 # Records on the model
-def corner_records(corner, out, work, timeout):
-    """Write the three records of one corner; return the number of failed rows."""
-    work = Path(work) / "model" / corner.name
+def corner_records(corner, mode, out, work, timeout):
+    """Write the three records of one corner in one mode; return the number of failed rows."""
+    work = Path(work) / "model" / corner.name / mode.folder
+    name = f"{corner.name}.{mode.prefix}"
 
     # Sweep gain, S11 and noise figure
     folder = work / "sweep"
-    error = simulate(corner, "record_sweep.sp", folder, True, {}, timeout)
+    error = simulate(corner, "record_sweep.sp", folder, True, {"lg": mode.lg}, timeout)
     sweep = None
     if not error:
         try:
@@ -330,48 +328,49 @@ def corner_records(corner, out, work, timeout):
         except MeasureError as failure:
             error = str(failure)
     rows = sweep_rows(sweep, error)
-    write_csv(out / f"sweep_{corner.name}.csv",
-              comments(f"LNA model: gain, S11 and noise figure at {corner.name}",
+    write_csv(record_path(out, "sweep", corner.name, mode),
+              comments(f"LNA model: gain, S11 and noise figure at {corner.name} in {mode.name}",
                        corner, "gain from the pins to the mixer load; S11 against 100 Ohm differential; "
-                       "noise figure against 290 K"), SWEEP_FIELDS, rows)
+                       "noise figure against 290 K", mode=mode), SWEEP_FIELDS, rows)
     failures = len(failed(rows))
     if sweep is not None:
         band = in_band(sweep.frequency)
-        figure(f"{corner.name}.gain_min_db", float(np.min(sweep.gain_db[band])))
-        figure(f"{corner.name}.gain_max_db", float(np.max(sweep.gain_db[band])))
-        figure(f"{corner.name}.s11_worst_db", float(np.max(sweep.s11_db[band])))
-        figure(f"{corner.name}.nf_max_db", float(np.max(sweep.nf_db[band])))
+        figure(f"{name}gain_min_db", float(np.min(sweep.gain_db[band])))
+        figure(f"{name}gain_max_db", float(np.max(sweep.gain_db[band])))
+        figure(f"{name}s11_worst_db", float(np.max(sweep.s11_db[band])))
+        figure(f"{name}nf_max_db", float(np.max(sweep.nf_db[band])))
 
     # Step the tone pair
     rows = []
     for low in PAIRS_HZ:
         folder = work / f"pair_{low / 1e6:g}"
-        error = simulate(corner, "record_twotone.sp", folder, True, {"ptone": TONE_DBM, "ftone": low}, timeout)
-        row = pair_row(low, folder, error)
+        error = simulate(corner, "record_twotone.sp", folder, True,
+                         {"lg": mode.lg, "ptone": mode.two_tone_dbm, "ftone": low}, timeout)
+        row = pair_row(low, folder, error, mode.two_tone_dbm)
         rows.append(row)
         result = f"IIP3 {row['iip3_dbm']} dBm" if row["status"] == "ok" else row["status"]
-        progress(f"records: {corner.name} {low / 1e6:g} MHz pair: {result}")
-    write_csv(out / f"iip3_{corner.name}.csv",
-              comments(f"LNA model: IIP3 with the tone pair stepped at {corner.name}", corner,
-                       f"tones f1 and f1 + {SPACING_HZ / 1e6:g} MHz at {TONE_DBM:g} dBm available power per tone; "
-                       "IIP3 = pin + (fund - im3) / 2"), PAIR_FIELDS, rows)
+        progress(f"records: {corner.name} {mode.name} {low / 1e6:g} MHz pair: {result}")
+    write_csv(record_path(out, "iip3", corner.name, mode),
+              comments(f"LNA model: IIP3 with the tone pair stepped at {corner.name} in {mode.name}", corner,
+                       f"tones f1 and f1 + {SPACING_HZ / 1e6:g} MHz at {mode.two_tone_dbm:g} dBm available power "
+                       "per tone; IIP3 = pin + (fund - im3) / 2", mode=mode), PAIR_FIELDS, rows)
     failures += len(failed(rows))
     iip3 = [(float(row["iip3_dbm"]), row["f1_mhz"]) for row in rows if row["status"] == "ok"]
     if iip3:
         least, where = min(iip3)
-        figure(f"{corner.name}.iip3_least_dbm", least)
-        progress(f"records: {corner.name} least IIP3 at the {where} MHz pair")
+        figure(f"{name}iip3_least_dbm", least)
+        progress(f"records: {corner.name} {mode.name} least IIP3 at the {where} MHz pair")
 
     # Step the single tone for the 1 dB point
-    rows, p1db = compression_rows(corner, work, True, MODEL_LEVELS_DBM, timeout)
-    write_csv(out / f"p1db_{corner.name}.csv",
-              comments(f"LNA model: 1 dB compression at {COMPRESSION_HZ / 1e6:g} MHz at {corner.name}", corner,
-                       "pin is available power; gain is from the pins to the mixer load; source gain is the load "
-                       "voltage over half the source's open-circuit voltage, and the 1 dB point is found on it"),
-              LEVEL_FIELDS, rows)
+    rows, p1db = compression_rows(corner, mode, work, True, MODEL_LEVELS_DBM, timeout)
+    write_csv(record_path(out, "p1db", corner.name, mode),
+              comments(f"LNA model: 1 dB compression at {COMPRESSION_HZ / 1e6:g} MHz at {corner.name} in {mode.name}",
+                       corner, "pin is available power; gain is from the pins to the mixer load; source gain is the "
+                       "load voltage over half the source's open-circuit voltage, and the 1 dB point is found on it",
+                       mode=mode), LEVEL_FIELDS, rows)
     failures += len(failed(rows))
     if p1db is not None:
-        figure(f"{corner.name}.p1db_dbm", p1db)
+        figure(f"{name}p1db_dbm", p1db)
     return failures
 
 
@@ -380,8 +379,9 @@ def records(arguments):
     corners = [load_corner(arguments.bench, name) for name in names]
     failures = 0
     for corner in corners:
-        progress(f"records: {corner.name} with {corner.card}")
-        failures += corner_records(corner, Path(arguments.out), Path(arguments.work), arguments.timeout)
+        for mode in MODE_CHOICES[arguments.mode]:
+            progress(f"records: {corner.name} in {mode.name} with {corner.card}")
+            failures += corner_records(corner, mode, Path(arguments.out), Path(arguments.work), arguments.timeout)
     return failures
 
 
@@ -447,21 +447,21 @@ def check_card(path, card, corner):
                            "run 'python3 model/records.py model' again first")
 
 
-def corner_spots(arguments, name):
-    """One spot of each record at one corner, model against transistors."""
+def corner_spots(arguments, name, mode):
+    """One spot of each record at one corner in one mode, model against transistors."""
     corner = load_corner(arguments.bench, name)
     out = Path(arguments.out)
-    work = Path(arguments.work) / "transistors" / corner.name
+    work = Path(arguments.work) / "transistors" / corner.name / mode.folder
     bench_command = CARDS_COMMAND if Path(arguments.bench).resolve() == BENCH else "signoff sim signoff/lna.toml model"
     spot_command = f"`{command_line()}`"
     table = []
 
     # Compare the sweep with the block records
-    sweep_path = out / f"sweep_{name}.csv"
+    sweep_path = record_path(out, "sweep", name, mode)
     card, sweep = model_sweep(sweep_path)
     check_card(sweep_path, card, corner)
-    progress(f"records: reading block records in {relative(corner.folder)}")
-    blocks = transistor_sweep(corner.folder)
+    progress(f"records: reading block records in {relative(corner.folder / mode.folder)}")
+    blocks = transistor_sweep(corner.folder / mode.folder)
     model_curves = (sweep.gain_db, sweep.s11_db, sweep.nf_db)
     for (record, unit), curve, (frequency, values) in zip((("Gain", "dB"), ("S11", "dB"), ("Noise figure", "dB")),
                                                           model_curves, blocks):
@@ -471,13 +471,13 @@ def corner_spots(arguments, name):
                               at_frequency(frequency, values, spot), command=f"`{bench_command}` ({source})"))
 
     # Run one tone pair on the transistors
-    iip3_path = out / f"iip3_{name}.csv"
+    iip3_path = record_path(out, "iip3", name, mode)
     card, row = model_row(iip3_path, PAIR_FIELDS, "f1_mhz", f"{SPOT_PAIR_HZ / 1e6:g}")
     check_card(iip3_path, card, corner)
     folder = work / f"pair_{SPOT_PAIR_HZ / 1e6:g}"
-    error = simulate(corner, "record_twotone.sp", folder, False, {"ptone": TONE_DBM, "ftone": SPOT_PAIR_HZ},
-                     arguments.timeout)
-    transistor_row = pair_row(SPOT_PAIR_HZ, folder, error)
+    error = simulate(corner, "record_twotone.sp", folder, False,
+                     {"lg": mode.lg, "ptone": mode.two_tone_dbm, "ftone": SPOT_PAIR_HZ}, arguments.timeout)
+    transistor_row = pair_row(SPOT_PAIR_HZ, folder, error, mode.two_tone_dbm)
     spot = Spot("IIP3", f"{SPOT_PAIR_HZ / 1e6:g} and {(SPOT_PAIR_HZ + SPACING_HZ) / 1e6:g} MHz", "dBm",
                 number(row, "iip3_dbm", iip3_path), command=spot_command)
     if transistor_row["status"] == "ok":
@@ -487,15 +487,15 @@ def corner_spots(arguments, name):
     table.append(spot)
 
     # Step the transistors' level at 500 MHz
-    p1db_path = out / f"p1db_{name}.csv"
+    p1db_path = record_path(out, "p1db", name, mode)
     card, row = model_row(p1db_path, LEVEL_FIELDS, "point", "p1db")
     check_card(p1db_path, card, corner)
     levels = [float(level) for level in arguments.levels_dbm.split(",")]
-    rows, p1db = compression_rows(corner, work, False, levels, arguments.timeout)
-    write_csv(out / f"spots_p1db_{name}.csv",
-              comments(f"LNA transistors: 1 dB compression at 500 MHz at {name}, for the spot check", corner,
-                       "the card is the model's, for reference; these levels ran on the transistors"),
-              LEVEL_FIELDS, rows)
+    rows, p1db = compression_rows(corner, mode, work, False, levels, arguments.timeout)
+    write_csv(record_path(out, "spots_p1db", name, mode),
+              comments(f"LNA transistors: 1 dB compression at 500 MHz at {name} in {mode.name}, for the spot check",
+                       corner, "the card is the model's, for reference; these levels ran on the transistors",
+                       mode=mode), LEVEL_FIELDS, rows)
     spot = Spot("P1dB", f"{COMPRESSION_HZ / 1e6:g} MHz", "dBm", number(row, "pin_dbm", p1db_path),
                 command=spot_command)
     if p1db is None:
@@ -505,39 +505,41 @@ def corner_spots(arguments, name):
     table.append(spot)
     for spot in table:
         if not spot.failure:
-            figure(f"{name}.{spot.record.lower().replace(' ', '_')}_{spot.point.split()[0]}_difference_db",
+            figure(f"{name}.{mode.prefix}{spot.record.lower().replace(' ', '_')}_{spot.point.split()[0]}_difference_db",
                    spot.model - spot.transistors)
-    return corner, table, sum(1 for spot in table if spot.failure) + len(failed(rows[:-1]))
+    return corner, mode, table, sum(1 for spot in table if spot.failure) + len(failed(rows[:-1]))
 
 
 def spots(arguments):
     names = [name for name in arguments.corners.split(",") if name]
+    points = [(name, mode) for name in names for mode in MODE_CHOICES[arguments.mode]]
     with ThreadPoolExecutor(max_workers=max(1, arguments.jobs)) as pool:
-        results = list(pool.map(lambda name: corner_spots(arguments, name), names))
+        results = list(pool.map(lambda point: corner_spots(arguments, *point), points))
     write_spots(Path(arguments.out) / "spots.md", results)
-    return sum(result[2] for result in results)
+    return sum(result[3] for result in results)
 
 
 def write_spots(path, results):
-    model_command = next(line.partition(":")[2].strip()
-                         for line in (Path(path).parent / f"sweep_{results[0][0].name}.csv").read_text().splitlines()
+    first = record_path(Path(path).parent, "sweep", results[0][0].name, results[0][1])
+    model_command = next(line.partition(":")[2].strip() for line in first.read_text().splitlines()
                          if line.startswith("# command:"))
     lines = [
         "# Model spot checks",
         "",
         "Each record of the Verilog-A model is checked once against the transistors at each corner, with the core "
         "extracted from its layout. The model values are read from `sweep_CORNER.csv`, `iip3_CORNER.csv` and "
-        f"`p1db_CORNER.csv`, which `{model_command}` wrote. The transistor values for gain, S11 and noise figure "
-        f"are read from the block records in `{relative(results[0][0].folder.parent)}/CORNER`, and those for IIP3 "
-        "and P1dB come from new transients through the same decks. A difference is the model minus the "
-        "transistors. Values at 2 GHz are interpolated in log frequency between the nearest points of each record.",
-        "",
-        *(f"- {line}" for line in FITTED_POINTS),
+        f"`p1db_CORNER.csv` in high gain and from the same names with the prefix `lg_` in low gain, which "
+        f"`{model_command}` wrote. The transistor values for gain, S11 and noise figure are read from the block "
+        f"records in `{relative(results[0][0].folder.parent)}/CORNER/MODE`, and those for IIP3 and P1dB come from "
+        "new transients through the same decks. A difference is the model minus the transistors. Values at 2 GHz "
+        "are interpolated in log frequency between the nearest points of each record.",
         "",
     ]
-    for corner, table, _ in results:
+    for corner, mode, table, _ in results:
         lines += [
-            f"## {corner.name}",
+            f"## {corner.name}, {mode.name}",
+            "",
+            *(f"- {line}" for line in fitted_points(mode)),
             "",
             f"The card is `{corner.card}`.",
             "",
@@ -548,9 +550,10 @@ def write_spots(path, results):
         lines.append("")
     lines += [
         "Gain is from the pins to the mixer load, S11 is against 100 Ohm differential and the noise figure is "
-        f"against 290 K. IIP3 uses {TONE_DBM:g} dBm available power per tone. P1dB is the available power at "
-        "which the load voltage over half the source's open-circuit voltage has fallen 1 dB, and the "
-        "transistors' levels are in `spots_p1db_CORNER.csv`.",
+        f"against 290 K. IIP3 uses {HIGH_GAIN.two_tone_dbm:g} dBm available power per tone in high gain and "
+        f"{LOW_GAIN.two_tone_dbm:g} dBm in low gain. P1dB is the available power at which the load voltage over half "
+        "the source's open-circuit voltage has fallen 1 dB, and the transistors' levels are in "
+        "`spots_p1db_CORNER.csv` and `lg_spots_p1db_CORNER.csv`.",
     ]
     Path(path).write_text("\n".join(lines) + "\n")
     progress(f"records: wrote {relative(path)}")
@@ -563,6 +566,7 @@ def main():
     common.add_argument("--out", default=str(OUT), help="folder for the CSVs and spots.md")
     common.add_argument("--work", default=str(WORK), help="scratch folder for decks and records")
     common.add_argument("--timeout", type=float, default=600, help="seconds for one ngspice run")
+    common.add_argument("--mode", choices=sorted(MODE_CHOICES), default="both", help="gain mode of the records")
     parser = argparse.ArgumentParser(description="Long records of the LNA model, and spot checks on the transistors")
     actions = parser.add_subparsers(dest="action", required=True)
     model = actions.add_parser("model", parents=[common], help="every record on the model at every corner")

@@ -1,5 +1,6 @@
 """Fit of the LNA model"""
 
+import importlib.util
 import math
 import shutil
 import subprocess
@@ -22,18 +23,23 @@ KNOWN = fit.Parameters(rin=90.0, cin=0.45e-12, c_high=0.6e-12, r_high=110.0, l_l
                        tau_env=150e-9, vin_env=0.15, vgain_env=0.12, gain_floor=0.4, gain=11.0, f_low=3.5e6,
                        f_high=1.4e9, f_high2=5e9, g3=-6.0, vn=0.7e-9, f_noise=45e6, noise_slope=1.7, vno=1.5e-9,
                        rout=135.0, lout=12e-9, rout_high=45.0)
+# A low-gain set: lower gain and input resistance, a zero that lifts the response above the band
+KNOWN_LOW = fit.Parameters(rin=75.0, cin=0.5e-12, c_high=0.8e-12, r_high=60.0, l_low=5e-6, r_low=900.0,
+                           tau_env=120e-9, vin_env=0.4, vgain_env=0.3, gain_floor=0.2, gain=2.4, f_low=1.2e6,
+                           f_high=3.5e9, f_high2=4.5e9, f_zero=1.8e9, g3=-1.5, vn=1.5e-9, f_noise=30e6,
+                           noise_slope=1.2, vno=4e-9, rout=136.0, lout=2e-9, rout_high=15.0)
 SWEEP = np.logspace(6, 10, 161)
 STEP = 20e-12
 
 
-def two_tone_record(parameters, path, tones=fit.TONES_HZ, envelope=True):
+def two_tone_record(parameters, path, tones=fit.TONES_HZ, envelope=True, pin_dbm=fit.TWO_TONE_DBM):
     """A two-tone output of the model's equations, balanced over the beat, or of its bare cubic."""
     spacing = tones[1] - tones[0]
     points = round(1 / spacing / STEP)
     period = np.arange(points) * STEP
     angle = 2 * math.pi * spacing * period
     lower = round(tones[0] / spacing)
-    emf = fit.emf_amplitude(fit.TWO_TONE_DBM) * (np.cos(lower * angle) + np.cos((lower + 1) * angle))
+    emf = fit.emf_amplitude(pin_dbm) * (np.cos(lower * angle) + np.cos((lower + 1) * angle))
     if envelope:
         pins = fit.balance_pins(parameters, emf, spacing)
         gain = abs(complex(fit.open_gain(parameters, tones[0]))) * fit.gain_scale(
@@ -59,7 +65,7 @@ def compression_record(parameters, pin_dbm, path, stop=1e-6):
         "vout": np.interp(time, moments, gains) * pins * np.cos(phase + 0.3)})
 
 
-def write_blocks(parameters, folder):
+def write_blocks(parameters, folder, mode=fit.HIGH_GAIN):
     """Block records that the model itself would give."""
     spot = np.array([fit.SPOT_HZ])
     through = fit.source_division(parameters, SWEEP) * fit.loaded_gain(parameters, SWEEP)
@@ -71,28 +77,40 @@ def write_blocks(parameters, folder):
         "zout": fit.output_impedance(parameters, SWEEP), "through": through})
     noise = np.logspace(7, math.log10(3e9), 51)
     write_record(folder / "block_noise.txt", "frequency", noise, {"nf_db": fit.noise_figure_db(parameters, noise)})
-    two_tone_record(parameters, folder / "block_twotone.txt")
+    two_tone_record(parameters, folder / "block_twotone.txt", pin_dbm=mode.two_tone_dbm)
     # Hold each tone for 2 us, so that the envelope has settled to a part in 10^5 at the end
-    for pin_dbm in fit.COMPRESSION_DBM:
-        compression_record(parameters, pin_dbm, folder / fit.compression_file(pin_dbm), stop=2e-6)
+    for run, pin_dbm in fit.compression_levels(mode)[:2]:
+        compression_record(parameters, pin_dbm, folder / fit.compression_file(run), stop=2e-6)
 
 
 def test_response_of_known_edges_is_fitted_back():
-    gain, f_low, f_high, f_high2, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN, SWEEP))
+    gain, f_low, f_high, f_high2, f_zero, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN, SWEEP))
     assert gain == pytest.approx(KNOWN.gain, rel=1e-4)
     assert f_low == pytest.approx(KNOWN.f_low, rel=1e-3)
     assert f_high == pytest.approx(KNOWN.f_high, rel=1e-3)
     assert f_high2 == pytest.approx(KNOWN.f_high2, rel=1e-3)
+    assert f_zero > 1e3 * KNOWN.f_high2
+    assert rms < 1e-3
+
+
+def test_response_that_rises_above_the_band_is_fitted_back():
+    gain, f_low, f_high, f_high2, f_zero, rms = fit.fit_response(SWEEP, fit.open_gain(KNOWN_LOW, SWEEP))
+    print(f"low gain: zero at {f_zero / 1e9:.4f} GHz, poles at {f_high / 1e9:.4f} and {f_high2 / 1e9:.4f} GHz")
+    assert gain == pytest.approx(KNOWN_LOW.gain, rel=1e-3)
+    assert f_low == pytest.approx(KNOWN_LOW.f_low, rel=1e-3)
+    assert f_zero == pytest.approx(KNOWN_LOW.f_zero, rel=0.01)
+    assert (f_high, f_high2) == (pytest.approx(KNOWN_LOW.f_high, rel=0.02), pytest.approx(KNOWN_LOW.f_high2, rel=0.02))
     assert rms < 1e-3
 
 
 def test_response_starts_from_either_side_of_the_answer():
-    # Edges far from the starting guess on both sides must still come back
-    for low, high, second in ((1e6, 3e9, 20e9), (20e6, 600e6, 1.2e9)):
+    # Edges far from the starting guess on both sides must still come back; a pole at 20 GHz, far above the
+    # band, trades with the zero, so it comes back only to 10 %
+    for low, high, second, spread in ((1e6, 3e9, 20e9, 0.1), (20e6, 600e6, 1.2e9, 1e-3)):
         known = replace(KNOWN, f_low=low, f_high=high, f_high2=second)
-        _, f_low, f_high, f_high2, _ = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
+        _, f_low, f_high, f_high2, _, _ = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
         assert (f_low, f_high, f_high2) == (pytest.approx(low, rel=1e-3), pytest.approx(high, rel=1e-3),
-                                           pytest.approx(second, rel=1e-2))
+                                           pytest.approx(second, rel=spread))
 
 
 def test_response_without_an_edge_fails():
@@ -101,12 +119,30 @@ def test_response_without_an_edge_fails():
         fit.fit_response(SWEEP, flat)
 
 
+def test_response_whose_lower_edge_is_below_the_sweep_is_fitted_back():
+    # A lower edge at 0.3 MHz leaves the response within 3 dB at the sweep's first point
+    known = replace(KNOWN_LOW, f_low=0.3e6)
+    gain, f_low, *_, rms = fit.fit_response(SWEEP, fit.open_gain(known, SWEEP))
+    assert gain == pytest.approx(known.gain, rel=1e-3)
+    assert f_low == pytest.approx(known.f_low, rel=0.01)
+    assert rms < 1e-3
+
+
 def test_input_network_is_fitted_back():
     values = fit.fit_input(SWEEP, fit.input_impedance(KNOWN, SWEEP))
     expected = (KNOWN.rin, KNOWN.cin, KNOWN.c_high, KNOWN.r_high, KNOWN.l_low, KNOWN.r_low)
     assert values == pytest.approx(expected, rel=1e-3)
     with pytest.raises(MeasureError, match="not positive"):
         fit.fit_input(SWEEP, -fit.input_impedance(KNOWN, SWEEP))
+
+
+def test_input_fit_keeps_every_element_positive():
+    # A plain parallel RC leaves the RC and RL branches unneeded; each must come back positive and finite
+    plain = replace(KNOWN, c_high=1e-30, r_low=1e15)
+    values = fit.fit_input(SWEEP, fit.input_impedance(plain, SWEEP))
+    print(f"model fit: plain RC gives {values}")
+    assert all(math.isfinite(value) and value >= floor for value, floor in zip(values, fit.INPUT_FLOORS))
+    assert values[0] == pytest.approx(KNOWN.rin, rel=0.01)
 
 
 def test_input_fit_leaves_the_held_out_points_alone():
@@ -269,13 +305,118 @@ def test_folder_of_model_records_gives_its_parameters_back(blocks):
 
 
 @pytest.mark.parametrize("name", ["block_spot.txt", "block_ac.txt", "block_noise.txt", "block_twotone.txt",
-
-                                  "block_compression_m10.txt", "block_compression_m4.txt"])
+                                  "block_compression_mild.txt", "block_compression_deep.txt"])
 def test_missing_record_fails(blocks, tmp_path, name):
     copy_blocks(blocks, tmp_path)
     (tmp_path / name).unlink()
     with pytest.raises(MeasureError, match="missing file"):
         fit.fit_folder(tmp_path)
+
+
+@pytest.fixture(scope="module")
+def low_blocks(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("low_blocks")
+    print(f"model: writing the known low-gain model's block records in {folder}")
+    write_blocks(KNOWN_LOW, folder, fit.LOW_GAIN)
+    return folder
+
+
+def test_low_gain_records_give_their_parameters_back(low_blocks):
+    result = fit.fit_folder(low_blocks, fit.LOW_GAIN)
+    for name, value in vars(KNOWN_LOW).items():
+        assert getattr(result.parameters, name) == pytest.approx(value, rel=0.02), name
+    assert result.iip3_dbm == pytest.approx(fit.two_tone_iip3(KNOWN_LOW, fit.LOW_GAIN.two_tone_dbm), abs=0.05)
+
+
+def test_low_gain_levels_are_its_own():
+    assert fit.compression_levels(fit.LOW_GAIN) == (("mild", -8), ("deep", -2), ("held", -12))
+    assert fit.compression_levels(fit.HIGH_GAIN) == (("mild", -10), ("deep", -4), ("held", -14))
+    assert (fit.LOW_GAIN.lg, fit.HIGH_GAIN.lg, fit.LOW_GAIN.two_tone_dbm) == (1, 0, -20)
+    with pytest.raises(MeasureError, match="no compression run"):
+        fit.compression_file("m10")
+
+
+@pytest.mark.parametrize("name", ["block_ac.txt", "block_twotone.txt", "block_compression_mild.txt",
+                                  "block_compression_deep.txt"])
+def test_missing_low_gain_record_fails(low_blocks, tmp_path, name):
+    copy_blocks(low_blocks, tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match="missing file"):
+        fit.fit_folder(tmp_path, fit.LOW_GAIN)
+
+
+def test_garbled_low_gain_record_fails(low_blocks, tmp_path):
+    copy_blocks(low_blocks, tmp_path)
+    path = tmp_path / "block_compression_deep.txt"
+    lines = path.read_text().splitlines()
+    lines[7] = lines[7].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        fit.fit_folder(tmp_path, fit.LOW_GAIN)
+
+
+def test_card_holds_both_modes():
+    card = fit.model_card(KNOWN, KNOWN_LOW)
+    assert "* high gain (lg=0) fitted:" in card and "-10 and -4 dBm" in card
+    assert "* low gain (lg=1) held out:" in card and "the -12 dBm tone" in card
+    assert "+ rin={lg ? 7.500000e+01 : 9.000000e+01}\n" in card
+    high, low = fit.card_parameters(card)
+    for name, value in vars(KNOWN).items():
+        assert getattr(high, name) == pytest.approx(value, rel=1e-6), name
+        assert getattr(low, name) == pytest.approx(getattr(KNOWN_LOW, name), rel=1e-6), name
+
+    # A garbled, repeated or missing parameter must fail
+    with pytest.raises(MeasureError, match="does not hold two numbers"):
+        fit.card_parameters(card.replace("{lg ? 7.500000e+01", "{lg ? 7.5x00000e+01"))
+    with pytest.raises(MeasureError, match="is not one"):
+        fit.card_parameters(card.replace("+ gain=", "+ rin="))
+    with pytest.raises(MeasureError, match="no value of vno"):
+        fit.card_parameters("\n".join(line for line in card.splitlines() if not line.startswith("+ vno=")))
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+def printed(capsys):
+    return {name: float(value) for name, value in (line.split(" = ") for line in capsys.readouterr().out.splitlines())}
+
+
+def test_bench_prints_low_gain_figures_under_lg(low_blocks, capsys):
+    # The model's own records against themselves: every error is zero, and the input is KNOWN_LOW's
+    bench = load_bench()
+    bench.small_signal_figures(low_blocks, low_blocks, bench.prefixed("lg_"))
+    figures = printed(capsys)
+    assert all(name.startswith("lg_") for name in figures)
+    for frequency in ("100mhz", "1ghz"):
+        assert figures[f"lg_source_gain_error_{frequency}_db"] == 0
+        assert figures[f"lg_s11_error_{frequency}_db"] == 0
+    zin = complex(fit.input_impedance(KNOWN_LOW, 1e9))
+    assert figures["lg_s11_1ghz_db"] == pytest.approx(20 * math.log10(abs((zin - 100) / (zin + 100))), abs=1e-4)
+    rin, _ = fit.parallel_input(complex(fit.input_impedance(KNOWN_LOW, fit.SPOT_HZ)))
+    assert figures["lg_rin_500mhz_ohm"] == pytest.approx(rin, rel=1e-5)
+
+    # The fit's own figures carry the same names under the prefix
+    fit.print_fit(fit.Fit(KNOWN, 0.0, 0.0, 0.0, 0.0))
+    high = printed(capsys)
+    fit.print_fit(fit.Fit(KNOWN_LOW, 0.0, 0.0, 0.0, 0.0), prefix="lg_")
+    low = printed(capsys)
+    assert sorted(low) == sorted(f"lg_{name}" for name in high)
+    assert low["lg_rin_ohm"] == 75 and high["rin_ohm"] == 90
+
+
+def test_bench_sets_each_mode_in_its_decks():
+    bench = load_bench()
+    assert bench.deck_values("block_ac.sp", fit.LOW_GAIN) == {"lg": 1}
+    assert bench.deck_values("block_twotone.sp", fit.LOW_GAIN) == {"lg": 1, "ptone": -20}
+    assert bench.deck_values("block_compression.sp", fit.HIGH_GAIN) == {"lg": 0, "mild": -10, "deep": -4, "held": -14}
+    text = bench.command_deck(ROOT / "model" / "block_compression.sp", "title", "header.spice", ["cells.spice"])
+    text = bench.set_parameters(text, bench.deck_values("block_compression.sp", fit.LOW_GAIN))
+    for line in (".param lg=1", ".param mild=-8", ".param deep=-2", ".param held=-12", ".param step=0"):
+        assert f"\n{line}\n" in text
 
 
 def test_garbled_record_fails(blocks, tmp_path):
@@ -295,22 +436,26 @@ def test_spot_outside_a_record_fails():
         fit.spot_noise_figure(np.array([1e6, 100e6]), np.array([3.0, 4.0]))
 
 
-def test_verilog_a_model_follows_the_fit_equations(tmp_path):
-    # Compile the model and compare its ngspice response with the equations of the fit
-    print("model: compiling model/lna.va")
+@pytest.mark.parametrize("lg, known", [(0, KNOWN), (1, KNOWN_LOW)])
+def test_verilog_a_model_follows_the_fit_equations(tmp_path, lg, known):
+    # Compile the model and compare its ngspice response with the equations of the fit, the mode picked
+    # by a later .param lg as a bench sets it
+    print(f"model: compiling model/lna.va for lg={lg}")
     subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(tmp_path / "lna.osdi")], check=True,
                    capture_output=True)
-    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN))
+    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN, KNOWN_LOW))
     (tmp_path / "check.sp").write_text(f"""model check
 .control
 pre_osdi lna.osdi
 .endc
 .include card.spice
+.param lg=0
 nlna inp inn outp outn lna_fit
 {FIXTURE}
 cloadp outp 0 500f
 cloadn outn 0 500f
 rload outp outn 20k noisy=0
+.param lg={lg}
 .control
 ac lin 3 10e6 2e9
 let gain = (v(outp) - v(outn)) / (v(inp) - v(inn))
@@ -331,8 +476,8 @@ print nf[0] nf[1]
         if len(fields) >= 2 and fields[0].isdigit():
             rows.setdefault(int(fields[0]), []).append([float(value) for value in fields[1:]])
     frequency = np.array([10e6, 1005e6, 2e9])
-    gain = fit.loaded_gain(KNOWN, frequency)
-    zin = fit.input_impedance(KNOWN, frequency)
+    gain = fit.loaded_gain(known, frequency)
+    zin = fit.input_impedance(known, frequency)
     # Read the two tables, gain then input impedance, printed to six digits
     for index in range(3):
         gain_row, zin_row = rows[index]
@@ -342,9 +487,9 @@ print nf[0] nf[1]
 
     # Compare the noise figure, where the low-frequency term leads and at the spot, at the run's own 300.15 K
     nf = [float(line.split("=")[1]) for line in done.stdout.splitlines() if line.startswith("nf[")]
-    excess = 10 ** (fit.noise_figure_db(KNOWN, np.array([20e6, 500e6])) / 10) - 1
+    excess = 10 ** (fit.noise_figure_db(known, np.array([20e6, 500e6])) / 10) - 1
     assert nf == pytest.approx(10 * np.log10(1 + excess * 290 / 300.15), abs=1e-3)
-    assert nf[0] - nf[1] > 3
+    assert nf[0] - nf[1] > 1
 
 
 def test_verilog_a_model_compresses_as_the_fit_equations(tmp_path):
@@ -352,7 +497,7 @@ def test_verilog_a_model_compresses_as_the_fit_equations(tmp_path):
     print("model: compiling model/lna.va")
     subprocess.run(["openvaf", str(ROOT / "model" / "lna.va"), "-o", str(tmp_path / "lna.osdi")], check=True,
                    capture_output=True)
-    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN))
+    (tmp_path / "card.spice").write_text(fit.model_card(KNOWN, KNOWN_LOW))
     pin_dbm = -6
     amplitude = fit.emf_amplitude(pin_dbm) / 2
     fixture = FIXTURE.replace("vsp sp 0 dc 0 ac 0.5", f"vsp sp 0 dc 0 sin(0 {amplitude:.6g} 500e6)")
@@ -362,6 +507,7 @@ def test_verilog_a_model_compresses_as_the_fit_equations(tmp_path):
 pre_osdi lna.osdi
 .endc
 .include card.spice
+.param lg=0
 nlna inp inn outp outn lna_fit
 {fixture}
 cloadp outp 0 500f

@@ -13,9 +13,10 @@ sys.path.insert(0, str(ROOT))
 from measure.compression import emf_amplitude  # noqa: E402
 from measure.decks import command_deck  # noqa: E402
 from measure.records import MeasureError, write_record  # noqa: E402
-from model import records  # noqa: E402
+from model import fit, records  # noqa: E402
 
-CARD = ".model lna_fit lna rin=9.0e+01 cin=1.1e-12 gain=1.1e+01 g3=-7.2e+00"
+CARD_TEXT = fit.model_card(fit.Parameters(rin=90.0, gain=11.0, g3=-7.2), fit.Parameters(rin=75.0, gain=2.4, g3=-1.5))
+CARD = " ".join(line.lstrip("+ ") for line in CARD_TEXT.splitlines() if not line.startswith("*"))
 
 
 class Stub:
@@ -158,14 +159,45 @@ def test_missing_or_garbled_card_fails(tmp_path):
     path = tmp_path / "model_card.spice"
     with pytest.raises(MeasureError, match="missing file"):
         records.read_card(path)
-    path.write_text(CARD + "\n")
+    path.write_text(CARD_TEXT)
     assert records.read_card(path) == CARD
-    path.write_text(CARD.replace("gain=1.1e+01", "gain=1.1x+01") + "\n")
-    with pytest.raises(MeasureError, match="not NAME=NUMBER"):
+    assert CARD.startswith(".model lna_fit lna rin={lg ? 7.500000e+01 : 9.000000e+01} cin=")
+    path.write_text(CARD_TEXT.replace("2.400000e+00 : 1.100000e+01", "2.400000e+00 : 1.1x0000e+01"))
+    with pytest.raises(MeasureError, match="does not hold two numbers"):
         records.read_card(path)
-    path.write_text(CARD.replace("lna_fit lna", "lna_fit bsim4") + "\n")
-    with pytest.raises(MeasureError, match="is not a '.model NAME lna' line"):
+    path.write_text(CARD_TEXT.replace("lna_fit lna", "lna_fit bsim4"))
+    with pytest.raises(MeasureError, match="does not begin with a '.model NAME lna' line"):
         records.read_card(path)
+
+    # A card with the high-gain set alone, as an older fit wrote it, must fail
+    path.write_text(".model lna_fit lna rin=9.0e+01 cin=1.1e-12 gain=1.1e+01 g3=-7.2e+00\n")
+    with pytest.raises(MeasureError, match="model_card.spice"):
+        records.read_card(path)
+
+
+def test_records_name_their_mode_and_points(tmp_path):
+    lines = records.comments("title", Stub(), "note", mode=fit.LOW_GAIN)
+    print("\n".join(lines[:4]))
+    assert lines[:2] == ["title", "mode: low gain, lg=1"]
+    assert lines[2].startswith("low gain (lg=1) fitted:")
+    assert "-20 dBm a tone" in lines[2] and "-8 and -2 dBm" in lines[2]
+    assert lines[3].startswith("low gain (lg=1) held out:") and "the -12 dBm tone" in lines[3]
+    assert lines[-1] == "note"
+    assert records.comments("title", Stub())[1] == "mode: high gain, lg=0"
+    assert records.record_path(tmp_path, "sweep", "tt", fit.HIGH_GAIN) == tmp_path / "sweep_tt.csv"
+    assert records.record_path(tmp_path, "iip3", "ss_hot", fit.LOW_GAIN) == tmp_path / "lg_iip3_ss_hot.csv"
+    assert records.MODE_CHOICES["both"] == (fit.HIGH_GAIN, fit.LOW_GAIN)
+
+
+def test_low_gain_pair_reads_at_its_own_level(tmp_path):
+    # The same record read at -20 dBm a tone gives an IIP3 10 dB above the one read at -30 dBm
+    time = np.arange(0, 300e-9 + 1e-13, 10e-12)
+    vin = 0.01 * sum(np.cos(2 * math.pi * tone * time) for tone in (900e6, 910e6))
+    write_record(tmp_path / "record_twotone.txt", "time", time, {"vout": vin - 5 * vin**3})
+    high = records.pair_row(900e6, tmp_path)
+    low = records.pair_row(900e6, tmp_path, pin_dbm=fit.LOW_GAIN.two_tone_dbm)
+    assert (high["pin_dbm"], low["pin_dbm"]) == ("-30", "-20")
+    assert float(low["iip3_dbm"]) - float(high["iip3_dbm"]) == pytest.approx(10, abs=1e-6)
 
 
 def test_failed_points_are_failed_rows(tmp_path):
@@ -211,9 +243,11 @@ def test_garbled_table_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, values", [
-    ("record_sweep.sp", {}),
-    ("record_twotone.sp", {"ptone": -30, "ftone": 900e6}),
-    ("record_compression.sp", {"ptone": -12, "ftone": 500e6}),
+    ("record_sweep.sp", {"lg": 1}),
+    ("record_twotone.sp", {"lg": 1, "ptone": -20, "ftone": 900e6}),
+    ("record_compression.sp", {"lg": 0, "ptone": -12, "ftone": 500e6}),
+    ("block_compression.sp", {"lg": 1, "mild": -8, "deep": -2, "held": -12}),
+    ("block_twotone.sp", {"lg": 1, "ptone": -20}),
 ])
 def test_decks_take_the_cells_and_their_point(name, values):
     text = command_deck(ROOT / "model" / name, "title", "header.spice", ["card.spice", "top.spice"], "lna.osdi")

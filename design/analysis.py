@@ -34,7 +34,7 @@ class Sizing:
     finger_current: float = 68e-6
     unit_degeneration: float = 2.86e3
     rl: float = 384.0
-    c1: float = 1.5e-12
+    c1: float = 1.8e-12
     rg: float = 80e3
     c2: float = 1.5e-12
     r3: float = 80e3
@@ -47,6 +47,15 @@ class Sizing:
     follower_current: float = 1.71e-3
     follower_source_units: int = 36
     buffer_input: float = 60e-15
+    # Low-gain switches: on-resistance from a DC run of each at its nodes' level at tt, and the shunts' strips
+    gate1_switch: float = 65.0
+    # The off gate switch's junctions on each of M1's gates, from a single-device run at 1.3 V
+    gate1_switch_off: float = 50e-15
+    gate2_switch: float = 140.0
+    pin_switch: float = 28.0
+    out_switch: float = 135.0
+    pin_shunt: float = 100.0
+    out_shunt: float = 180.0
 
 
 FINGER = 8.0
@@ -119,7 +128,7 @@ def build(sizing):
 
     core = hc.Core(
         m1=m1, m1c=m1c, m2=m2, m3=m3, rl=s.rl, c1=s.c1, rg=s.rg, c2=s.c2, r3=s.r3,
-        c3=s.c3, rb2=s.rb2, c3_shunt=s.c3_shunt, c_pin=s.c_pin_wire, c_gate1=0.0,
+        c3=s.c3, rb2=s.rb2, c3_shunt=s.c3_shunt, c_pin=s.c_pin_wire, c_gate1=s.gate1_switch_off,
         c_out=s.c_out_wire + s.buffer_input, temperature=ROOM,
     )
     # The buffer's noise voltage becomes an output noise power directly
@@ -169,6 +178,42 @@ def report(sizing):
     return result
 
 
+def low_gain(core, sizing):
+    """The same half circuit with the low-gain switches on; a differential switch is half its resistance a side."""
+    s = sizing
+    return dataclasses.replace(
+        core, gate1_short=2 / s.gate1_switch, gate2_short=2 / s.gate2_switch,
+        pin_shunt=1 / (s.pin_shunt + s.pin_switch / 2), out_shunt=1 / (s.out_shunt + s.out_switch / 2),
+    )
+
+
+def emf_dbm(emf):
+    """Available power of a differential source whose EMF is emf a side, into 100 Ohm."""
+    return 10 * math.log10((2 * emf) ** 2 / (8 * 100) / 1e-3)
+
+
+def report_low_gain(sizing):
+    """Both modes side by side: gain, match, noise and the level at which M1's current would clip."""
+    high, summary = build(sizing)
+    low = low_gain(high, sizing)
+    print("\nGain step at 27 C, typical tables     high gain   low gain")
+    rows = []
+    for label, function in (
+        ("core gain at 500 MHz (dB)", lambda core: 20 * math.log10(abs(hc.gain(core, 500e6)))),
+        ("Zin at 500 MHz, real (Ohm diff.)", lambda core: 2 * hc.input_impedance(core, 500e6).real),
+        ("S11 at 100 MHz (dB)", lambda core: 20 * math.log10(abs(hc.s11(core, 100e6)))),
+        ("S11 at 1 GHz (dB)", lambda core: 20 * math.log10(abs(hc.s11(core, 1e9)))),
+        ("NF at 500 MHz (dB)", lambda core: hc.noise_figure_db(core, 500e6)),
+        ("M1 clips at (dBm)", lambda core: emf_dbm(hc.clipping_emf(core, 500e6, summary["i1"]))),
+    ):
+        values = [function(core) for core in (high, low)]
+        rows.append(values)
+        print(f"  {label:34s}{values[0]:9.2f}  {values[1]:9.2f}")
+    print(f"Step {rows[0][0] - rows[0][1]:.1f} dB; M1's clipping level rises {rows[-1][1] - rows[-1][0]:.1f} dB, "
+          "because its gate no longer swings against its source and the pins swing less behind the shunt")
+    return high, low
+
+
 def sweep_positive_feedback(sizing):
     """Noise figure and S11 at 1 GHz as the pair's drive (C3) and the sinks' coupling (C2) change."""
     print("\nC3 (fF)  C2 (pF)  A_POS  B_POS  NF (dB)  S11 at 1 GHz (dB)  core gain (dB)")
@@ -184,16 +229,19 @@ def main():
     parser = argparse.ArgumentParser(description="Half-circuit analysis of the LNA core at its chosen point")
     parser.add_argument("--sweep", action="store_true", help="also sweep the positive-feedback ratios")
     parser.add_argument("--stack", action="store_true",
-                        help="also simulate the input stack's levels and margins at the five corners with ngspice")
+                        help="also simulate the input stack's levels and margins in both gain modes at the five corners "
+                             "with ngspice")
     arguments = parser.parse_args()
     sizing = Sizing()
     print("Half-circuit analysis at 27 C, typical tables")
     report(sizing)
+    report_low_gain(sizing)
     if arguments.sweep:
         sweep_positive_feedback(sizing)
     if arguments.stack:
         try:
-            stack.report()
+            for mode in stack.MODES.values():
+                stack.report(mode)
         except stack.StackError as error:
             raise SystemExit(f"error: {error}") from None
 

@@ -42,6 +42,11 @@ class Core:
     buffer_noise: float = 0.0
     rs: float = 50.0
     temperature: float = 300.15
+    # Low-gain switches, each a conductance from one half's node to the virtual ground (S); zero when off
+    gate1_short: float = 0.0
+    gate2_short: float = 0.0
+    pin_shunt: float = 0.0
+    out_shunt: float = 0.0
 
 
 # Nodes of one half; the opposite half carries the negative of each voltage
@@ -127,6 +132,12 @@ def network(core, frequency, pair_broken=False):
     net.shunt(SOURCE3, GROUND, 1 / max(core.m3.degeneration, SHORT))
     net.cross(GATE3, PIN, 1j * omega * core.c2)
     net.shunt(GATE3, GROUND, 1 / core.r3)
+
+    # Low-gain switches
+    for node, conductance in ((GATE1, core.gate1_short), (GATE2, core.gate2_short), (PIN, core.pin_shunt),
+                              (OUT, core.out_shunt)):
+        if conductance:
+            net.shunt(node, GROUND, conductance)
     return net
 
 
@@ -175,6 +186,9 @@ def noise_sources(core):
         ("RG", GATE1, GROUND, four_kt / core.rg),
         ("RB2", GATE2, GROUND, four_kt / core.rb2),
         ("R3", GATE3, GROUND, four_kt / core.r3),
+        ("shunts", PIN, GROUND, four_kt * core.pin_shunt),
+        ("out_shunt", OUT, GROUND, four_kt * core.out_shunt),
+        ("switches", GATE1, GROUND, four_kt * core.gate1_short),
     ]
 
 
@@ -232,6 +246,12 @@ def a_pos(core):
 def b_pos(core):
     ratio = coupling(core.c2, core.m3.cgs + core.m3.cgd)
     return ratio * degenerated_gm(core.m3) / (core.m1.gm * (1 + a_neg(core)))
+
+
+def clipping_emf(core, frequency, current):
+    """Source EMF a side at which M1's signal current reaches its bias current, the class-A limit of the input."""
+    volts = solve(core, frequency, {PIN: 1 / core.rs})
+    return current / abs(core.m1.gm * (volts[GATE1] - volts[PIN]))
 
 
 def input_conductance(core):

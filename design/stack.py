@@ -52,6 +52,22 @@ DEVICES = {
     "M3": {"drain": "inp", "gate": "g3p"},
 }
 BUDGETS = {"M1": 0.1, "M1c": 0.1, "M2": 0.03, "M3": 0.03}
+
+
+@dataclasses.dataclass(frozen=True)
+class Mode:
+    name: str
+    low_gain: int
+    two_tone_dbm: float
+    compression_dbm: float
+    budgets: dict
+
+
+# The low-gain mode's budget is to stay above saturation at its own, higher levels
+MODES = {
+    "high": Mode("high", 0, TWO_TONE_DBM, COMPRESSION_DBM, BUDGETS),
+    "low": Mode("low", 1, -23.0, -6.0, {device: 0.0 for device in BUDGETS}),
+}
 TERMINALS = ("drain", "gate", "source", "bulk")
 
 # Levels of lna_core's p side, and each drop of the stack from vss to vdd as (upper, lower) nodes
@@ -159,7 +175,7 @@ def bench_instance(cells):
     if TOP_CELL not in cells:
         raise StackError(f"no subcircuit {TOP_CELL} in the circuits")
     ports = cells[TOP_CELL].ports
-    expected = {"inp", "inn", "outp", "outn", "vdd", "vss"}
+    expected = {"inp", "inn", "outp", "outn", "low_gain", "vdd", "vss"}
     if set(ports) != expected:
         raise StackError(f"{TOP_CELL} has ports {' '.join(ports)}, not {' '.join(sorted(expected))}")
     return Instance(BENCH_INSTANCE, ["0" if port == "vss" else port for port in ports], TOP_CELL, [])
@@ -243,8 +259,9 @@ def probe_lines(device, instance, terminals):
     return lines
 
 
-def deck(corner, header_path, files, cells):
-    """The LNA on the bench's source and load, its stack probed at the operating point and at two frequencies."""
+def deck(corner, header_path, files, cells, mode=MODES["high"]):
+    """The LNA on the bench's source and load in one gain mode, its stack probed at the operating point and at
+    two frequencies."""
     path = core_path(cells)
     core = ".".join(instance.name for instance in path)
     devices = stack_devices(cells)
@@ -257,6 +274,7 @@ def deck(corner, header_path, files, cells):
         lines.append(f".options {options}")
     lines += [
         "vdd vdd 0 {vdd}",
+        f"vlg low_gain 0 {{{mode.low_gain} * vdd}}",
         f"{bench.name} {' '.join(bench.nodes)} {bench.cell}",
         "vsp sp 0 dc 0 ac 1",
         "vsn sn 0 dc 0 ac 1 180",
@@ -424,11 +442,11 @@ def drops(levels):
     return {name: levels[upper] - (levels[lower] if lower else 0.0) for name, (upper, lower) in DROPS.items()}
 
 
-def stack_point(corner, values):
+def stack_point(corner, values, mode=MODES["high"]):
     levels = {node: values[f"level_{node}"] for node in LEVELS}
     margins, slopes, phasors, two_tone, compression = {}, {}, {}, {}, {}
-    two_tone_peak = peak_emf(TWO_TONE_DBM, tones=2)
-    compression_peak = peak_emf(COMPRESSION_DBM, tones=1)
+    two_tone_peak = peak_emf(mode.two_tone_dbm, tones=2)
+    compression_peak = peak_emf(mode.compression_dbm, tones=1)
     for device in DEVICES:
         key = device.lower()
         margins[device] = values[f"{key}_vds"] - values[f"{key}_vdsat"]
@@ -450,16 +468,16 @@ def stack_point(corner, values):
     return StackPoint(corner, levels, drops(levels), margins, slopes, phasors, two_tone, compression)
 
 
-def simulate(corner, files, cells):
-    folder = BUILD / corner["name"]
+def simulate(corner, files, cells, mode=MODES["high"]):
+    folder = BUILD / mode.name / corner["name"]
     folder.mkdir(parents=True, exist_ok=True)
     header_path = folder / "corner.spice"
     header_path.write_text(header(library_path(), corner))
     deck_path = folder / "stack.sp"
-    deck_path.write_text(deck(corner, header_path, files, cells))
+    deck_path.write_text(deck(corner, header_path, files, cells, mode))
     progress(f"running ngspice on {deck_path.relative_to(ROOT)}")
     log = run_ngspice(deck_path)
-    return stack_point(corner, read_values(log, expected_names(), str(deck_path.with_suffix(".log"))))
+    return stack_point(corner, read_values(log, expected_names(), str(deck_path.with_suffix(".log"))), mode)
 
 
 # Print the results
@@ -485,7 +503,7 @@ def flagged(value, budget):
     return f"{value:8.3f}{'*' if value < budget else ' '}"
 
 
-def print_table(points):
+def print_table(points, mode=MODES["high"]):
     names = [point.corner["name"] for point in points]
     width = max(11, *(len(name) + 2 for name in names))
     head = f"{'':32s}" + "".join(f"{name:>{width}s}" for name in names)
@@ -496,9 +514,10 @@ def print_table(points):
         tail = f"  {budget:.3f}" if budget is not None else ""
         print(f"  {label:30s}{cells}{tail}")
 
-    two_tone_peak = peak_emf(TWO_TONE_DBM, tones=2)
-    compression_peak = peak_emf(COMPRESSION_DBM, tones=1)
-    print("\nInput stack of the schematic netlists, p side, in volts")
+    budgets = mode.budgets
+    two_tone_peak = peak_emf(mode.two_tone_dbm, tones=2)
+    compression_peak = peak_emf(mode.compression_dbm, tones=1)
+    print(f"\nInput stack of the schematic netlists in {mode.name} gain, p side, in volts")
     print(head + "  budget")
     print("Levels")
     for node, label in LEVELS.items():
@@ -511,15 +530,15 @@ def print_table(points):
         row(device, [point.slopes[device] for point in points])
     print("Margin vds - vdsat at the operating point")
     for device in DEVICES:
-        row(device, [point.margins[device] for point in points], BUDGETS[device])
-    print(f"Margin at the two-tone trough, {TWO_TONE_DBM:g} dBm per tone at 300 and 310 MHz, "
+        row(device, [point.margins[device] for point in points], budgets[device])
+    print(f"Margin at the two-tone trough, {mode.two_tone_dbm:g} dBm per tone at 300 and 310 MHz, "
           f"phasors at {TWO_TONE_FREQUENCY / 1e6:g} MHz (peak EMF {two_tone_peak * 1e3:.1f} mV per side)")
     for device in DEVICES:
-        row(device, [point.two_tone[device] for point in points], BUDGETS[device])
-    print(f"Margin at one tone of {COMPRESSION_DBM:g} dBm at {COMPRESSION_FREQUENCY / 1e6:g} MHz "
+        row(device, [point.two_tone[device] for point in points], budgets[device])
+    print(f"Margin at one tone of {mode.compression_dbm:g} dBm at {COMPRESSION_FREQUENCY / 1e6:g} MHz "
           f"(peak EMF {compression_peak * 1e3:.1f} mV per side)")
     for device in DEVICES:
-        row(device, [point.compression[device] for point in points], BUDGETS[device])
+        row(device, [point.compression[device] for point in points], budgets[device])
     print("* below the budget")
     print("The trough margins are a linear estimate from the operating point and the ac phasors. They leave out the "
           "bias shift and the devices' own curvature under large signals, so they differ from the transient probes "
@@ -527,17 +546,17 @@ def print_table(points):
           "20 mV lower and the pair 50 to 70 mV higher.")
 
 
-def report():
-    """Simulate the stack at every corner in turn, print each corner's small signal, then the table."""
+def report(mode=MODES["high"]):
+    """Simulate the stack in one gain mode at every corner in turn, print each corner's small signal, then the table."""
     files = cell_files()
     cells = read_cells(files)
-    print("\nInput stack at each corner, from ngspice on the schematic netlists")
+    print(f"\nInput stack in {mode.name} gain at each corner, from ngspice on the schematic netlists")
     print("The margins come from probe transistors that copy each device's instance line in lna_core and are driven "
           "from its node voltages. Each probe's DC margin is checked against the device's own vds and vdsat.")
     points = []
     for corner in corners():
-        point = simulate(corner, files, cells)
+        point = simulate(corner, files, cells, mode)
         print_small_signal(point)
         points.append(point)
-    print_table(points)
+    print_table(points, mode)
     return points

@@ -217,4 +217,5 @@ def test_deck_holds_every_probe(cells):
             assert f"\n{stack.probe_name(device, suffix)} " in text
     assert "em1c_source m1c_source 0 xdut.xopen.xcore.d1p 0 1" in text
     assert "em1c_drain m1c_drain 0 xdut.coutp 0 1" in text
-    assert "xdut inp inn outp outn vdd 0 lna_top" in text
+    assert "xdut inp inn outp outn low_gain vdd 0 lna_top" in text
+    assert "vlg low_gain 0 {0 * vdd}" in text

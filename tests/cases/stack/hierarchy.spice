@@ -1,6 +1,6 @@
 * Hierarchy of the LNA in miniature, for the node names of the input stack
 
-.subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss
+.subckt lna_core inp inn coutp coutn fbp fbn vg1 vcas vbn low_gain vdd vss
 xm1p0 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933 $ first finger
 xm1p1 d1p g1p inp vss sky130_fd_pr__nfet_01v8 w=4 l=0.16 nf=1 ad=0.64 as=0.723 pd=4.32 ps=4.933
 xm1cp coutp vcas d1p vss sky130_fd_pr__nfet_01v8 w=112 l=0.16 nf=14
@@ -16,8 +16,8 @@ xr3dp s3p vss vss sky130_fd_pr__res_high_po w=1.41 l=11.2
 xc2p g3p inn sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 .ends lna_core
 
-.subckt lna_open inp inn outp outn coutp coutn fbp fbn vdd vss
-xcore inp inn coutp coutn fbp fbn vg1 vcas vbn vdd vss lna_core
+.subckt lna_open inp inn outp outn coutp coutn fbp fbn low_gain vdd vss
+xcore inp inn coutp coutn fbp fbn vg1 vcas vbn low_gain vdd vss lna_core
 rbias vbn vss 10k
 .ends lna_open
 
@@ -26,7 +26,7 @@ rroutep coutn fbp 3
 rrouten coutp fbn 3
 .ends pair_route
 
-.subckt lna_top inp inn outp outn vdd vss
-xopen inp inn outp outn coutp coutn fbp fbn vdd vss lna_open
+.subckt lna_top inp inn outp outn low_gain vdd vss
+xopen inp inn outp outn coutp coutn fbp fbn low_gain vdd vss lna_open
 xroute coutp coutn fbp fbn vss pair_route
 .ends lna_top

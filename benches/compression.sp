@@ -19,10 +19,10 @@ vlevel level 0 pwl(0 {amplitude(-30)} 300n {amplitude(-30)}
 + 301n {amplitude(-16)} 1000n {amplitude(-16)} 1001n {amplitude(-14)} 1700n {amplitude(-14)}
 + 1701n {amplitude(-13)} 2400n {amplitude(-13)} 2401n {amplitude(-12)} 3100n {amplitude(-12)}
 + 3101n {amplitude(-11)} 3800n {amplitude(-11)} 3801n {amplitude(-10)} 4500n {amplitude(-10)})
-* The low-gain staircase holds the same times from -11 to -5 dBm
+* The low-gain staircase holds the same times from -14 to -5 dBm
 vlevel_low level_low 0 pwl(0 {amplitude(-30)} 300n {amplitude(-30)}
-+ 301n {amplitude(-11)} 1000n {amplitude(-11)} 1001n {amplitude(-9)} 1700n {amplitude(-9)}
-+ 1701n {amplitude(-8)} 2400n {amplitude(-8)} 2401n {amplitude(-7)} 3100n {amplitude(-7)}
++ 301n {amplitude(-14)} 1000n {amplitude(-14)} 1001n {amplitude(-12)} 1700n {amplitude(-12)}
++ 1701n {amplitude(-10)} 2400n {amplitude(-10)} 2401n {amplitude(-8)} 3100n {amplitude(-8)}
 + 3101n {amplitude(-6)} 3800n {amplitude(-6)} 3801n {amplitude(-5)} 4500n {amplitude(-5)})
 
 * One 500 MHz tone, antiphase on the two sides, through 50 Ohm and the fixture's 1 nF a side

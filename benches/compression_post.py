@@ -13,7 +13,7 @@ from measure.records import check_time, read_record
 from measure.stack import least_margins
 
 LEVELS_DBM = "-30,-16,-14,-13,-12,-11,-10"
-LOW_GAIN_LEVELS_DBM = "-30,-11,-9,-8,-7,-6,-5"
+LOW_GAIN_LEVELS_DBM = "-30,-14,-12,-10,-8,-6,-5"
 
 
 def mode_p1db(folder, mode, record_name, level_column, levels, arguments):

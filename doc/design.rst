@@ -65,7 +65,8 @@ M1                      28 fingers, 4/0.16 um                        gm 15 mS at
                                                                      drawn gate resistance near 6 Ohm
 M1c                     14 fingers, 8/0.16 um                        low Vgs, so M1 keeps its margin at 85 C, low R
 RL                      two strips of 5.73/12.28 um, 384 Ohm         core gain 21 dB with 0.45 V of drop
-C1                      six 11 um MIM units, 1.5 pF                  A_NEG 0.85 against 0.2 pF at M1's gate
+C1                      six 12 um MIM units, 1.8 pF                  A_NEG 0.85 against 0.3 pF at M1's gate, the off
+                                                                     gate switch included
 M2                      8 degenerated N-unit fingers                 pair keeps a third of its current at -25 dBm
 C3, shunt               two 5.2 um over two 3 um units, 0.11 over    A_POS near 0.27 with 2.86 kOhm a finger; the
                         0.04 pF, 0.07 pF with the drawn wiring       shunt is sized against the extracted core
@@ -117,7 +118,8 @@ vcas (V)                            1.72     1.62     1.64     1.82     1.61
 Analysis against simulation
 ---------------------------
 
-The analysis is ``python3 design/analysis.py`` with the typical tables. The simulated figures
+The analysis is ``python3 design/analysis.py`` with the typical tables, in high gain, with the
+off gate switch's junctions (50 fF a gate) on M1's gates. The simulated figures
 are from ``signoff run signoff/lna.toml`` at tt, with the core extracted from its layout; the
 noise shares are printed by the ``noise`` bench's post step, which names the extracted devices by
 their nets.
@@ -125,19 +127,20 @@ their nets.
 =============================== ================ ===============================
 Figure at tt                    Analysis         Simulation
 =============================== ================ ===============================
-Zin at 500 MHz, differential    93.3 - j26.1 Ohm 90.3 - j27.3 Ohm
-S11 at 1 GHz                    -12.6 dB         -11.21 dB (worst in band)
-Core gain at 500 MHz            20.6 dB          21.1 dB (19.7 dB chain, 1.5 dB buffer loss)
-Noise figure                    3.49 dB          3.67 dB
+Zin at 500 MHz, differential    92.8 - j26.5 Ohm 85.4 - j29.2 Ohm
+S11 at 1 GHz                    -12.4 dB         -10.46 dB (worst in band)
+Core gain at 500 MHz            20.6 dB          20.9 dB (19.4 dB chain, 1.5 dB buffer loss)
+Noise figure                    3.49 dB          3.73 dB
 Share of RL                     0.36             0.35
-Share of M1                     0.51             0.54
+Share of M1                     0.51             0.56
 Share of M3 with its resistor   0.15             0.15
 Share of M2 with its resistor   0.14             0.14
-Share of the buffer             0.07             0.14
-Pair loop gain                  0.18             0.19
+Share of the buffer             0.07             0.16
+Pair loop gain                  0.18             0.18
 =============================== ================ ===============================
 
-The extracted input resistance is about 7 Ohm below the schematic's at tt, and the analysis's
+The extracted input resistance is several Ohm below the schematic's at tt (see the table of the
+extracted core against the schematic below), and the analysis's
 follows the schematic. The schematic's C3 shunt is two 3 um units, sized so that with the 26 fF
 of wiring that the drawn gates of M2 carry it gives the divider of the analysis, and the rest is
 the capacitance between the p and n plates of C1 and C2 and the wiring at the pins. The buffer's share is underestimated because the analysis takes the followers' noise from the
@@ -167,18 +170,19 @@ constant-gm bias raises the current, while M1's drain hangs from ``vcas`` just b
 At ss_hot and ``ss_hot_low`` the stack is short. The same command gives a linear estimate of each
 margin at the two-tone trough, and the ``twotone`` bench reads the margins over the -25 dBm run
 from probe transistors that copy the extracted core's node voltages (``benches/stack_probes.spice``).
-The ``compression`` bench steps a 500 MHz tone from -30 to -10 dBm, holding each level for 600 ns
-so that the bias follows, and reads the input P1dB. On the extracted core
+The ``compression`` bench steps a 500 MHz tone from -30 to -10 dBm, holding each level for 700 ns
+so that the bias follows, and reads the input P1dB; it then steps the same tone from -30 to
+-5 dBm in low gain. On the extracted core
 (``signoff run signoff/lna.toml``):
 
 ============================================ ======== ======== ======== ======== ==========
 Figure                                       tt       ss_hot   ss_cold  ff_cold  ss_hot_low
 ============================================ ======== ======== ======== ======== ==========
-M1 above saturation at -25 dBm (mV)          232      59       262      426      21
-M1c above saturation at -25 dBm (mV)         131      33       242      259      101
-Pair above saturation at -25 dBm (mV)        25       0.1      -0.8     45       3.6
-Sinks above saturation at -25 dBm (mV)       85       74       53       90       58
-Input P1dB at 500 MHz (dBm)                  -13.05   -14.27   -15.38   -12.55   -12.66
+M1 above saturation at -25 dBm (mV)          233      61       263      426      22
+M1c above saturation at -25 dBm (mV)         138      41       250      263      105
+Pair above saturation at -25 dBm (mV)        30       6.6      3.8      49       8.5
+Sinks above saturation at -25 dBm (mV)       85       75       53       90       58
+Input P1dB at 500 MHz (dBm)                  -12.77   -13.85   -15.13   -12.35   -12.35
 ============================================ ======== ======== ======== ======== ==========
 
 The pair leaves saturation first, near -17 dBm at every corner but ff_cold, and M1c follows at the
@@ -215,6 +219,58 @@ with the gate and bus resistance read 4.47 dB there. With the straps it reads 4.
 add about 50 fF of wiring to each pin, which costs 0.3 dB of S11 and 0.02 dB of the noise figure
 without wire resistance.
 
+Gain step
+---------
+
+When ``low_gain`` is high the core takes about 11 dB less gain and holds the match at a lower
+input resistance, for a receiver that meets a strong blocker. With the input matched, the pins
+swing by half the source's amplitude in either mode, so a step taken at the outputs alone would
+leave the input-referred compression where it was. Low gain therefore changes how M1 sees the
+pins. Four switches do it, every one across a p net and its n twin, so that no DC level moves
+between the modes and neither the fixture's capacitors nor the gates' coupling capacitors have to
+recharge.
+
+=============== =============================================== ===============================================
+Switch          Across                                          Purpose
+=============== =============================================== ===============================================
+xsg1, P 100 um  g1p and g1n                                     cancels C1's cross drive, so M1's gate-source
+                                                                swing falls from about 1.86 to 1.1 times the pin's
+xsg2, N 8 um    g2p and g2n                                     stops the pair's positive feedback; the pair
+                                                                keeps its bias current and M1 its current
+xssh, N 40 um   2 x 100 Ohm from inp to inn                     matches the input at about 72 Ohm, so the pins
+                                                                swing less
+xsout, P 48 um  2 x 180 Ohm from coutp to coutn                 the rest of the step
+=============== =============================================== ===============================================
+
+M1's gates sit near 1.3 V, where an nfet_01v8 with its gate at the supply does not turn on, so
+its switch and the output's are P devices. Two inverters in the core make ``lgb`` for the P
+switches and ``lgi`` for the N ones, and the pin loads one 1 um gate.
+
+The half circuit of ``python3 design/analysis.py`` prints both modes side by side. At tt on the
+typical tables it gives a step of 11.8 dB, a low-gain input resistance of 68 Ohm and S11 of
+-8.7 dB at 1 GHz, and the level at which M1's signal current would reach its bias current rises
+from -14.4 to -8.1 dBm.
+The same command with ``--stack`` simulates the stack in both modes at the five corners.
+
+Three limits come from the choice.
+
+* In low gain C1 hangs from each pin to the shorted gates, so the pins carry its whole 1.8 pF
+  and S11 at 1 GHz is the worst point of the band. A lower switch resistance helps, because the
+  gates then stay quieter against the pins, and 2 x 100 Ohm at the pins is near the best shunt.
+* In low gain the pair and the sinks leave saturation at the pins' trough near -7.5 dBm at tt,
+  before M1 clips, so the input P1dB rises by less than the clipping level does.
+* Low gain leaves the core about 8 dB of gain, so the loads, the output shunt and the buffer
+  weigh more in the noise figure. Both shunts are set as high as the step and the match allow.
+
+The switches also load high gain. Off, xsg1 loads each of M1's gates with its junctions and
+wiring, which lowers A_NEG, and xsout loads the outputs through its strips. With C1's first
+11 um units the extracted core lost 0.13 dB of noise figure at ``ss_hot_low`` (4.55 dB with the
+drawn gate and bus resistance, against 4.42 dB before the gain step, from ``noise_gate``), and
+removing xsg1 alone from that netlist gave back 0.05 dB. C1's units are therefore 12 um, 1.8 pF a
+side, which restores A_NEG. The output shunt's junctions cost about 220 MHz of the upper band
+edge at tt. The attempts, with the 160 um gate switch that gave 0.3 to 0.5 dB more of low gain's
+S11, are recorded in ``runs/gain_step_attempts.md``.
+
 Layout
 ------
 
@@ -222,9 +278,11 @@ Layout
 ``build/gds/lna_core.gds``), from the transistor rows of ``layout/mos_rows.py`` and the MIM arrays
 and resistor strips of ``layout/passives.py``. The p half and the n half mirror each other about
 the vertical centre line. From the bottom up, the centre column holds C2, M3, C3, the two shunt
-halves, M2, R2, RL, M1c, M1 and C1. The 40 kOhm gate-bias strings stand upright on the flanks: RG
-beside C1, R3 beside C2 and RB2 beside C3, with R3d and the cascode bypass between them. The core
-is 97.8 x 224.9 um (0.022 mm2).
+halves with the pair's gate switch between them, M2, the input shunt's switch with its strips,
+R2, RL, the output shunt's switch with its strips, M1c, M1, C1 and M1's gate switch. The 40 kOhm
+gate-bias strings stand upright on the flanks: RG beside C1, R3 beside C2 and RB2 beside C3, with
+R3d and the cascode bypass between them, and the two mode inverters stand on the left flank. The
+core is 97.8 x 273.2 um (0.027 mm2).
 
 ============ ============================================================================
 Piece        Matching
@@ -240,6 +298,9 @@ C3s          two mirrored 1 x 2 halves of 3 um units, one a side
 RL           strips in A B B A order; each A head is taken out on its own and the A heads
              are joined on met4 above the row, and coutn's bus covers the B heads only
 R2, R3d      strips in A B B A order (R3d as two mirrored halves of A A B B A B B A A)
+Switches     each on the centre line, as two mirrored halves whose outer columns sit on
+             the p net and the n net alike, reached from each side by joins of equal
+             length; the P switches sit in an n-well tied to ``vdd``
 ============ ============================================================================
 
 Every gate finger has a contacted poly head at both ends, with two cuts each. The drawn gate
@@ -249,13 +310,18 @@ feedback inputs are pinned on met4 beside their arrays (``coutp`` on the bar ove
 above reaches them on met5 and the core carries no exit wires on these nets.
 
 Extraction by ``signoff run signoff/lna_core.toml`` puts these wiring capacitances on the
-feedback gates. The input straps put about 10 fF more on g1p and g1n alike. You can print them from that run's netlist with ``python3 layout/check_balance.py``.
+feedback gates and on the shunts' switch nodes. The input straps put about 10 fF more on g1p and
+g1n alike, and M1's gate switch about 40 fF more, 20 fF of it between g1p and g1n inside the
+switch. The imbalance on g2 was there before the gain step. You can print them from that run's netlist with ``python3 layout/check_balance.py``.
 
 =========== ========== ========== ===========
 Gates       p (fF)     n (fF)     Difference
 =========== ========== ========== ===========
-g1          147.41     145.90     +1.03 %
+g1          189.47     186.74     +1.45 %
 g3          122.10     120.93     +0.96 %
+g2          54.72      50.64      +7.75 %
+sh          20.18      20.07      +0.55 %
+oc          19.06      19.34      -1.44 %
 =========== ========== ========== ===========
 
 The check fails when the netlist is missing or a gate net is not in it. M2's gates carry about
@@ -272,16 +338,17 @@ The extracted core against the schematic, from ``signoff run signoff/lna.toml`` 
 =========================== =============== =============== =============== =============== ===============
 Figure                      ``tt``          ``ss_hot``      ``ss_cold``     ``ff_cold``     ``ss_hot_low``
 =========================== =============== =============== =============== =============== ===============
-Gain (dB)                   19.64 / 19.95   20.05 / 20.40   19.91 / 20.25   18.52 / 18.78   18.82 / 19.13
-Upper band edge (MHz)       1556 / 1757     1303 / 1468     1389 / 1564     1907 / 2158     1736 / 1936
-S11 (dB)                    -10.89 / -11.61 -10.53 / -11.10 -10.66 / -11.32 -11.21 / -12.19 -11.24 / -12.12
-Input resistance (Ohm)      89.8 / 97.1     99.8 / 108.1    97.0 / 104.4    82.2 / 88.6     89.6 / 96.5
-Noise figure, 500 MHz (dB)  3.69 / 3.56     4.21 / 4.06     3.10 / 2.98     3.18 / 3.07     4.35 / 4.21
-Noise figure, 100 MHz (dB)  4.27 / 4.21     4.58 / 4.49     3.69 / 3.62     4.08 / 4.03     4.85 / 4.81
-Noise figure, 1 GHz (dB)    3.98 / 3.74     4.63 / 4.35     3.37 / 3.15     3.32 / 3.14     4.66 / 4.42
+Gain (dB)                   19.45 / 19.92   19.76 / 20.32   19.65 / 20.19   18.40 / 18.80   18.66 / 19.12
+Upper band edge (MHz)       1305 / 1616     1090 / 1345     1158 / 1431     1606 / 1996     1467 / 1788
+S11 (dB)                    -10.46 / -11.35 -10.34 / -11.04 -10.40 / -11.20 -10.58 / -11.77 -10.68 / -11.78
+Input resistance (Ohm)      85.4 / 93.6     94.0 / 103.6    91.7 / 100.4    78.8 / 85.9     85.7 / 93.3
+Noise figure, 500 MHz (dB)  3.73 / 3.57     4.26 / 4.08     3.14 / 2.99     3.21 / 3.07     4.40 / 4.22
+Noise figure, 100 MHz (dB)  4.26 / 4.17     4.57 / 4.47     3.69 / 3.60     4.05 / 3.98     4.83 / 4.76
+Noise figure, 1 GHz (dB)    4.11 / 3.79     4.81 / 4.41     3.51 / 3.20     3.43 / 3.16     4.81 / 4.46
 =========================== =============== =============== =============== =============== ===============
 
-Each cell gives the extracted core first and the schematic second.
+Each cell gives the extracted core first and the schematic second, both in high gain. The
+upper band edge lost about 220 MHz at tt to the output shunt's switch (see the gain step).
 
 Planted faults
 --------------
@@ -298,9 +365,14 @@ pair_polarity       ``pair_route`` drives ``fbp``  not caught: row ``s11`` reads
 pair_polarity_match the same patch                 row ``input_resistance`` (49.2 Ohm at ff_cold)
 pair_polarity_sign  the same patch                 row ``pair_loop_sign``: the loop gain at 500 MHz
                                                    is -0.16 to -0.17 at every corner
-c1_tenth            C1 sized a tenth (3.5 um units row ``model_input_resistance``: the fitted model's
-                    in the netlist and the layout) parallel input resistance at 500 MHz is 150.0
-                                                   to 176.9 Ohm
+c1_tenth            C1 cut to a twelfth (3.5 um    row ``model_input_resistance``: the fitted model's
+                    units in the netlist and the   parallel input resistance at 500 MHz is 145.5
+                    layout)                        to 172.3 Ohm
+step_switch_side    the P switches of the gain     row ``gain_step``: the step reads -11.6 dB at tt,
+                    step take their gate from      because the P switches close in high gain and
+                    ``low_gain`` instead of the    open in low gain
+                    inverter's output, in the
+                    netlist and the layout
 model_cin_half      ``model/lna.va`` gives each    row ``model_s11_1ghz``: the model's S11 at 1 GHz,
                     pin ``cin`` in place of        held out of the fit, is 1.88 to 2.51 dB off the
                     2 ``cin``, the half-circuit    transistors'; the fitted gain and the parallel

@@ -268,3 +268,76 @@ at ``g3`` = 0 left the next one nothing to search, so the model kept more IIP3 t
 transistors (1.49 against -1.06 dBm at ss_cold). The search now starts from four times the
 cubic-alone estimate whenever that is larger.
 
+
+Low gain's noise figure above 10 dB with a 175 Ohm output shunt
+----------------------------------------------------------------
+The first low-gain schematic, with 2 x 175 Ohm across the core outputs behind a 24 um switch,
+read 10.15 dB at 500 MHz at tt (``noise`` at ``lg=1``). The output strips alone gave about 1.0 of
+the noise factor, as much as the loads, because low gain leaves the core little gain to cover
+them, and the buffer gave 2.3 more. The shunt now sits behind a 48 um switch at 2 x 180 Ohm, the
+weakest that keeps the step above 10 dB at ss_cold. The row is still missed at tt and at the hot
+corners, and its figures are in ``runs/gain_step_attempts.md``.
+
+A braced parameter in a B source kept its first value
+-----------------------------------------------------
+The compression deck chose each mode's staircase with ``{lg > 0.5 ? 1 : 0} * v(level_low)``.
+After ``alterparam lg=1`` and ``reset`` the braces still held the high-gain value in one term and
+1 in the other, so the low-gain run drove a 1 V tone and read a gain of 36 dB with every device
+in triode. The source now uses the parameter itself, ``v(level) * (1 - lg) + v(level_low) * lg``,
+which ngspice evaluates after every reset.
+
+A record named after a loop variable lost its name
+--------------------------------------------------
+``wrdata compression_$mode.txt`` made ngspice look for a variable named ``mode.txt``, and the
+braced form ``{$mode}`` reached ngspice unbraced through the sign-off's deck reader. The records
+are now ``compression_0`` and ``compression_1``, with no extension after the variable.
+
+The S-parameter port check rejected low gain
+--------------------------------------------
+``sparams_post.py`` checks the port order by asking at least 0 dB of abs(Sdd21) at 500 MHz. Low gain
+gives about -1 dB into the 50 Ohm ports, so the post step stopped at tt. The check now takes
+-6 dB in low gain, from the run's ``lg`` parameter, and keeps 0 dB in high gain.
+
+Low gain's lower band edge fell below the sweep
+-----------------------------------------------
+At ss_hot the low-gain response sits within 3 dB of its peak already at 1 MHz, where the
+``gain_step`` sweep started, so the lower edge was not found and the bench printed nothing. The
+low-gain sweep starts at 100 kHz.
+
+The low-gain IM3 bent at -15 dBm per tone
+-----------------------------------------
+With levels of -25, -20 and -15 dBm the IM3 slope read 3.0 and then 1.75 at tt: a fifth-order
+term cancels part of the third near the pair's and sinks' saturation. At -30, -25 and -20 dBm the
+slopes at ss_hot read 3.21 and 3.41, the fifth-order term now adding. The low-gain levels are
+-33, -28 and -23 dBm.
+
+The output shunt cost the upper band edge
+-----------------------------------------
+On the extracted core at tt the high-gain upper edge fell from 1556 to 1304 MHz and the gain by
+0.35 dB. Removing the output shunt's switch and strips from that netlist gave back 1522 MHz and
+0.18 dB: the switch's junctions at ``ocp`` and ``ocn`` load the outputs through 200 Ohm, and the
+outputs carry little other capacitance. A 24 um switch drawn as two one-finger halves has nearly
+the same junctions, because their end columns dominate, so the 48 um switch stays. The band rows
+still pass, but the cost is part of the high-gain noise figure that the switches add.
+
+The gain step cost a high-gain row that the core had met
+--------------------------------------------------------
+With a 160 um gate switch and C1 of 11 um units, row ``nf_gate_resistance`` read 4.55 dB at
+``ss_hot_low``, against 4.5 dB and the 4.42 dB of the core before the gain step. Removing the gate
+switch from that extracted netlist gave 4.50 dB: its junctions and wiring load M1's gates and lower
+A_NEG. The switch went back to 100 um and C1's units to 12 um (1.8 pF), which gave 4.47 dB. The
+larger C1 costs low gain's S11, which is missed at every corner.
+
+The planted step fault changed nothing
+--------------------------------------
+The first planted fault drove the pair's gate switch from ``lgb`` instead of ``lgi``, and row
+``gain_step`` did not move: that switch sits near 1 V, where an 8 um N device conducts little in
+either state. The fault now drives the P switches from ``low_gain`` instead of ``lgb``, which
+swaps their states, and the step reads -11.6 dB at tt.
+
+The compression holds were too short with the larger C1
+-------------------------------------------------------
+With C1 at 1.8 pF the high-gain gain at -10 dBm at ss_cold still moved 0.051 dB over the last
+100 ns of its 600 ns hold, so the post step gave no P1dB there, and at ``ss_hot_low`` low gain had
+fallen only 0.98 dB by -6 dBm, the staircase's top. The holds are now 700 ns and the low-gain
+staircase runs to -5 dBm.

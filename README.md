@@ -7,7 +7,8 @@ and noise come from multiple feedback: each input drives the opposite common-gat
 through a MIM capacitor (negative feedback), and a cross-coupled NMOS pair at the outputs and
 cross-coupled NMOS sinks at the inputs add partial positive feedback, whose loop gain stays near
 0.2. The cross-coupled sinks cancel part of the common-gate device's channel noise. Every current
-is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads.
+is mirrored from a constant-gm bias, so each gm tracks the res_high_po loads. A `low_gain` pin
+takes the core about 11 dB down for strong blockers, with the input still matched at 500 MHz.
 
 ```
                         lna_top
@@ -43,55 +44,56 @@ referred to a source at 290 K at every corner.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
 |---|---|---|---|---|---|---|
-| Gain at 500 MHz, pins to mixer load (dB) | at least 13 | 19.64 | 20.05 | 19.91 | 18.52 | 18.82 |
-| Lower -3 dB edge (MHz) | at most 100 | 1.6 | 1.2 | 1.3 | 2.0 | 2.0 |
-| Upper -3 dB edge (MHz) | at least 1000 | 1556 | 1303 | 1389 | 1907 | 1736 |
-| S11, 100 MHz to 1 GHz (dB) | at most -9 | -10.89 | -10.53 | -10.66 | -11.21 | -11.24 |
-| Noise figure at 500 MHz (dB) | at most 4.5 | 3.69 | 4.21 | 3.10 | 3.18 | 4.35 |
-| IIP3, 300 and 310 MHz, worst level (dBm) | at least -8 | -0.08 | -2.83 | -1.32 | 0.96 | -2.08 |
-| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.98 to 0.99 | 0.97 to 0.99 | 0.97 to 0.99 | 0.98 to 0.99 | 0.98 to 0.99 |
-| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.93 to 2.97 | 2.99 to 3.17 | 2.76 to 2.88 | 2.92 | 2.99 to 3.08 |
-| Pair loop gain | at most 0.75 | 0.19 | 0.19 | 0.18 | 0.18 | 0.17 |
-| Kick decay, with source and input open (ns) | at most 20 | 0.37 | 0.49 | 0.44 | 0.27 | 0.29 |
-| Rollett K, 10 MHz to 10 GHz | at least 1 | 17.4 | 16.6 | 17.2 | 18.4 | 18.6 |
-| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.69 | 0.72 | 0.72 | 0.66 | 0.69 |
-| Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.57 | 0.73 | 0.80 | 0.46 | 0.51 |
+| Gain at 500 MHz, pins to mixer load (dB) | at least 13 | 19.45 | 19.76 | 19.65 | 18.40 | 18.66 |
+| Lower -3 dB edge (MHz) | at most 100 | 1.5 | 1.2 | 1.2 | 1.9 | 1.9 |
+| Upper -3 dB edge (MHz) | at least 1000 | 1305 | 1090 | 1158 | 1606 | 1467 |
+| S11, 100 MHz to 1 GHz (dB) | at most -9 | -10.46 | -10.34 | -10.40 | -10.58 | -10.68 |
+| Noise figure at 500 MHz (dB) | at most 4.5 | 3.73 | 4.26 | 3.14 | 3.21 | 4.40 |
+| IIP3, 300 and 310 MHz, worst level (dBm) | at least -8 | 0.28 | -2.38 | -0.83 | 1.28 | -1.75 |
+| Fundamental slope, per 5 dB step | 0.7 to 1.3 | 0.98 to 0.99 | 0.98 to 0.99 | 0.97 to 0.99 | 0.98 to 1.00 | 0.98 to 0.99 |
+| IM3 slope, per 5 dB step | 2.7 to 3.3 | 2.92 to 2.96 | 2.99 to 3.16 | 2.76 to 2.87 | 2.91 to 2.92 | 2.98 to 3.08 |
+| Pair loop gain | at most 0.75 | 0.18 | 0.18 | 0.18 | 0.17 | 0.17 |
+| Kick decay, with source and input open (ns) | at most 20 | 0.46 | 0.61 | 0.56 | 0.34 | 0.36 |
+| Rollett K, 10 MHz to 10 GHz | at least 1 | 21.8 | 20.8 | 21.6 | 22.9 | 23.5 |
+| abs(Delta), 10 MHz to 10 GHz | at most 1 | 0.71 | 0.74 | 0.73 | 0.67 | 0.71 |
+| Start-up after 90 % of a 1 us or 50 us ramp (us) | at most 2 | 0.62 | 0.80 | 0.87 | 0.49 | 0.55 |
 | Power (mW) | at most 15 at tt | 11.27 | | | | |
-| Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.59 | 19.99 | 19.84 | 18.34 | 18.77 |
-| Model gain against the transistors (dB) | at most 0.5 | 0.025 | 0.017 | 0.020 | 0.026 | 0.026 |
+| Transient gain of the whole circuit from a supply ramp (dB) | at least 13 | 19.37 | 19.68 | 19.55 | 18.33 | 18.60 |
+| Model gain against the transistors (dB) | at most 0.5 | 0.016 | 0.004 | 0.008 | 0.022 | 0.020 |
 
-Over 30 mismatch samples the gain is at least 19.30 dB and S11 at most -10.39 dB (tt and ss_hot,
-limits 13 and -9 dB). The stretch rows are missed: the noise figure at tt is 3.69 dB against 3 dB,
-and the worst S11 is -10.53 dB against -12 dB.
+These rows are in high gain (`low_gain` low). Over 30 mismatch samples the gain is at least
+19.05 dB and S11 at most -10.18 dB (tt and ss_hot, limits 13 and -9 dB). The stretch rows are
+missed: the noise figure at tt is 3.73 dB against 3 dB, and the worst S11 is -10.34 dB against
+-12 dB.
 
 The project adds rows of its own from the plan's budgets:
 
 | Row | Limit | tt | Worst | Worst at |
 |---|---|---|---|---|
-| Noise figure at 500 MHz with the drawn gate and bus resistance (`nf_gate_resistance`) | at most 4.5 dB | 3.76 dB | 4.42 dB | ss_hot_low |
-| Worst noise figure from 100 MHz to 1 GHz (`nf_band`) | at most 4.5 dB | 4.27 dB | 4.85 dB, missed | ss_hot_low |
-| The same with the drawn gate and bus resistance (`nf_gate_band`) | at most 4.5 dB | 4.34 dB | 4.91 dB, missed | ss_hot_low |
-| Differential input resistance at 500 MHz | 75 to 135 Ohm | 89.8 Ohm | 82.2 Ohm | ff_cold |
-| The same over 30 mismatch samples | 75 to 135 Ohm | | 79.6 Ohm | ff_cold |
-| S11 over 30 mismatch samples | at most -9 dB | | -11.03 dB | ff_cold |
-| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.89 dB | -10.53 dB | ss_hot |
-| Parallel input resistance of the fitted model at 500 MHz, from its own AC run | 75 to 135 Ohm | 98.4 Ohm | 87.7 Ohm | ff_cold |
-| Largest gain from vdd to the differential output, 1 MHz to 1 GHz (`supply_rejection`) | at most -40 dB | -63.0 dB | -62.4 dB | ss_hot |
-| The same over 30 mismatch samples (`supply_rejection_mismatch`) | at most -40 dB | | -48.1 dB | tt |
-| Model against transistors: gain from the source at 100 MHz, held out | at most 0.5 dB | 0.018 dB | 0.022 dB | ss_hot |
-| The same at 1 GHz | at most 0.5 dB | 0.001 dB | 0.058 dB | ss_hot |
-| Model against transistors: S11 at 100 MHz, held out | at most 1 dB | 0.28 dB | 0.30 dB | ss_cold |
-| The same at 1 GHz | at most 1 dB | 0.22 dB | 0.23 dB | ss_cold |
-| Model against transistors: IIP3 at 900 and 910 MHz, held out (`model_iip3_900mhz`) | at most 0.5 dB | 0.46 dB | 1.03 dB, missed | ss_cold |
-| Model against transistors: gain from the source at -14 dBm, 500 MHz, held out | at most 0.5 dB | 0.11 dB | 0.30 dB | ss_hot |
-| Model against transistors: pins at -4 dBm, 500 MHz | at most 0.5 dB | 0.04 dB | 0.18 dB | ff_cold |
-| Pair loop gain at 500 MHz, positive for positive feedback (`pair_loop_sign`) | at least 0.05 | 0.169 | 0.162 | ss_cold |
-| Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.58 | 0.41 | ss_cold |
-| M1 above saturation, least over the -25 dBm two-tone run (`margin_m1`) | at least 0.1 V | 0.232 V | 0.021 V, missed | ss_hot_low |
-| M1c, the same (`margin_m1c`) | at least 0.1 V | 0.131 V | 0.033 V, missed | ss_hot |
-| The pair, the same (`margin_pair`) | at least 30 mV | 25 mV | -0.8 mV, missed | ss_cold |
+| Noise figure at 500 MHz with the drawn gate and bus resistance (`nf_gate_resistance`) | at most 4.5 dB | 3.81 dB | 4.47 dB | ss_hot_low |
+| Worst noise figure from 100 MHz to 1 GHz (`nf_band`) | at most 4.5 dB | 4.26 dB | 4.83 dB, missed | ss_hot_low |
+| The same with the drawn gate and bus resistance (`nf_gate_band`) | at most 4.5 dB | 4.33 dB | 4.92 dB, missed | ss_hot |
+| Differential input resistance at 500 MHz | 75 to 135 Ohm | 85.4 Ohm | 78.8 Ohm | ff_cold |
+| The same over 30 mismatch samples | 75 to 135 Ohm | | 75.9 Ohm | ff_cold |
+| S11 over 30 mismatch samples | at most -9 dB | | -10.35 dB | ff_cold |
+| S11, the budget that leaves 1 dB for extraction | at most -10 dB | -10.46 dB | -10.34 dB | ss_hot |
+| Parallel input resistance of the fitted model at 500 MHz, from its own AC run | 75 to 135 Ohm | 95.1 Ohm | 85.2 Ohm | ff_cold |
+| Largest gain from vdd to the differential output, 1 MHz to 1 GHz (`supply_rejection`) | at most -40 dB | -64.3 dB | -63.3 dB | ss_hot |
+| The same over 30 mismatch samples (`supply_rejection_mismatch`) | at most -40 dB | | -46.8 dB | tt |
+| Model against transistors: gain from the source at 100 MHz, held out | at most 0.5 dB | 0.018 dB | 0.020 dB | ss_hot_low |
+| The same at 1 GHz | at most 0.5 dB | 0.027 dB | 0.097 dB | ss_hot |
+| Model against transistors: S11 at 100 MHz, held out | at most 1 dB | 0.07 dB | 0.20 dB | ss_cold |
+| The same at 1 GHz | at most 1 dB | 0.11 dB | 0.12 dB | ss_hot_low |
+| Model against transistors: IIP3 at 900 and 910 MHz, held out (`model_iip3_900mhz`) | at most 0.5 dB | 0.13 dB | 0.54 dB, missed | ff_cold |
+| Model against transistors: gain from the source at -14 dBm, 500 MHz, held out | at most 0.5 dB | 0.11 dB | 0.21 dB | ss_hot |
+| Model against transistors: pins at -4 dBm, 500 MHz | at most 0.5 dB | 0.00 dB | 0.14 dB | ff_cold |
+| Pair loop gain at 500 MHz, positive for positive feedback (`pair_loop_sign`) | at least 0.05 | 0.153 | 0.144 | ss_cold |
+| Least pair current at -25 dBm per tone, over its bias | at least 0.33 | 0.61 | 0.44 | ss_cold |
+| M1 above saturation, least over the -25 dBm two-tone run (`margin_m1`) | at least 0.1 V | 0.233 V | 0.022 V, missed | ss_hot_low |
+| M1c, the same (`margin_m1c`) | at least 0.1 V | 0.138 V | 0.041 V, missed | ss_hot |
+| The pair, the same (`margin_pair`) | at least 30 mV | 29.9 mV | 3.8 mV, missed | ss_cold |
 | The sinks, the same (`margin_sinks`) | at least 30 mV | 85 mV | 53 mV | ss_cold |
-| Input P1dB at 500 MHz (`input_p1db`) | at least -12 dBm | -13.05 dBm | -15.38 dBm, missed | ss_cold |
+| Input P1dB at 500 MHz (`input_p1db`) | at least -12 dBm | -12.77 dBm | -15.13 dBm, missed | ss_cold |
 | M1 above saturation at the operating point | at least 0.05 V | 0.296 V | 0.070 V | ss_hot_low |
 | M1c above saturation at the operating point | at least 0.25 V | 0.423 V | 0.339 V | ss_hot_low |
 | Pair and sinks above saturation at the operating point | at least 0.05 V | 0.124 V | 0.092 V | ss_cold |
@@ -102,15 +104,17 @@ extracted core the noise figure reads, in dB at 100 MHz, 500 MHz and 1 GHz:
 
 | Corner | Without wire resistance | With gate and bus resistance |
 |---|---|---|
-| tt | 4.27, 3.69, 3.98 | 4.34, 3.76, 4.05 |
-| ss_hot | 4.58, 4.21, 4.63 | 4.66, 4.30, 4.73 |
-| ss_cold | 3.69, 3.10, 3.37 | 3.76, 3.18, 3.45 |
-| ff_cold | 4.08, 3.18, 3.32 | 4.12, 3.23, 3.38 |
-| ss_hot_low | 4.85, 4.35, 4.66 | 4.91, 4.42, 4.73 |
+| tt | 4.26, 3.73, 4.11 | 4.33, 3.81, 4.20 |
+| ss_hot | 4.57, 4.26, 4.81 | 4.67, 4.37, 4.92 |
+| ss_cold | 3.69, 3.14, 3.51 | 3.76, 3.22, 3.60 |
+| ff_cold | 4.05, 3.21, 3.43 | 4.10, 3.27, 3.49 |
+| ss_hot_low | 4.83, 4.40, 4.81 | 4.89, 4.47, 4.88 |
 
 The specification's row at 500 MHz is met at every corner. The band's rows are missed at
 ss_hot and ss_hot_low, where M1's flicker noise at 100 MHz and the buffer's noise at 1 GHz push
-the figure over 4.5 dB, and `signoff/pending` lists them. The attempts are recorded in
+the figure over 4.5 dB, and `signoff/pending` lists them. The gain step's switches, off in high
+gain, cost 0.03 to 0.06 dB at 500 MHz against the core before them (`runs/gain_step_attempts.md`),
+and more at 1 GHz, where the output shunt's junctions lower the band edge. The attempts are recorded in
 `runs/noise_attempts.md`.
 
 The kit's MOS models carry no gate resistance and the extraction holds no wire resistance, so the
@@ -139,17 +143,47 @@ of gain taken costs about 0.17 dB there. The three recorded attempts are in
 `runs/headroom_attempts.md`, and the margin and compression rows that they leave missed are in
 `signoff/pending`.
 
+### Gain step
+
+With `low_gain` high the core shorts M1's gates across, stops the pair's positive feedback, and
+switches in a 2 x 100 Ohm shunt at the pins and a 2 x 180 Ohm shunt across the core outputs.
+Every switch joins a p net to its n twin, so no DC level moves and the supply current is the same
+in both modes. `python3 design/analysis.py` sizes the mode on the half circuit, `gain_step`
+sweeps both modes, `compression` steps a tone in both, `mode` toggles the pin during a 500 MHz
+tone, and the other rows rerun the high-gain benches with `lg = 1`.
+
+| Low-gain row | Limit | tt | ss_hot | ss_cold | ff_cold | ss_hot_low |
+|---|---|---|---|---|---|---|
+| Step at 500 MHz (dB) | 10 to 14 | 11.80 | 11.26 | 10.26 | 11.80 | 10.67 |
+| Upper -3 dB edge (MHz) | at least 1000 | 3281 | 2741 | 2636 | 3865 | 3306 |
+| S11, 100 MHz to 1 GHz (dB) | at most -9 | -8.03 | -7.59 | -8.27 | -8.00 | -8.38 |
+| Noise figure at 500 MHz (dB) | at most 10 | 10.20 | 10.61 | 8.65 | 9.80 | 10.64 |
+| IIP3, -33 to -23 dBm per tone, worst level (dBm) | at least 5 | 10.47 | 6.83 | 2.19 | 8.32 | 4.35 |
+| IM3 slopes | 2.7 to 3.3 | 2.45, 2.88 | 3.44, 3.60 | 3.08, 3.13 | 2.80, 2.91 | 1.98, 2.25 |
+| P1dB less high gain's (dB) | at least 6 | 4.67 | 5.93 | 4.05 | 4.60 | 6.45 |
+| Settling after the pin rises / falls (ns) | at most 100 | 68 / 4 | 102 / 2 | 54 / 28 | 30 / 2 | 56 / 2 |
+
+The step, the band, the current, the stack's saturation at -23 dBm and the stability rows hold at
+every corner. The rest miss and stay in `signoff/pending` after the attempts recorded in
+`runs/gain_step_attempts.md`. With the gates shorted, C1 hangs from each pin and costs S11 at
+1 GHz; the pair and the sinks leave saturation before M1 clips; the core keeps about 8 dB of gain,
+so the noise figure is near 10 dB; and at ss_cold the IIP3 falls to about 2.5 dBm, for a cause not
+isolated yet. The planted fault `step_switch_side`, the P switches driven from the
+inverter's input, turns the step to -11.6 dB and fails row `gain_step`.
+
 ### The model
 
 The model's fit leaves out the points at 100 MHz and 1 GHz, the tones at 900 and 910 MHz and a
-tone at -14 dBm, and the `model` and `model_ac` benches hold the model to the transistors there.
-Its input follows the transistors' admittance across the band, and its input conductance and gain
-fall with the pins' mean square as the bias follows a strong tone, so its pins at -4 dBm carry the
-transistors' 0.73 to 0.82 of the source's open-circuit voltage. The held-out IIP3 at 900 MHz
-misses by 1.03 dB at ss_cold and 0.82 dB at ss_hot, because the transistors' IIP3 does not move
-monotonically with frequency; the three attempts are in `runs/model_attempts.md`. A second model
-fault, `model_cin_half`, drops the half-circuit factor on the input capacitance, and only the
-held-out S11 at 1 GHz catches it.
+single tone at -14 dBm (-12 dBm in low gain), and the `model` and `model_ac` benches hold the model
+to the transistors there in both modes. The mode is a parameter: one card holds both modes'
+values, and the deck's `lg` picks one. Its input follows the transistors' admittance across the
+band, and its input conductance and gain fall with the pins' mean square as the bias follows a
+strong tone. In high gain every agreement row holds but the held-out IIP3 at 900 MHz at ff_cold
+(0.54 dB), because the transistors' IIP3 does not move monotonically with frequency
+(`runs/model_attempts.md`). In low gain the held-out IIP3 misses by 1.3 to 3.6 dB, and at ss_cold
+the held-out gain at 1 GHz and S11 at 100 MHz miss too. A second model fault, `model_cin_half`,
+drops the half-circuit factor on the input capacitance, and only the held-out S11 at 1 GHz
+catches it.
 
 ![Gain and S11](doc/img/response.png)
 
@@ -157,9 +191,9 @@ S11 was first read at 955 MHz in place of 1 GHz, because ngspice's `meas` left o
 end point; `doc/failures.rst` has the fix. The curves of noise, two-tone output and start-up are
 in the datasheet.
 
-The drawn core is 97.8 by 224.9 um (0.022 mm^2). `signoff run signoff/lna_core.toml` reports
-zero DRC errors in KLayout's and Magic's rules, an LVS match, and the gain row at every corner on
-the extracted core (18.52 dB at ff_cold).
+The drawn core is 97.8 by 273.2 um (0.027 mm^2). `signoff run signoff/lna_core.toml` reports
+zero DRC errors in KLayout's and Magic's rules, an LVS match, the gain row at every corner on
+the extracted core (18.40 dB at ff_cold), and LVS catching a C1 unit drawn on the wrong side.
 
 ![Layout of the core](doc/img/lna_core_layout.png)
 

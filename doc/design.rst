@@ -237,8 +237,8 @@ xsg1, P 100 um  g1p and g1n                                     cancels C1's cro
                                                                 swing falls from about 1.86 to 1.1 times the pin's
 xsg2, N 8 um    g2p and g2n                                     stops the pair's positive feedback; the pair
                                                                 keeps its bias current and M1 its current
-xssh, N 40 um   2 x 100 Ohm from inp to inn                     matches the input at about 72 Ohm, so the pins
-                                                                swing less
+xssh, N 40 um   2 x 100 Ohm from inp to inn                     matches the input at about 68 Ohm at tt (58 to
+                                                                74 Ohm), so the pins swing less
 xsout, P 48 um  2 x 180 Ohm from coutp to coutn                 the rest of the step
 =============== =============================================== ===============================================
 

@@ -18,9 +18,10 @@ CROSSINGS = [
     {"name": "ss_cold_low", "process": "ss", "vdd": 1.71, "temp": -40, "res": "low", "cap": "low"},
     {"name": "ff_hot_low", "process": "ff", "vdd": 1.71, "temp": 85, "res": "low", "cap": "low"},
     {"name": "ff_hot_high", "process": "ff", "vdd": 1.71, "temp": 85, "res": "high", "cap": "high"},
+    {"name": "ff_hot_high_1v89", "process": "ff", "vdd": 1.89, "temp": 85, "res": "high", "cap": "high"},
     {"name": "tt_cold_high", "process": "tt", "vdd": 1.89, "temp": -40, "res": "high", "cap": "high"},
 ]
-LNA_BENCHES = ["ac", "noise", "noise_gate", "loop", "kick", "sparams"]
+LNA_BENCHES = ["ac", "noise", "noise_gate", "loop", "kick", "sparams", "twotone"]
 BLOCK_BENCHES = ["cgm_bias_op.sp", "cgm_bias_start.sp", "gate_replica_op.sp", "lna_core_ac.sp", "sf_buffer_ac.sp"]
 ROW = re.compile(r"^row (?P<row>\S+), (?P<verdict>met|missed)[^:]*: (?P<value>\S+)", re.M)
 FIGURE = re.compile(r"^(?P<name>[a-z_0-9]+)\s+=\s+(?P<value>\S+)\s*$", re.M)

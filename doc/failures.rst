@@ -341,3 +341,9 @@ With C1 at 1.8 pF the high-gain gain at -10 dBm at ss_cold still moved 0.051 dB 
 100 ns of its 600 ns hold, so the post step gave no P1dB there, and at ``ss_hot_low`` low gain had
 fallen only 0.98 dB by -6 dBm, the staircase's top. The holds are now 700 ns and the low-gain
 staircase runs to -5 dBm.
+
+The core's block bench lost a port
+----------------------------------
+``benches/blocks/lna_core_ac.sp`` still named the core's ports from before the ``low_gain`` pin,
+so ``make blocks`` and the block stage of ``make crossings`` stopped with too few parameters. The
+bench ties ``low_gain`` low.

@@ -12,7 +12,7 @@ xbias vbn vbp vdd 0 cgm_bias
 xreplica vg1 vcas vbn vbp vdd 0 gate_replica
 
 * Core with its pair's loop closed
-xcore inp inn coutp coutn coutn coutp vg1 vcas vbn vdd 0 lna_core
+xcore inp inn coutp coutn coutn coutp vg1 vcas vbn 0 vdd 0 lna_core $ low_gain low: high gain
 
 * Source: 50 Ohm per side through 1 nF
 vsp sp 0 dc 0 ac 0.5

@@ -122,12 +122,15 @@ The kit's MOS models carry no gate resistance and the extraction holds no wire r
 fingers contacted at both ends) from the corner's poly and contact parameters, and the resistance
 of the input and output buses, solved from the drawn metal at the corner's sheet and via
 resistance (0.4 to 0.7 Ohm a side on the input buses, which are strapped on met3 and met4).
-`make crossings` runs the shortest benches at the crossings of the specification's ranges that
-the corners leave out, and writes `runs/crossings.md`. Every row of the specification was met
-there in the last crossings run, which predates the bus resistance and the straps. The worst
-noise figure at 500 MHz was 4.27 dB at ff, 85 C and 1.71 V with low resistors (4.32 dB with the
-gate resistance), and the band's rows were missed at ff and 85 C (4.84 dB at 100 MHz with low
-resistors), as at the slow hot corners.
+`make crossings` runs the shortest benches and the two-tone bench, with their low-gain rows, at
+five crossings of the specification's ranges that the corners leave out: ss, -40 C and 1.71 V with
+low passives; ff, 85 C and 1.71 V with low and with high passives; ff, 85 C and 1.89 V with high
+passives; and tt, -40 C and 1.89 V with high passives. It writes `runs/crossings.md`. In its last
+run one row of the specification failed at a crossing: the IM3 slope from -30 to -25 dBm at ff,
+85 C and high passives reads 3.38 at 1.71 V and 3.45 at 1.89 V, against 3.3, because M1c leaves
+saturation at the -25 dBm trough there. Every other row of the specification held. The project's
+rows that the corners miss miss there too: the band's noise rows at ff and 85 C, the stack's
+margins, and low gain's noise figure, IIP3 and IM3 slopes.
 
 ### Strong signals
 

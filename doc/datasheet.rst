@@ -41,7 +41,7 @@ Supply                          1.71 to 1.89 V, one supply for the core, bias an
 Temperature                     -40 to 85 C
 Source                          100 Ohm differential, AC-coupled (the benches use 1 nF a side)
 Load                            500 fF a side and 20 kOhm differential (the mixer's input)
-Supply current                  6.26 mA at tt (11.27 mW at 1.8 V), the same in both gain modes
+Supply current                  6.36 mA at tt (11.45 mW at 1.8 V), the same in both gain modes
 =============================== ===============================================================
 
 Integrating the LNA
@@ -51,7 +51,7 @@ Supply and start-up
 ~~~~~~~~~~~~~~~~~~~
 
 Connect ``vdd`` and ``vss`` and the IP biases itself. There is no enable and no bias pin. The
-constant-gm bias has its own start-up circuit, and the core current settles within 0.80 us of the
+constant-gm bias has its own start-up circuit, and the core current settles within 0.87 us of the
 supply reaching 90 % of its final value on a 1 us or a 50 us ramp (``startup`` row).
 
 DC levels
@@ -69,9 +69,9 @@ specified one lowers the upper band edge. The levels below are from the
 =========================== ======= ======= ======= ======= ========== ======================
 Level (V)                   tt      ss_hot  ss_cold ff_cold ss_hot_low 30 samples at tt
 =========================== ======= ======= ======= ======= ========== ======================
-Input pins                  0.431   0.473   0.323   0.377   0.481      0.378 to 0.481
-Outputs                     0.874   0.842   1.028   0.912   0.877      0.864 to 0.881
-Output offset (mV)                                                     at most 1.9, median 0.6
+Input pins                  0.431   0.473   0.324   0.378   0.481      0.378 to 0.482
+Outputs                     0.874   0.842   1.028   0.912   0.877      0.864 to 0.883
+Output offset (mV)                                                     at most 2.0, median 0.7
 =========================== ======= ======= ======= ======= ========== ======================
 
 Supply rejection
@@ -90,17 +90,17 @@ are in high gain.
 Gain from ``vdd`` (dB)                   tt      ss_hot  ss_cold ff_cold ss_hot_low 30 samples at tt,
                                                                                     worst and median
 ======================================== ======= ======= ======= ======= ========== ==================
-Differential output, 1 MHz               -68.5   -67.3   -69.5   -70.3   -68.9      -46.8, -59.5
-Differential output, 10 MHz              -66.1   -66.4   -65.3   -67.6   -68.8      -48.5, -57.6
-Differential output, 100 MHz             -66.4   -65.4   -65.8   -68.6   -68.8      -54.8, -62.8
-Differential output, 500 MHz             -65.3   -64.2   -64.5   -67.3   -65.9      -55.2, -61.5
-Differential output, largest in 1 MHz    -64.3   -63.3   -63.3   -65.7   -63.7      -46.8, -54.5
+Differential output, 1 MHz               -68.6   -67.7   -69.5   -70.3   -69.3      -48.5, -57.5
+Differential output, 10 MHz              -66.0   -65.9   -65.3   -67.5   -68.0      -48.3, -58.3
+Differential output, 100 MHz             -66.8   -65.8   -66.1   -69.1   -69.4      -53.8, -62.9
+Differential output, 500 MHz             -65.6   -64.4   -64.7   -67.7   -66.2      -55.2, -60.7
+Differential output, largest in 1 MHz    -64.4   -63.4   -63.4   -65.9   -63.8      -46.7, -54.9
 to 1 GHz (rows ``supply_rejection``,
 at most -40 dB)
-Output common mode, 1 MHz                -10.0   -12.1   -10.6   -9.9    -8.8       -10.2 to -9.8
-Output common mode, 10 MHz               -5.4    -5.2    -4.0    -6.8    -6.8       -6.0 to -5.0
-Output common mode, 100 MHz              -3.1    -2.7    -2.4    -3.8    -3.3       -3.2 to -3.0
-Output common mode, 500 MHz              -3.0    -2.8    -2.5    -3.4    -2.7       -3.1 to -2.9
+Output common mode, 1 MHz                -10.0   -12.2   -10.6   -9.9    -9.0       -10.2 to -9.8
+Output common mode, 10 MHz               -5.4    -4.9    -4.0    -6.9    -5.9       -5.9 to -5.1
+Output common mode, 100 MHz              -3.3    -2.9    -2.5    -4.1    -3.7       -3.5 to -3.1
+Output common mode, 500 MHz              -3.0    -2.8    -2.5    -3.5    -2.7       -3.1 to -2.9
 ======================================== ======= ======= ======= ======= ========== ==================
 
 With about 19.5 dB of gain, -47 dB at the output refers to about -66 dB at the input, so a 1 mV
@@ -110,7 +110,7 @@ the mixer's common-mode rejection, not the LNA, that decides what supply ripple 
 Decoupling
 ~~~~~~~~~~
 
-The LNA draws a nearly constant current (6.26 mA at tt), so it needs decoupling to keep the
+The LNA draws a nearly constant current (6.36 mA at tt), so it needs decoupling to keep the
 supply clean rather than to feed itself. The figures above assume an ideal supply. A bond wire
 and package of about 1 nH resonate with an on-chip capacitance C at 1/(2 pi sqrt(LC)), which falls
 inside the band for any C from 25 pF to 2.5 nF, and an undamped resonance raises the supply's
@@ -167,20 +167,20 @@ open-circuit amplitude for one tone at 500 MHz, on the transistors, from the ``m
 Tone at 500 MHz           tt      ss_hot  ss_cold ff_cold ss_hot_low
 ========================= ======= ======= ======= ======= ==========
 **High gain**
-S11, small signal (dB)    -15.2   -14.2   -14.6   -15.3   -15.7
+S11, small signal (dB)    -15.2   -14.2   -14.6   -15.2   -15.7
 S11 at -14 dBm (dB)       -14.7   -12.6   -12.2   -16.0   -15.4
 S11 at -10 dBm (dB)       -11.6   -9.1    -8.0    -13.2   -12.8
 S11 at -4 dBm (dB)        -4.6    -4.0    -3.4    -5.1    -6.0
-Pins, small signal        0.481   0.513   0.504   0.455   0.479
-Pins at -14 dBm           0.516   0.551   0.570   0.493   0.504
-Pins at -10 dBm           0.582   0.623   0.664   0.562   0.557
+Pins, small signal        0.481   0.513   0.504   0.455   0.478
+Pins at -14 dBm           0.516   0.551   0.570   0.492   0.503
+Pins at -10 dBm           0.582   0.623   0.664   0.562   0.556
 Pins at -4 dBm            0.763   0.779   0.813   0.752   0.715
 **Low gain**
-S11, small signal (dB)    -12.4   -11.9   -11.0   -10.7   -12.7
+S11, small signal (dB)    -12.3   -11.9   -10.9   -10.7   -12.7
 S11 at -12 dBm (dB)       -12.7   -11.9   -11.4   -11.3   -12.9
 S11 at -8 dBm (dB)        -13.1   -11.7   -11.6   -12.0   -13.1
 S11 at -2 dBm (dB)        -12.4   -10.0   -10.6   -13.7   -13.0
-Pins, small signal        0.430   0.465   0.421   0.380   0.431
+Pins, small signal        0.430   0.465   0.420   0.380   0.431
 Pins at -12 dBm           0.442   0.476   0.445   0.391   0.438
 Pins at -8 dBm            0.460   0.493   0.477   0.410   0.449
 Pins at -2 dBm            0.526   0.560   0.552   0.479   0.504
@@ -206,22 +206,22 @@ Figure                                              Limit            tt         
 Gain at 500 MHz, pins to mixer load                 at least 13 dB   19.5 dB    18.4 dB (ff_cold)
 Lower -3 dB edge                                    at most 100 MHz  1.5 MHz    1.9 MHz (ss_hot_low)
 Upper -3 dB edge                                    at least 1 GHz   1305 MHz   1090 MHz (ss_hot)
-S11, 100 MHz to 1 GHz                               at most -9 dB    -10.46 dB  -10.34 dB (ss_hot)
-Noise figure at 500 MHz                             at most 4.5 dB   3.73 dB    4.40 dB (ss_hot_low)
+S11, 100 MHz to 1 GHz                               at most -9 dB    -10.46 dB  -10.35 dB (ss_hot)
+Noise figure at 500 MHz                             at most 4.5 dB   3.73 dB    4.39 dB (ss_hot_low)
 Noise figure with the drawn gate and bus resistance                  3.81 dB    4.47 dB (ss_hot_low)
 Noise figure, worst from 100 MHz to 1 GHz                            4.26 dB    4.83 dB (ss_hot_low)
-IIP3, tones at 300 and 310 MHz                      at least -8 dBm  0.28 dBm   -2.38 dBm (ss_hot)
-IM3 slope, per 5 dB step                            2.7 to 3.3       2.92, 2.96 2.76 (ss_cold)
-Input P1dB at 500 MHz, transistors                                   -12.77 dBm -15.13 dBm (ss_cold)
+IIP3, tones at 300 and 310 MHz                      at least -8 dBm  0.30 dBm   -2.38 dBm (ss_hot)
+IM3 slope, per 5 dB step                            2.7 to 3.3       2.92, 2.97 2.76 (ss_cold)
+Input P1dB at 500 MHz, transistors                                   -12.80 dBm -15.13 dBm (ss_cold)
 Pair loop gain at DC                                at most 0.75     0.18       0.18
 Rollett K, 10 MHz to 10 GHz                         at least 1       21.8       20.8 (ss_hot)
 abs(Delta), 10 MHz to 10 GHz                        at most 1        0.71       0.74 (ss_hot)
 Start-up after 90 % of the supply ramp              at most 2 us     0.62 us    0.87 us (ss_cold)
-Power                                               at most 15 mW    11.27 mW
+Power                                               at most 15 mW    11.45 mW
 Gain over 30 mismatch samples                       at least 13 dB              19.05 dB (tt)
 Input resistance over 30 mismatch samples           75 to 135 Ohm               75.9 Ohm (ff_cold)
-Supply to differential output, 1 MHz to 1 GHz       at most -40 dB   -64.3 dB   -63.3 dB (ss_hot)
-The same over 30 mismatch samples                   at most -40 dB              -46.8 dB (tt)
+Supply to differential output, 1 MHz to 1 GHz       at most -40 dB   -64.4 dB   -63.4 dB (ss_cold)
+The same over 30 mismatch samples                   at most -40 dB              -46.7 dB (tt)
 Model gain against the transistors at 500 MHz       at most 0.5 dB   0.016 dB   0.022 dB (ff_cold)
 =================================================== ================ ========== ==========================
 
@@ -230,16 +230,16 @@ Across the band it rises towards both edges, and the project's own limit of 4.5 
 1 GHz is missed at ss_hot (4.81 dB) and at ss_hot_low (4.83 dB). At 100 MHz the rise is M1's
 flicker noise, and at 1 GHz it is the buffer's noise as the core's gain falls. The README's noise
 table gives the figure at 100 MHz, 500 MHz and 1 GHz at every corner. The stretch rows are missed:
-the noise figure at tt is 3.73 dB against 3 dB, and S11 is -10.34 dB against -12 dB.
+the noise figure at tt is 3.73 dB against 3 dB, and S11 is -10.35 dB against -12 dB.
 
 Strong signals
 --------------
 
 In high gain the IIP3 rows hold from -35 to -25 dBm per tone at every corner, but you should not
 plan on headroom beyond that. At the trough of the -25 dBm two-tone run the pair sits at the edge
-of saturation at ss_cold, ss_hot and ss_hot_low, and M1 and M1c keep 22 and 41 mV at the hot
+of saturation at ss_cold, ss_hot and ss_hot_low, and M1 and M1c keep 25 and 40 mV at the hot
 corners against the 0.1 V that the design plan asks. A single tone at 500 MHz compresses the
-gain by 1 dB at -12.77 dBm of available power at tt and at -15.13 dBm at ss_cold, where
+gain by 1 dB at -12.80 dBm of available power at tt and at -15.13 dBm at ss_cold, where
 the pair leaves saturation first (``compression`` bench, ``signoff run signoff/lna.toml``). Under
 a strong blocker, switch to low gain.
 
@@ -258,27 +258,27 @@ and -23 dBm a tone, 2 dB above the high-gain levels.
 Figure                                              Limit in low     tt     ss_hot ss_cold ff_cold ss_hot_low
                                                     gain
 =================================================== ================ ====== ====== ======= ======= ==========
-Gain at 500 MHz, high gain (dB)                                      19.45  19.76  19.65   18.40   18.66
-Gain at 500 MHz, low gain (dB)                                       7.64   8.50   9.38    6.60    7.99
-Step (dB)                                           10 to 14         11.80  11.26  10.26   11.80   10.67
-Upper -3 dB edge, low gain (MHz)                    at least 1000    3281   2741   2636    3865    3306
-S11, 100 MHz to 1 GHz, low gain (dB)                at most -9       -8.03  -7.59  -8.27   -8.00   -8.38
-Noise figure at 500 MHz, high gain (dB)                              3.73   4.26   3.14    3.21    4.40
+Gain at 500 MHz, high gain (dB)                                      19.45  19.76  19.65   18.41   18.70
+Gain at 500 MHz, low gain (dB)                                       7.65   8.50   9.39    6.61    8.02
+Step (dB)                                           10 to 14         11.81  11.26  10.26   11.80   10.68
+Upper -3 dB edge, low gain (MHz)                    at least 1000    3281   2741   2636    3865    3307
+S11, 100 MHz to 1 GHz, low gain (dB)                at most -9       -8.01  -7.59  -8.27   -7.97   -8.39
+Noise figure at 500 MHz, high gain (dB)                              3.73   4.26   3.14    3.21    4.39
 Noise figure at 500 MHz, low gain (dB)              at most 10       10.20  10.61  8.65    9.80    10.64
-IIP3 at 300/310 MHz, high gain, worst level (dBm)                    0.28   -2.38  -0.83   1.28    -1.75
-IIP3 at 300/310 MHz, low gain, worst level (dBm)    at least 5       10.47  6.83   2.19    8.32    4.35
-IM3 slopes, low gain                                2.7 to 3.3       2.45,  3.44,  3.08,   2.80,   1.98,
-                                                                     2.88   3.60   3.13    2.91    2.25
-Input P1dB at 500 MHz, high gain (dBm)                               -12.77 -13.85 -15.13  -12.35  -12.35
-Input P1dB at 500 MHz, low gain (dBm)                                -8.10  -7.92  -11.08  -7.76   -5.90
-P1dB step (dB)                                      at least 6       4.67   5.93   4.05    4.60    6.45
-Supply current (mA), both modes                     no more in low   6.26   6.03   4.34    6.43    8.24
+IIP3 at 300/310 MHz, high gain, worst level (dBm)                    0.30   -2.38  -0.79   1.29    -1.70
+IIP3 at 300/310 MHz, low gain, worst level (dBm)    at least 5       10.52  6.82   2.16    8.31    4.42
+IM3 slopes, low gain                                2.7 to 3.3       2.46,  3.61,  3.08,   2.80,   1.97,
+                                                                     2.89   3.44   3.13    2.91    2.25
+Input P1dB at 500 MHz, high gain (dBm)                               -12.80 -13.85 -15.13  -12.36  -12.36
+Input P1dB at 500 MHz, low gain (dBm)                                -8.10  -7.92  -11.08  -7.75   -5.90
+P1dB step (dB)                                      at least 6       4.70   5.93   4.05    4.61    6.46
+Supply current (mA), both modes                     no more in low   6.36   6.14   4.41    6.53    8.38
 Mode change to low gain, within 0.5 dB (ns)         at most 100      68     102    54      30      56
-Mode change to high gain, within 0.5 dB (ns)        at most 100      4      2      28      2       2
+Mode change to high gain, within 0.5 dB (ns)        at most 100      6      2      28      2       2
 =================================================== ================ ====== ====== ======= ======= ==========
 
 In low gain every device of the input stack stays above saturation at the -23 dBm trough (M1
-51 mV at ss_hot_low, the sinks 48 mV at ss_cold, the rest more), the pair's loop gain is at most
+55 mV at ss_hot_low, the sinks 48 mV at ss_cold, the rest more), the pair's loop gain is at most
 0.05, a kick at the outputs dies within 0.1 ns, and Rollett K is at least 82 with abs(Delta) at
 most 0.69.
 
@@ -368,7 +368,7 @@ leaves its ``low_gain`` port unconnected. Compile the model with OpenVAF and loa
    .endc
    .param lg=0
    .model lna_fit lna
-   + rin={lg ? 83.56 : 100.2} cin={lg ? 0.6013p : 0.5494p} ...
+   + rin={lg ? 83.44 : 100.1} cin={lg ? 0.6014p : 0.5491p} ...
    nlna inp inn outp outn lna_fit
 
 ``model/lna_top_model.spice`` wraps the model in a subcircuit named ``lna_top``, so any of the
@@ -393,29 +393,29 @@ which gave every figure below.
 ================================== =============== =============== =============== =============== ===============
 Parameter, high / low gain         tt              ss_hot          ss_cold         ff_cold         ss_hot_low     
 ================================== =============== =============== =============== =============== ===============
-``rin`` (Ohm)                      100.2 / 83.6    117.8 / 99.4    112.3 / 84.6    88.2 / 66.6     97.5 / 81.5    
-``cin`` (fF)                       549 / 601       572 / 598       574 / 1597      531 / 645       555 / 598      
-``c_high`` (fF)                    643 / 1082      684 / 1178      656 / 0         580 / 995       545 / 904      
-``r_high`` (Ohm)                   142.0 / 62.5    163.7 / 57.5    161.3 / 0.0     123.7 / 94.3    137.3 / 55.6   
-``l_low`` (uH)                     20.47 / 1.14    25.79 / 12.64   25.34 / 222.06  16.52 / 101.77  17.51 / 18.40  
-``r_low`` (Ohm)                    574 / 1081      652 / 945       670 / 0         537 / 0         584 / 698      
-``gain`` (dB)                      19.94 / 7.44    20.46 / 8.31    20.26 / 7.90    18.73 / 6.23    19.04 / 7.93   
+``rin`` (Ohm)                      100.1 / 83.4    117.8 / 99.3    112.2 / 84.6    88.1 / 66.6     97.1 / 81.4    
+``cin`` (fF)                       549 / 601       572 / 604       574 / 1617      531 / 645       555 / 597      
+``c_high`` (fF)                    643 / 1083      684 / 1178      656 / 0         581 / 998       546 / 907      
+``r_high`` (Ohm)                   141.9 / 62.6    163.7 / 57.4    161.3 / 0.0     123.5 / 94.2    137.2 / 55.4   
+``l_low`` (uH)                     20.45 / 1.16    25.78 / 12.66   25.32 / 235.37  16.50 / 101.66  17.46 / 17.93  
+``r_low`` (Ohm)                    574 / 1098      652 / 944       670 / 0         537 / 0         583 / 688      
+``gain`` (dB)                      19.94 / 7.44    20.46 / 8.31    20.27 / 7.91    18.74 / 6.24    19.08 / 7.95   
 ``f_low`` (MHz)                    1.48 / 1.18     1.14 / 0.93     1.22 / 1.00     1.97 / 1.56     1.98 / 1.58    
-``f_high`` (MHz)                   1501 / 2907     1247 / 2486     1323 / 880      1831 / 1681     1785 / 3257    
-``f_high2`` (MHz)                  6374 / 2907     5204 / 2486     5438 / 3201     9087 / 5212     6223 / 3257    
-``tau_env`` (ns)                   205 / 128       229 / 159       382 / 188       141 / 100       85 / 100       
-``vin_env`` (V)                    0.153 / 0.344   0.148 / 0.358   0.120 / 0.355   0.150 / 0.310   0.186 / 0.406  
-``vgain_env`` (V)                  0.125 / 0.228   0.111 / 0.250   0.090 / 0.130   0.119 / 0.207   0.125 / 0.313  
-``gain_floor``                     0.405 / 0.165   0.495 / 0.325   0.430 / 0.495   0.385 / 0.155   0.560 / 0.190  
-``g3`` (1/V\ :sup:`2`)             -5.91 / 0.00    -9.03 / -1.45   -6.74 / -5.14   -4.93 / 0.00    -9.30 / -0.72  
-``vn`` (nV/sqrt(Hz))               0.629 / 0.046   0.748 / 0.180   0.575 / 0.849   0.524 / 0.117   0.707 / 0.179  
-``f_noise`` (MHz)                  52.2 / 55755.2  39.7 / 7940.4   60.9 / 988.4    75.7 / 7222.1   45.2 / 1049.2  
+``f_high`` (MHz)                   1500 / 2906     1247 / 2486     1323 / 880      1831 / 1680     1784 / 3256    
+``f_high2`` (MHz)                  6376 / 2906     5204 / 2486     5439 / 3201     9091 / 5210     6220 / 3256    
+``tau_env`` (ns)                   203 / 128       230 / 159       390 / 186       142 / 100       85 / 100       
+``vin_env`` (V)                    0.153 / 0.343   0.148 / 0.357   0.120 / 0.354   0.150 / 0.310   0.185 / 0.406  
+``vgain_env`` (V)                  0.123 / 0.228   0.110 / 0.250   0.088 / 0.132   0.118 / 0.207   0.125 / 0.313  
+``gain_floor``                     0.405 / 0.165   0.495 / 0.325   0.430 / 0.495   0.385 / 0.155   0.555 / 0.185  
+``g3`` (1/V\ :sup:`2`)             -5.87 / 0.00    -9.01 / -1.45   -6.67 / -5.19   -4.91 / 0.00    -9.20 / -0.70  
+``vn`` (nV/sqrt(Hz))               0.629 / 0.072   0.748 / 0.062   0.575 / 0.829   0.524 / 0.104   0.705 / 0.063  
+``f_noise`` (MHz)                  52.3 / 22351.6  39.7 / 107319.7 61.2 / 1097.4   75.9 / 9085.1   45.3 / 5236.5  
 ``noise_slope``                    1.28 / 0.96     1.22 / 0.82     1.12 / 0.50     1.28 / 1.02     1.52 / 1.30    
-``vno`` (nV/sqrt(Hz))              2.73 / 3.93     3.31 / 4.89     2.52 / 1.59     2.08 / 2.85     3.08 / 4.42    
+``vno`` (nV/sqrt(Hz))              2.73 / 3.93     3.31 / 4.91     2.51 / 1.67     2.08 / 2.85     3.08 / 4.45    
 ``rout`` (Ohm)                     134.8 / 135.9   154.4 / 156.2   145.2 / 146.7   114.0 / 114.6   133.1 / 134.1  
 ``lout`` (nH)                      11.4 / 1.8      16.7 / 2.9      14.8 / 2.6      7.4 / 1.1       9.0 / 1.7      
-``rout_high`` (Ohm)                41.2 / 11.7     46.5 / 14.5     46.0 / 15.4     34.9 / 8.3      35.6 / 10.5    
-``f_zero`` (MHz)                   none / 1357     none / 1248     none / 514      none / 1075     none / 1708    
+``rout_high`` (Ohm)                41.2 / 11.7     46.5 / 14.5     46.0 / 15.4     34.8 / 8.3      35.7 / 10.5    
+``f_zero`` (MHz)                   none / 1357     none / 1248     none / 514      none / 1075     none / 1706    
 ================================== =============== =============== =============== =============== ===============
 
 ``gain`` is the voltage gain from the pins to an open output. In low gain the fit leaves some
@@ -429,29 +429,29 @@ Figure, model against transistors              tt              ss_hot          s
 ============================================== =============== =============== =============== =============== ===============
 Gain into the load, 500 MHz, fitted (dB)       +0.016 / +0.018 +0.004 / +0.016 +0.008 / +0.010 +0.022 / +0.005 +0.020 / +0.012
 Noise figure, 500 MHz, fitted (dB)             +0.000 / +0.000 +0.000 / +0.000 +0.000 / +0.000 +0.000 / +0.000 +0.000 / +0.000
-IIP3, 300/310 MHz, fitted (dB)                 +0.06 / -2.07   +0.03 / +0.10   +0.01 / +0.06   +0.29 / -0.12   +0.07 / +0.07  
-Gain from the source, 100 MHz, held out (dB)   +0.018 / -0.011 +0.018 / -0.001 +0.018 / -0.383 +0.017 / -0.002 +0.019 / -0.006
-Gain from the source, 1 GHz, held out (dB)     +0.027 / +0.015 +0.097 / +0.029 +0.065 / +1.150 -0.005 / +0.016 +0.011 / +0.022
-S11, 100 MHz, held out (dB)                    +0.07 / +0.00   +0.16 / +0.03   +0.20 / +1.63   -0.10 / +0.02   -0.10 / +0.01  
-S11, 1 GHz, held out (dB)                      -0.11 / +0.01   -0.07 / +0.01   -0.09 / +0.89   -0.09 / +0.02   -0.12 / +0.01  
-IIP3, 900/910 MHz, held out (dB)               -0.13 / +3.59   +0.22 / +3.18   +0.15 / +1.26   -0.54 / +2.94   +0.07 / +3.46  
-Pins at -4 / -2 dBm, fitted (dB)               -0.00 / +0.02   -0.01 / +0.01   -0.08 / -0.01   +0.14 / +0.03   +0.11 / +0.00  
-Source gain at -14 / -12 dBm, held out (dB)    -0.11 / -0.06   -0.21 / -0.03   -0.10 / +0.10   -0.12 / -0.07   -0.20 / +0.01  
+IIP3, 300/310 MHz, fitted (dB)                 +0.07 / -2.07   +0.03 / +0.10   +0.01 / +0.06   +0.30 / -0.11   +0.07 / +0.07  
+Gain from the source, 100 MHz, held out (dB)   +0.018 / -0.013 +0.018 / -0.001 +0.018 / -0.387 +0.017 / -0.002 +0.019 / +0.001
+Gain from the source, 1 GHz, held out (dB)     +0.027 / +0.009 +0.097 / +0.025 +0.064 / +1.129 -0.005 / +0.014 +0.011 / +0.028
+S11, 100 MHz, held out (dB)                    +0.07 / +0.00   +0.16 / +0.03   +0.20 / +1.61   -0.10 / +0.02   -0.12 / +0.01  
+S11, 1 GHz, held out (dB)                      -0.11 / +0.01   -0.07 / +0.01   -0.09 / +0.91   -0.09 / +0.02   -0.12 / +0.01  
+IIP3, 900/910 MHz, held out (dB)               -0.09 / +3.62   +0.23 / +3.17   +0.17 / +1.26   -0.51 / +2.94   +0.09 / +3.50  
+Pins at -4 / -2 dBm, fitted (dB)               -0.00 / +0.02   -0.01 / +0.01   -0.08 / -0.01   +0.14 / +0.03   +0.11 / -0.00  
+Source gain at -14 / -12 dBm, held out (dB)    -0.12 / -0.06   -0.22 / -0.03   -0.15 / +0.11   -0.14 / -0.08   -0.19 / +0.01  
 ============================================== =============== =============== =============== =============== ===============
 
 The rows hold 0.5 dB on gain, pins and IIP3 and 1 dB on S11. In high gain they hold at every
-corner but the IIP3 at 900 and 910 MHz at ff_cold (0.54 dB), which ``signoff/pending`` lists;
+corner but the IIP3 at 900 and 910 MHz at ff_cold (0.51 dB), which ``signoff/pending`` lists;
 the transistors' IIP3 does not move monotonically with frequency, and a cubic at the pins cannot
 follow it (``runs/model_attempts.md``). In low gain the transistors' IIP3 falls from the 300 MHz
 pair to the 900 MHz pair while the model's rises, so the held-out IIP3 misses by 1.3 to 3.6 dB,
 and at ss_cold the held-out gain at 1 GHz and S11 at 100 MHz miss too. Use the low-gain model for gain, match and compression in the band,
 and not for intermodulation above 600 MHz.
 
-The model's 1 dB compression point at 500 MHz, from the source, is -13.31, -14.83, -16.04,
--13.00 and -13.22 dBm in high gain at the five corners, against -12.77, -13.85, -15.13, -12.35
-and -12.35 dBm on the transistors' ``compression`` bench, so the model compresses up to 1 dB early
-there. In low gain it is -8.59, -8.33, -13.14, -8.29 and -6.06 dBm, against -8.10, -7.92, -11.08,
--7.76 and -5.90 dBm. At -10 dBm in high gain the transistors take most of their compression
+The model's 1 dB compression point at 500 MHz, from the source, is -13.40, -14.88, -16.27,
+-13.09 and -13.20 dBm in high gain at the five corners, against -12.80, -13.85, -15.13, -12.36
+and -12.36 dBm on the transistors' ``compression`` bench, so the model compresses up to 1.1 dB
+early there. In low gain it is -8.58, -8.33, -13.05, -8.29 and -6.07 dBm, against -8.10, -7.92,
+-11.08, -7.75 and -5.90 dBm. At -10 dBm in high gain the transistors take most of their compression
 within 10 ns and follow the rest with the bias, while the model puts all of it on the envelope,
 so a blocker that switches on reaches its full compression in the model only after a few
 ``tau_env``.

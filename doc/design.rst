@@ -85,8 +85,17 @@ the drop on its resistor, so the noise of every current that M1 returns to groun
 drop rises. The drop is 0.19 V at tt, twice the first design's, and the pins sit 0.12 V higher
 to carry it. The gate-bias replica is two fingers of M1 fed from a local P
 mirror at a low current density, above a resistor that sets the pins near 0.43 V at tt. ``vcas``
-hangs 0.09 V below the supply from a resistor that carries an N-unit copy, because M1c's Vgs is
-about 0.9 V and no P source would saturate above ``vcas`` at 1.71 V.
+hangs 0.07 to 0.09 V below the supply from a resistor that carries an N-unit copy, because M1c's
+Vgs is about 0.9 V and no P source would saturate above ``vcas`` at 1.71 V. A fixed drop leaves
+M1c's share of the stack to its threshold: at fast transistors and 85 C its Vgs is about 75 mV
+lower than at ss_hot, and with high passives M1c left saturation at the -25 dBm trough. A
+threshold sink on ``vcas`` mends this: 32 short fingers in weak inversion whose gate sits on two
+P-unit copies in a resistor, a level with no threshold in it. They carry 17 uA at ss_hot, four
+times as much at fast transistors and 85 C, where they pull ``vcas`` 53 mV lower, and almost
+nothing cold (``gate_replica_op.sp``'s ``sink_ua``). Over 30 mismatch samples of the bias and
+replica at ss_hot (an ngspice operating point with the kit's mismatch on, seeds 1 to 30),
+``vcas`` spreads by 8.0 mV rms against 2.6 mV without the sink, and ``vcas`` less ``vg1`` by
+27 mV against 24 mV.
 
 The analysis's sweep (``python3 design/analysis.py --sweep``) shows the trade-off that fixed C3:
 a stronger pair lowers the noise figure by a few hundredths of a dB but lags behind the output
@@ -106,13 +115,14 @@ below are from ``lna_core_ac.sp`` and ``gate_replica_op.sp`` run by that script;
 Figure                              tt       ss_hot   ss_cold  ff_cold  ss_hot_low
 =================================== ======== ======== ======== ======== ==========
 Core gain at 500 MHz, 60 fF (dB)    21.2     21.3     21.1     20.6     20.2
-S11 at 1 GHz, worst in band (dB)    -13.4    -13.4    -13.4    -13.4    -13.8
+S11 at 1 GHz, worst in band (dB)    -12.3    -12.0    -12.1    -12.6    -12.7
 Pin level (V)                       0.43     0.47     0.32     0.38     0.48
-M1 above saturation (V)             0.30     0.13     0.32     0.48     0.07
-M1c above saturation (V)            0.42     0.35     0.57     0.51     0.34
+M1 above saturation (V)             0.31     0.13     0.33     0.49     0.07
+M1c above saturation (V)            0.41     0.35     0.56     0.50     0.33
 Core current, both sides (mA)       2.37     2.32     1.67     2.40     3.23
 vg1 (V)                             1.29     1.36     1.22     1.22     1.40
-vcas (V)                            1.72     1.62     1.64     1.82     1.61
+vcas (V)                            1.73     1.62     1.66     1.83     1.62
+Threshold sink (uA)                 3.4      17.0     0.0      0.2      19.3
 =================================== ======== ======== ======== ======== ==========
 
 Analysis against simulation
@@ -127,7 +137,7 @@ their nets.
 =============================== ================ ===============================
 Figure at tt                    Analysis         Simulation
 =============================== ================ ===============================
-Zin at 500 MHz, differential    92.8 - j26.5 Ohm 85.4 - j29.2 Ohm
+Zin at 500 MHz, differential    92.8 - j26.5 Ohm 85.3 - j29.2 Ohm
 S11 at 1 GHz                    -12.4 dB         -10.46 dB (worst in band)
 Core gain at 500 MHz            20.6 dB          20.9 dB (19.4 dB chain, 1.5 dB buffer loss)
 Noise figure                    3.49 dB          3.73 dB
@@ -159,9 +169,9 @@ volts, are:
 Drop                tt       ss_hot   ss_cold  ff_cold  ss_hot_low
 =================== ======== ======== ======== ======== ==========
 Degeneration        0.200    0.227    0.154    0.169    0.237
-Pair and sinks      0.231    0.246    0.169    0.208    0.243
-M1                  0.395    0.250    0.397    0.553    0.213
-M1c                 0.518    0.466    0.636    0.574    0.471
+Pair and sinks      0.232    0.246    0.170    0.209    0.244
+M1                  0.406    0.251    0.407    0.564    0.216
+M1c                 0.507    0.465    0.625    0.562    0.467
 RL                  0.456    0.521    0.354    0.385    0.546
 =================== ======== ======== ======== ======== ==========
 
@@ -178,11 +188,11 @@ so that the bias follows, and reads the input P1dB; it then steps the same tone 
 ============================================ ======== ======== ======== ======== ==========
 Figure                                       tt       ss_hot   ss_cold  ff_cold  ss_hot_low
 ============================================ ======== ======== ======== ======== ==========
-M1 above saturation at -25 dBm (mV)          233      61       263      426      22
-M1c above saturation at -25 dBm (mV)         138      41       250      263      105
-Pair above saturation at -25 dBm (mV)        30       6.6      3.8      49       8.5
-Sinks above saturation at -25 dBm (mV)       85       75       53       90       58
-Input P1dB at 500 MHz (dBm)                  -12.77   -13.85   -15.13   -12.35   -12.35
+M1 above saturation at -25 dBm (mV)          243      62       273      437      25
+M1c above saturation at -25 dBm (mV)         127      40       239      251      101
+Pair above saturation at -25 dBm (mV)        30       6.6      4.2      49       8.8
+Sinks above saturation at -25 dBm (mV)       86       75       54       91       59
+Input P1dB at 500 MHz (dBm)                  -12.80   -13.85   -15.13   -12.36   -12.36
 ============================================ ======== ======== ======== ======== ==========
 
 The pair leaves saturation first, near -17 dBm at every corner but ff_cold, and M1c follows at the
@@ -338,13 +348,13 @@ The extracted core against the schematic, from ``signoff run signoff/lna.toml`` 
 =========================== =============== =============== =============== =============== ===============
 Figure                      ``tt``          ``ss_hot``      ``ss_cold``     ``ff_cold``     ``ss_hot_low``
 =========================== =============== =============== =============== =============== ===============
-Gain (dB)                   19.45 / 19.92   19.76 / 20.32   19.65 / 20.19   18.40 / 18.80   18.66 / 19.12
-Upper band edge (MHz)       1305 / 1616     1090 / 1345     1158 / 1431     1606 / 1996     1467 / 1788
-S11 (dB)                    -10.46 / -11.35 -10.34 / -11.04 -10.40 / -11.20 -10.58 / -11.77 -10.68 / -11.78
-Input resistance (Ohm)      85.4 / 93.6     94.0 / 103.6    91.7 / 100.4    78.8 / 85.9     85.7 / 93.3
-Noise figure, 500 MHz (dB)  3.73 / 3.57     4.26 / 4.08     3.14 / 2.99     3.21 / 3.07     4.40 / 4.22
-Noise figure, 100 MHz (dB)  4.26 / 4.17     4.57 / 4.47     3.69 / 3.60     4.05 / 3.98     4.83 / 4.76
-Noise figure, 1 GHz (dB)    4.11 / 3.79     4.81 / 4.41     3.51 / 3.20     3.43 / 3.16     4.81 / 4.46
+Gain (dB)                   19.45 / 19.93   19.76 / 20.33   19.65 / 20.19   18.41 / 18.81   18.70 / 19.15
+Upper band edge (MHz)       1305 / 1616     1090 / 1345     1158 / 1431     1606 / 1995     1467 / 1788
+S11 (dB)                    -10.46 / -11.35 -10.35 / -11.04 -10.40 / -11.20 -10.57 / -11.76 -10.68 / -11.78
+Input resistance (Ohm)      85.3 / 93.5     93.9 / 103.6    91.7 / 100.4    78.7 / 85.8     85.4 / 92.9
+Noise figure, 500 MHz (dB)  3.73 / 3.57     4.26 / 4.08     3.14 / 2.99     3.21 / 3.07     4.39 / 4.22
+Noise figure, 100 MHz (dB)  4.26 / 4.17     4.57 / 4.47     3.69 / 3.60     4.05 / 3.99     4.83 / 4.76
+Noise figure, 1 GHz (dB)    4.11 / 3.78     4.81 / 4.41     3.51 / 3.20     3.42 / 3.16     4.80 / 4.46
 =========================== =============== =============== =============== =============== ===============
 
 Each cell gives the extracted core first and the schematic second, both in high gain. The
@@ -359,14 +369,14 @@ fail the check that it names.
 =================== ============================== ==================================================
 Fault               Slip                           Caught by
 =================== ============================== ==================================================
-pair_polarity       ``pair_route`` drives ``fbp``  not caught: row ``s11`` reads -9.28 dB at ff_cold
+pair_polarity       ``pair_route`` drives ``fbp``  not caught: row ``s11`` reads -9.37 dB at ff_cold
                     from ``coutp``, so the pair    under it, inside -9 dB, and it stays in
                     feeds back negatively          ``signoff/pending`` as a listed miss
-pair_polarity_match the same patch                 row ``input_resistance`` (49.2 Ohm at ff_cold)
+pair_polarity_match the same patch                 row ``input_resistance`` (49.8 Ohm at ff_cold)
 pair_polarity_sign  the same patch                 row ``pair_loop_sign``: the loop gain at 500 MHz
-                                                   is -0.16 to -0.17 at every corner
+                                                   is -0.14 to -0.16 at every corner
 c1_tenth            C1 cut to a twelfth (3.5 um    row ``model_input_resistance``: the fitted model's
-                    units in the netlist and the   parallel input resistance at 500 MHz is 145.5
+                    units in the netlist and the   parallel input resistance at 500 MHz is 145.4
                     layout)                        to 172.3 Ohm
 step_switch_side    the P switches of the gain     row ``gain_step``: the step reads -11.6 dB at tt,
                     step take their gate from      because the P switches close in high gain and
@@ -374,7 +384,7 @@ step_switch_side    the P switches of the gain     row ``gain_step``: the step r
                     inverter's output, in the
                     netlist and the layout
 model_cin_half      ``model/lna.va`` gives each    row ``model_s11_1ghz``: the model's S11 at 1 GHz,
-                    pin ``cin`` in place of        held out of the fit, is 1.88 to 2.51 dB off the
+                    pin ``cin`` in place of        held out of the fit, is 2.05 to 2.69 dB off the
                     2 ``cin``, the half-circuit    transistors'; the fitted gain and the parallel
                     factor lost                    resistance at 500 MHz do not move
 c1_unit_swapped     one C1 unit drawn on the wrong LVS of ``signoff/lna_core.toml``

@@ -342,6 +342,18 @@ With C1 at 1.8 pF the high-gain gain at -10 dBm at ss_cold still moved 0.051 dB 
 fallen only 0.98 dB by -6 dBm, the staircase's top. The holds are now 700 ns and the low-gain
 staircase runs to -5 dBm.
 
+M1c left saturation at fast transistors, 85 C and high passives
+---------------------------------------------------------------
+With the two-tone bench added to ``make crossings``, the IM3 slope from -30 to -25 dBm read 3.38
+at ff, 85 C and 1.71 V with high resistors and capacitors, and 3.45 at 1.89 V, against 3.3; M1c's
+least margin over the -25 dBm run was -2 and -7 mV. ``vcas`` hung a fixed drop below the supply,
+so M1c's share of the stack followed its threshold: at fast transistors and 85 C its Vgs is about
+75 mV lower than at ss_hot, and the high passives' gain swings the output further. The five
+corners never cross fast transistors with high passives. A threshold sink in the replica now
+pulls ``vcas`` 53 mV lower there and leaves it within 5 mV at the slow hot corners; the slopes
+read 3.18 and 3.10 (``runs/crossings.md``). Fed from the replica's own P mirror, the sink added its
+error to ``vg1``'s in M1's margin; it takes two copies of the P unit instead.
+
 The core's block bench lost a port
 ----------------------------------
 ``benches/blocks/lna_core_ac.sp`` still named the core's ports from before the ``low_gain`` pin,

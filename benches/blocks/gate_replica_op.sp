@@ -30,6 +30,9 @@ let replica_ua = 2 * @m.xreplica.xmr1a.msky130_fd_pr__nfet_01v8[id] * 1e6
 let source_sat_v = abs(@m.xreplica.xmp1a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xreplica.xmp1a.msky130_fd_pr__pfet_01v8[vdsat])
 let cascode_sink_sat_v = @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[vds] - @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[vdsat]
 let cascode_ua = @m.xreplica.xmcas.msky130_fd_pr__nfet_01v8[id] * 1e6
-print vg1_v vcas_v pin_target_v drop_v replica_ua cascode_ua source_sat_v cascode_sink_sat_v
+* The threshold sink: its gate level and the current of its 32 fingers
+let sink_gate_v = v(xreplica.gs)
+let sink_ua = 32 * @m.xreplica.xxs0.msky130_fd_pr__nfet_01v8[id] * 1e6
+print vg1_v vcas_v pin_target_v drop_v replica_ua cascode_ua source_sat_v cascode_sink_sat_v sink_gate_v sink_ua
 .endc
 .end

@@ -23,8 +23,8 @@ let f_low_mhz = f_low / 1e6
 let f_high_mhz = f_high / 1e6
 print f_low_mhz f_high_mhz
 
-* Keep the curves for the datasheet
+* Keep the curves for the datasheet, and the impedance at the pins for the pads' budget
 set wr_singlescale
 set wr_vecnames
-wrdata ac_sweep.txt gain s11
+wrdata ac_sweep.txt gain s11 zin
 .endc

@@ -8,7 +8,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure import add_run_directory, figure, gain_mode, progress, run_directory, run_post
-from measure.twoport import check_forward, differential, pad_capacitance_budget, read_sparameters, stability
+from measure.twoport import check_forward, differential, read_sparameters, stability
 
 
 def main():
@@ -17,7 +17,6 @@ def main():
     parser.add_argument("--forward-mhz", type=float, default=500, help="where the port order is checked")
     parser.add_argument("--least-gain-db", type=float,
                         help="least |Sdd21| at --forward-mhz (default: 0 dB in high gain, -6 dB in low gain)")
-    parser.add_argument("--s11-limit-db", type=float, default=-9, help="S11 that the pads' capacitance may reach")
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
 
@@ -40,11 +39,6 @@ def main():
     figure("k_min", result.k_min)
     figure("k_min_mhz", result.k_min_frequency / 1e6)
     figure("delta_max", result.delta_max)
-
-    # Size the pads' room: capacitance from each pin to ground, added at the ports outside the fixture's 1 nF
-    budget = pad_capacitance_budget(frequency, sdd[:, 0, 0], arguments.s11_limit_db, (100e6, 1e9))
-    progress(f"sparams: S11 reaches {arguments.s11_limit_db:g} dB in band with {budget * 1e15:.0f} fF on each pin")
-    figure("pad_budget_ff", budget * 1e15)
 
 
 if __name__ == "__main__":

@@ -126,22 +126,27 @@ The IP has no ESD protection. The input pins reach the sources of M1 and the dra
 which are thin-oxide 1.8 V devices, and one plate of C1 and C2. The outputs reach the followers'
 sources. You must give every pad the protection of your pad ring (diodes to ``vdd`` and ``vss``
 and the ring's clamp). The input pins sit at 0.32 to 0.48 V, so diodes to ``vss`` stay off. The
-pads' capacitance costs match: the ``sparams`` bench adds capacitance from each input pin to
-ground at its ports until the differential S11 reaches -9 dB anywhere from 100 MHz to 1 GHz
-(``pad_budget_ff``, ``signoff run signoff/lna.toml``).
+pads' capacitance costs match, and you must count it against the specification's S11 row
+(``s11``, at most -9 dB from 100 MHz to 1 GHz) with the mixer load on the outputs, because the
+core's input impedance follows what the followers drive. The ``ac`` bench, under that row's
+conditions, adds capacitance from each
+input pin to ground until S11 reaches -9 dB anywhere in the band (``pad_budget_ff``,
+``signoff run signoff/lna.toml``); S11 then peaks at 1 GHz.
 
 ================================== ===== ====== ======= ======= ==========
 Figure                             tt    ss_hot ss_cold ff_cold ss_hot_low
 ================================== ===== ====== ======= ======= ==========
-Pad capacitance for S11 = -9 dB    542   545    550     523     562
-(fF a pin), high gain
+Pad capacitance for S11 = -9 dB    464   398    420     533     520
+(fF a pin), high gain, mixer load
 ================================== ===== ====== ======= ======= ==========
 
-In low gain S11 already misses -9 dB at 1 GHz without pads (see the gain modes below), so the
-bench reads a budget of 0 there.
+In low gain S11 already misses -9 dB at 1 GHz without pads (see the gain modes below), so there
+is no budget there.
 
-Keep the pad, its protection and the route to the core under about 500 fF a pin, and less if you
-want margin for mismatch and the package.
+Keep the pad, its protection and the route to the core under about 400 fF a pin, the ss_hot
+figure, and less if you want margin for mismatch and the package. Read any budget of your own
+with the mixer load: outputs terminated in 50 Ohm, as on a probe station, change the input
+impedance and the budget with it.
 
 Area and pins
 ~~~~~~~~~~~~~

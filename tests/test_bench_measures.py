@@ -13,6 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 AC_SWEEP = ROOT / "benches" / "ac_sweep.spice"
 NOISE_FIGURE = ROOT / "benches" / "noise_figure.spice"
 NOISE_POST = ROOT / "benches" / "noise_post.py"
+AC_POST = ROOT / "benches" / "ac_post.py"
 
 HIGH_PASS = 10e6
 LOW_PASS = 1e9
@@ -90,6 +91,47 @@ def test_worst_match_at_the_band_edge(tmp_path):
     admittance = 1 / 100 + 2j * math.pi * 1e9 * capacitance / 2
     expected = 20 * math.log10(abs((1 / admittance - 100) / (1 / admittance + 100)))
     assert found["s11_db"] == pytest.approx(expected, abs=0.02)
+
+
+def pad_budget(folder):
+    done = subprocess.run([sys.executable, str(AC_POST), "--dir", str(folder)], cwd=ROOT, capture_output=True,
+                          text=True, timeout=60)
+    found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
+    return done, found
+
+
+def budget_of_a_resistive_input(differential_ohm, limit_db=-9, frequency=1e9):
+    """Capacitance a pin that takes S11 of a resistive input with C/2 across it to limit_db at frequency."""
+    a = 100 / differential_ohm
+    ratio = 10 ** (limit_db / 20)
+    b = math.sqrt((ratio**2 * (1 + a) ** 2 - (1 - a) ** 2) / (1 - ratio**2))
+    return 2 * b / (100 * 2 * math.pi * frequency)
+
+
+@pytest.mark.parametrize("resistance, capacitance", [(75.0, 0.0), (50.0, 0.3e-12), (60.0, 0.6e-12)])
+def test_pad_budget_from_the_pins(tmp_path, resistance, capacitance):
+    # The deck's own capacitance at each pin comes off the budget, which is worst at the band's top
+    text = deck(resistance, AC_SWEEP)
+    if capacitance:
+        text = text.replace(".include", f"cinp inp 0 {capacitance:g}\ncinn inn 0 {capacitance:g}\n.include")
+    run(tmp_path, text)
+    done, found = pad_budget(tmp_path)
+    assert done.returncode == 0, done.stderr
+    expected = budget_of_a_resistive_input(2 * resistance) - capacitance
+    assert found["pad_budget_ff"] == pytest.approx(expected * 1e15, rel=0.005)
+
+
+def test_pad_budget_fails_without_the_impedance(tmp_path):
+    done, found = pad_budget(tmp_path)
+    assert done.returncode != 0 and "missing file" in done.stderr and not found
+    # A sweep written before the impedance was kept has no zin column
+    (tmp_path / "ac_sweep.txt").write_text(" frequency gain s11\n 1e8 20 -12\n 1e9 19 -11\n")
+    done, found = pad_budget(tmp_path)
+    assert done.returncode != 0 and "no column 'zin'" in done.stderr and not found
+    # A real zin, one column, is refused
+    (tmp_path / "ac_sweep.txt").write_text(" frequency zin\n 1e8 100\n 1e9 100\n")
+    done, found = pad_budget(tmp_path)
+    assert done.returncode != 0 and "is real" in done.stderr and not found
 
 
 @pytest.mark.parametrize("resistance, celsius", [(50.0, 27), (100.0, 27), (50.0, 85), (50.0, -40)])

@@ -7,8 +7,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from measure import add_run_directory, figure, progress, run_directory, run_post
-from measure.records import read_record
+from measure import add_run_directory, figure, parse_list, progress, run_directory, run_post
+from measure.records import MeasureError, read_record
 from measure.twoport import DIFFERENTIAL_OHM, pad_capacitance_budget
 
 
@@ -19,7 +19,10 @@ def main():
     parser.add_argument("--band-mhz", default="100,1000", help="band over which S11 is held")
     arguments = parser.parse_args()
     folder = run_directory(parser, arguments)
-    low, high = (float(value) * 1e6 for value in arguments.band_mhz.split(","))
+    band = parse_list(arguments.band_mhz)
+    if len(band) != 2 or not 0 < band[0] < band[1]:
+        raise MeasureError(f"--band-mhz '{arguments.band_mhz}' is not a lower and a higher frequency")
+    low, high = (value * 1e6 for value in band)
 
     # The differential impedance at the pins, inside the fixture's coupling capacitors
     path = folder / "ac_sweep.txt"

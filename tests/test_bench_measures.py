@@ -93,9 +93,9 @@ def test_worst_match_at_the_band_edge(tmp_path):
     assert found["s11_db"] == pytest.approx(expected, abs=0.02)
 
 
-def pad_budget(folder):
-    done = subprocess.run([sys.executable, str(AC_POST), "--dir", str(folder)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60)
+def pad_budget(folder, *options):
+    done = subprocess.run([sys.executable, str(AC_POST), "--dir", str(folder), *options], cwd=ROOT,
+                          capture_output=True, text=True, timeout=60)
     found = {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", done.stdout)}
     return done, found
 
@@ -132,6 +132,11 @@ def test_pad_budget_fails_without_the_impedance(tmp_path):
     (tmp_path / "ac_sweep.txt").write_text(" frequency zin\n 1e8 100\n 1e9 100\n")
     done, found = pad_budget(tmp_path)
     assert done.returncode != 0 and "is real" in done.stderr and not found
+    # A band given in the wrong order or with one end is refused
+    (tmp_path / "ac_sweep.txt").write_text(" frequency zin zin\n 1e8 100 0\n 1e9 100 0\n")
+    for band in ("1000,100", "100", "100,x"):
+        done, found = pad_budget(tmp_path, "--band-mhz", band)
+        assert done.returncode != 0 and "error:" in done.stderr and not found, band
 
 
 @pytest.mark.parametrize("resistance, celsius", [(50.0, 27), (100.0, 27), (50.0, 85), (50.0, -40)])
